@@ -1,0 +1,128 @@
+Design review
+=============
+
+Two reviews of the plan were made before any cell existed. The first (DR-1
+to DR-11) used schematic netlists with assumed parasitics and short OpenROAD
+runs. The second (R2-1 to R2-4) was made by reading the plan and the
+specification only. This table keeps each finding, what we changed because of
+it, and the test or run that covers it now. A row marked *not built yet* waits
+for the part it concerns, and that part is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - DR-1
+     - high
+     - With the ``kolm_dbl`` rows in the floorplan, pdngen draws follow-pin
+       rails from them too and puts VDD on their outer edges, where our VGND
+       rails and the kit's VGND pins lie. The short comes with no warning.
+     - ``PRE_PDN_TCL`` removes the ``kolm_dbl`` rows before pdngen and
+       ``POST_PDN_TCL`` restores them. The flow runs ``check_power_grid`` on
+       VSS and VDD.
+     - Block floorplan and PDN run, then signoff's routed DRC and LVS.
+       *Not built yet.*
+   * - DR-2
+     - high
+     - The high-skew inverter trips near 0.8 V, so with the keeper removed
+       ``dyn`` sags to about 0.9 V while X barely moves. A test on X alone
+       passes a keeperless cell.
+     - X is judged over a 20 ns window after A rises, and the binding row
+       ``charge_sharing_keeper_recovery`` asks for ``dyn`` at the end of the
+       window to be at least 90 % of the supply. No size is chosen to make
+       the fault show; if it passes after extraction it is a listed miss.
+     - Charge-sharing bench at tt and ss on the extracted netlist, with and
+       without the keeper patch. *Not built yet.*
+   * - DR-3
+     - high
+     - The inner precharge cell keeps a leakage keeper, so removing its inner
+       precharge PMOS left X low and ``dyn`` near 0.77 of the supply. A fault
+       judged on X could never fail.
+     - Binding row ``charge_sharing_inner_precharge_droop``: the lowest
+       ``dyn`` must stay at or above 90 % of the supply.
+     - Charge-sharing bench of the inner precharge cell, with and without the
+       patch. *Not built yet.*
+   * - DR-4
+     - medium
+     - Emptying ``n1`` and ``n2`` with A = B = C = 1 lets A fall after CLK
+       falls, and the precharge PMOS refills ``n1`` through A. The keeperless
+       cell then held ``dyn`` high and passed.
+     - The lesson's pattern: A = 0 and B = C = 1 in the first evaluate. The
+       bench prints ``emptied_v``, bounded at 0.1 V by the binding rows.
+     - ``charge_sharing_keeper_emptied`` and ``charge_sharing_footless_emptied``
+       at tt and ss. *Not built yet.*
+   * - DR-5
+     - medium
+     - "Active" clock energy with the data held at 1 breaks the footless
+       cell's legal inputs, and the precharge PMOS fights the stack, about
+       0.73 pJ a cycle against 40 fJ of C V^2.
+     - Active inputs rise after CLK rises and fall before a footless cell's
+       CLK falls. The bench fails on an illegal input.
+     - Clock energy bench of the footless cell, compared with C V^2 from its
+       clock pin capacitance. *Not built yet.*
+   * - DR-6
+     - medium
+     - In ngspice 45, ``reset`` discards an earlier ``alter``, so a sweep
+       repeats its first point. A failed ``.meas`` prints an empty value and
+       ngspice still exits 0. A flat Liberty table would follow.
+     - Each point is set with ``alterparam`` before ``reset``. Every result
+       echoes its slew and load, which the characteriser checks against the
+       grid, and an empty or failed value stops the run.
+     - Characteriser tests: two grid points whose delays must differ, and a
+       deck whose measure fails. *Not built yet.*
+   * - DR-7
+     - medium
+     - Don't-use does not protect an instance. ``repair_timing`` replaced
+       two don't-use static AND3 cells with ``sky130_fd_sc_hd__and3_4``, so a
+       tree quietly stopped using our cells.
+     - Every kolm instance gets ``set_dont_touch`` before floorplan, and each
+       tree's instances are counted after routing.
+     - Block run and signoff's routed check that every row cell is used.
+       *Not built yet.*
+   * - DR-8
+     - medium
+     - The clock tree builder treats a domino CLK pin as a plain load, so the
+       latch gates got the tree's insertion delay (337 ps at tt) while the
+       domino CLK pins did not. Latch hold failed by about 160 ps (tt) and
+       280 ps (ss).
+     - Domino CLK pins and latch gates are fed from the same clock leaves,
+       and OpenSTA checks hold at the latches at tt and ss.
+     - OpenSTA hold report of the routed block at both corners.
+       *Not built yet.*
+   * - DR-9
+     - medium
+     - An OR2 precharge clock rose after level 1's X, so level 2 fought its
+       inputs. Kit delay cells speed up from ss to tt more than a domino
+       precharge does, so a margin met at ss was lost at tt.
+     - Both edge rules hold at every corner, measured against the earlier
+       stage's own X, with 40 % of its precharge delay to spare on the falling
+       edge. A replica keeper cell is the first choice of delay element.
+     - Footless chain bench at tt and ss. *Not built yet.*
+   * - DR-10
+     - low
+     - 78 arc decks of 49 points meet the 12-minute budget on 2 cores only
+       with a step near 5 ps. At 1 ps they took 19 minutes. A 20 ps step
+       erred by 1.9 ps.
+     - Step at most 5 ps, window at most 10 ns, one ngspice process per arc,
+       and CI prints each stage's time.
+     - One arc rerun at a 1 ps step against the 5 ps table, and CI's stage
+       times. The stage times are printed now; the characteriser is
+       *not built yet*.
+   * - DR-11
+     - low
+     - The detailed placer never checks rails. A double-height cell placed on
+       the kit's site, or rows started one kit row up, sat on VPWR with
+       ``check_placement`` clean.
+     - The ``kolm_dbl`` rows start on the core's bottom edge, which is a VGND
+       rail, and the core's origin is never moved off one. The template puts
+       VGND on both outer edges, so R0 and MX placements of a cell are both
+       right on such a row.
+     - Signoff's routed DRC and LVS. *Not built yet.*

@@ -1,0 +1,94 @@
+# kolm
+
+kolm is a small SKY130 cell library that compares ways of building a wide AND
+in a clock-heavy datapath. Six AND3 topologies are drawn on one double-height
+template (footed domino with a keeper, footed domino with inner-node precharge,
+footless domino on a delayed precharge clock, static NAND3 and inverter, CPL and
+GDI), extracted, characterised with our own ngspice runs and routed together in
+a block. The result is a table of area, delay and energy after extraction, set
+beside the kit's `sky130_fd_sc_hd__and3_1` measured the same way.
+
+## Template
+
+Every cell is 5.44 um tall, two kit rows, and a whole number of 0.46 um sites
+wide (site `kolm_dbl` in `lef/kolm_site.lef`). VGND runs on met1 along both
+outer edges and VPWR along the middle at y = 2.72 um, with one n-well from
+y = 1.305 to 4.135 um. Implants, HVTP and the n-well edges match the kit's at
+the cell boundary, so a cell abuts `sky130_fd_sc_hd` cells in a row pair whose
+lower row is R0 and upper row MX. There are no taps inside a cell; the kit's
+`sky130_fd_sc_hd__tapvpwrvgnd_1`, stacked R0 and MX, ties the wells. Pins are
+on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
+
+## Cells
+
+| cell | topology | pins | function | size (um) | area (um2) |
+|---|---|---|---|---|---|
+| `kolm__and3_domino_keeper_1` | footed domino, PMOS keeper | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
+
+Sizes and areas are those that `signoff run signoff/kolm.toml` (signoff 1.6c)
+reported from the drawn layout in the run of 2026-12-20 recorded in the closing
+note of the template issue. The other five cells are not drawn yet; they are
+listed in `signoff/pending`.
+
+Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
+example `A B C CLK VGND VNB VPB VPWR X`.
+
+### Footed domino with keeper
+
+The dynamic node `dyn` is precharged by an hvt PMOS while CLK is low. The stack
+is A, B, C from `dyn` down, then the foot on CLK. A high-skew inverter drives X,
+and a PMOS keeper gated by X holds `dyn` high. The stack nodes are labelled
+`n1`, `n2` and `n3` in the schematic and the layout, so benches can probe
+`v(xdut.dyn)`, `v(xdut.n1)` and `v(xdut.n2)` after extraction.
+
+| device | type | W x L (um) |
+|---|---|---|
+| precharge (gate CLK) | pfet_01v8_hvt | 0.64 x 0.15 |
+| keeper (gate X) | pfet_01v8_hvt | 0.42 x 1 |
+| stack A, B, C and foot | nfet_01v8 | 0.65 x 0.15 |
+| inverter PMOS | pfet_01v8_hvt | 1.26 x 0.15 (two fingers of 0.63) |
+| inverter NMOS | nfet_01v8 | 0.42 x 0.15 |
+
+The stack and foot are 0.65 um wide rather than the plan's starting 0.84 um,
+because an NMOS of the lower kit row must stay 0.34 um clear of the n-well edge
+at y = 1.305 um. We kept one finger per stack device so that `n1` and `n2` stay
+small, which keeps charge sharing down.
+
+Inputs must not fall while CLK is high. The Verilog model drives X unknown from
+such a fall until CLK falls, because the cell itself keeps X high after it.
+
+## Tools
+
+The flow uses Magic (views and extraction), Netgen, KLayout, ngspice 45 with
+the kit's `libs.tech/combined/sky130.lib.spice`, Icarus Verilog for the model
+tests, tclsh 8.6 with tcltest and tcllib, and OpenROAD with OpenROAD-flow-scripts
+for the block. The kit is sky130A under `$PDK_ROOT`.
+
+Sign-off is the command `signoff`, which this project needs but does not
+contain. It judges the drawn layouts, the views and the benches against
+`signoff/kolm.toml` and the locked specification `signoff/kolm.limits.toml`.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Items not
+met yet, and every part of the plan not built yet, are listed in
+`signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, then runs `signoff run signoff/kolm.toml` whole |
+| `make test` | runs our own tests (`tests/all.tcl`) |
+
+`make lef` copies the rebuilt LEF over the committed one after a layout change.
+The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
+`.ci/run` installs what the two commands use and runs both.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `cells/CELL/` | layout (`.mag`), schematic (`.spice`) and Verilog model (`.v`) |
+| `lef/` | the site and each cell's generated LEF |
+| `scripts/magic/` | Magic batch scripts that write the views |
+| `signoff/` | signoff configuration, locked limits and the pending list |
+| `doc/` | the design review table |
+| `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
