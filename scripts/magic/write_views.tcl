@@ -25,6 +25,49 @@ if {![file readable $layout]} {
     fail "no layout $layout"
 }
 
+# Magic takes a short or misspelt rect line as best it can and reads a file
+# cut off after its properties without a word, so the text is checked first.
+proc check_layout_text {layout} {
+    set input [open $layout r]
+    set lines [split [string trimright [read $input] "\n"] "\n"]
+    close $input
+    if {[lindex $lines 0] ne "magic"} {
+        return "first line is not \"magic\""
+    }
+    if {[lindex $lines end] ne "<< end >>"} {
+        return "it does not end with \"<< end >>\""
+    }
+    set number {-?[0-9]+}
+    set rect "^rect $number $number $number $number\$"
+    set number_of_line 0
+    foreach line $lines {
+        incr number_of_line
+        set keyword [lindex [split $line " "] 0]
+        switch -- $keyword {
+            magic - tech - magscale - timestamp - flabel - rlabel - port - string - use - transform - box - array {}
+            << {
+                if {![regexp {^<< [A-Za-z0-9_]+ >>$} $line]} {
+                    return "line $number_of_line is not a layer heading: $line"
+                }
+            }
+            rect {
+                if {![regexp $rect $line]} {
+                    return "line $number_of_line is not a rect of four integers: $line"
+                }
+            }
+            default {
+                return "line $number_of_line is not a layout line: $line"
+            }
+        }
+    }
+    return ""
+}
+
+set problem [check_layout_text $layout]
+if {$problem ne ""} {
+    fail "$layout is garbled: $problem"
+}
+
 # Magic reports a format error only as a message and goes on with an empty
 # cell, so a layout counts as read only when its box and ports came back.
 load $layout -dereference
