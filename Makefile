@@ -10,8 +10,9 @@ JOBS     ?= $(shell nproc)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 
-.PHONY: all views extract signoff test lef clean
+.PHONY: all views extract signoff review test lef clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -38,6 +39,14 @@ build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice signoff/kolm.toml
 
 signoff:
 	signoff run signoff/kolm.toml
+
+# short decks that test cases of the design review, one folder each
+review: $(REVIEW)
+
+build/review/%/run.log: benches/review/%.sp $(EXTRACTED)
+	@mkdir -p $(@D)
+	cd $(@D) && PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/$< > run.log 2>&1
+	@echo "== $*"; grep -E '^[a-z0-9_]+ += ' $@
 
 # copy the rebuilt LEF over the committed one after a layout change
 lef: $(LEF)

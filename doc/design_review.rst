@@ -126,3 +126,66 @@ First review
        VGND on both outer edges, so R0 and MX placements of a cell are both
        right on such a row.
      - Signoff's routed DRC and LVS. *Not built yet.*
+
+Second review
+-------------
+
+Each case was run as the shortest deck that could show it, in
+``benches/review/``, at tt (1.8 V, 25 C) with ngspice 45. The figures below
+come from ``make review`` of 2026-12-20 on the keeper cell's extracted
+netlist, or on the schematic stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 30 38
+
+   * - id
+     - case
+     - what the run showed
+     - fix and status
+   * - R2-1
+     - Energy taken from an ideal source nets the charge that flows back, so
+       clock energy comes out near zero, and the charge a CPL or GDI cell
+       draws through its data inputs never appears in a supply figure.
+     - Held. With the data idle, the ideal CLK source of the keeper cell nets
+       0.089 fJ a period, while the charge it delivers, counted one way,
+       is 3.32 fC, which is 5.98 fJ at 1.8 V and a pin capacitance of
+       1.85 fF (``clock_source_energy.sp``).
+     - The study counts, for CLK and for every data input, the supply
+       voltage times the charge each source delivers, with returned charge
+       not credited. *Not built yet*: the study benches are listed in
+       ``signoff/pending`` with this rule.
+   * - R2-2
+     - A domino input that falls after CLK rises leaves X high through
+       evaluate, but the Liberty function and a plain Verilog model return X
+       to 0, and nothing checks the fall.
+     - Held. A fell 0.3 ns after CLK rose, when X was already at 1.61 V. X
+       stayed at 1.80 V to the end of evaluate, with ``dyn`` at -0.12 V,
+       where the function says 0 (``input_falls_in_evaluate.sp``).
+     - Fixed in the Verilog model: an input that falls while CLK is high
+       drives X unknown until CLK falls, with tests in ``tests/model.test``.
+       A setup constraint for each input falling before CLK rises, in the
+       Liberty of every footed cell, and its report on the routed block at tt
+       and ss are *not built yet* and listed.
+   * - R2-3
+     - The GDI AND stages of the plan (P tied to VGND, bodies on the rails)
+       pass a weak low through the PMOS and a weak high through the NMOS, so
+       the levels meet near the buffer's trip point.
+     - Held in time, though not at DC. Settled, the high is 1.35 V and the
+       low 0.48 V, either side of the 0.815 V trip point, and every vector
+       is right. After C falls, g2 is still 0.90 V at 1 ns and 0.83 V at 5 ns,
+       and X falls only 9.5 ns after C. After C rises, g2 reaches 0.99 V at
+       1 ns and 1.12 V at 20 ns (``gdi_and_levels.sp``, schematic).
+       The suggested NAND form with a PMOS restorer on g2 reached both rails
+       and X fell 0.12 ns after C (``gdi_nand_levels.sp``, schematic).
+     - *Not built yet*. The GDI cell must restore its inner levels, and its
+       form is chosen when it is drawn. Listed in ``signoff/pending``.
+   * - R2-4
+     - The footless chain bench covers one keeper stage driving one footless
+       stage, so level 3's precharge clock and the routed loads of the block
+       are never checked against the edge rules.
+     - Not run: the footless cell is not built yet.
+     - The chain bench must drive keeper, footless and footless stages, with
+       the routed block's parasitics on the X and clock nets, and both edge
+       rules are binding rows for each level at tt and ss. *Not built yet*
+       and listed.

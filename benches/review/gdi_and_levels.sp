@@ -1,0 +1,127 @@
+kolm GDI AND3 levels, bulk form of the plan
+* case 3: output levels of two cascaded GDI AND2 stages with P tied to VGND, and whether the buffer resolves them
+* run: PDK_ROOT=/opt/pdk ngspice -b benches/review/gdi_and_levels.sp
+
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+
+.subckt gdi_and2 g p n out vpb vnb
+Xp out g p vpb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xn out g n vnb sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+.subckt inverter in out vpwr vgnd
+Xp out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+Xn out in vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends
+
+* A and B into g1, then C and g1 into g2, buffered twice to X
+.subckt gdi_and3 a b c x g1 g2 vpwr vgnd
+Xstage1 a vgnd b g1 vpwr vgnd gdi_and2
+Xstage2 c vgnd g1 g2 vpwr vgnd gdi_and2
+Xbuffer1 g2 xb vpwr vgnd inverter
+Xbuffer2 xb x vpwr vgnd inverter
+.ends
+
+Vpwr vpwr 0 1.8
+
+* static vectors
+Va a 0 0
+Vb b 0 0
+Vc c 0 0
+Xstatic a b c x g1 g2 vpwr 0 gdi_and3
+Cload x 0 5f
+
+* C falls at 1 ns with A = B = 1
+Vc_fall c_fall 0 pwl(0 1.8 1n 1.8 1.05n 0)
+Xfall vpwr vpwr c_fall x_fall g1_fall g2_fall vpwr 0 gdi_and3
+Cload_fall x_fall 0 5f
+
+* C rises at 1 ns with A = B = 1
+Vc_rise c_rise 0 pwl(0 0 1n 0 1.05n 1.8)
+Xrise vpwr vpwr c_rise x_rise g1_rise g2_rise vpwr 0 gdi_and3
+Cload_rise x_rise 0 5f
+
+* lone copy of the first buffer inverter for its transfer curve
+Vsweep sweep_in 0 0
+Xtrip sweep_in sweep_out vpwr 0 inverter
+
+.control
+set num_threads=1
+
+* static vectors, A is the high bit
+set g2_high = 1.8
+set g2_low = 0
+foreach vector 000 001 010 011 100 101 110 111
+  let bits = $vector
+  let a_bit = floor(bits / 100)
+  let b_bit = floor(bits / 10) - 10 * a_bit
+  let c_bit = bits - 100 * a_bit - 10 * b_bit
+  alter va dc = 1.8 * a_bit
+  alter vb dc = 1.8 * b_bit
+  alter vc dc = 1.8 * c_bit
+  op
+  let abc_{$vector}_g1_v = v(g1)
+  let abc_{$vector}_g2_v = v(g2)
+  let abc_{$vector}_x_v = v(x)
+  print abc_{$vector}_g1_v abc_{$vector}_g2_v abc_{$vector}_x_v
+  let g2_now = v(g2)
+  if bits = 111
+    if g2_now < $g2_high
+      set g2_high = "$&g2_now"
+    end
+  else
+    if g2_now > $g2_low
+      set g2_low = "$&g2_now"
+    end
+  end
+end
+let g2_high_v = $g2_high
+let g2_low_v = $g2_low
+print g2_high_v g2_low_v
+
+* C falling
+tran 1p 22n 0 5p
+meas tran g2_at_0 find v(g2_fall) at=0.99n
+meas tran g2_at_1 find v(g2_fall) at=2n
+meas tran g2_at_5 find v(g2_fall) at=6n
+meas tran g2_at_20 find v(g2_fall) at=21n
+meas tran x_at_0 find v(x_fall) at=0.99n
+meas tran x_at_1 find v(x_fall) at=2n
+meas tran x_at_5 find v(x_fall) at=6n
+meas tran x_at_20 find v(x_fall) at=21n
+let g2_before_c_falls_v = g2_at_0
+let g2_1ns_after_c_falls_v = g2_at_1
+let g2_5ns_after_c_falls_v = g2_at_5
+let g2_20ns_after_c_falls_v = g2_at_20
+let x_before_c_falls_v = x_at_0
+let x_1ns_after_c_falls_v = x_at_1
+let x_5ns_after_c_falls_v = x_at_5
+let x_20ns_after_c_falls_v = x_at_20
+print g2_before_c_falls_v g2_1ns_after_c_falls_v g2_5ns_after_c_falls_v g2_20ns_after_c_falls_v
+print x_before_c_falls_v x_1ns_after_c_falls_v x_5ns_after_c_falls_v x_20ns_after_c_falls_v
+
+meas tran c_to_x_fall trig v(c_fall) val=0.9 fall=1 targ v(x_fall) val=0.9 fall=1
+let c_fall_to_x_fall_ns = c_to_x_fall * 1e9
+print c_fall_to_x_fall_ns
+
+* C rising, the high level on a ns scale
+meas tran g2_rise_at_1 find v(g2_rise) at=2n
+meas tran g2_rise_at_5 find v(g2_rise) at=6n
+meas tran g2_rise_at_20 find v(g2_rise) at=21n
+meas tran c_to_x_rise trig v(c_rise) val=0.9 rise=1 targ v(x_rise) val=0.9 rise=1
+let g2_1ns_after_c_rises_v = g2_rise_at_1
+let g2_5ns_after_c_rises_v = g2_rise_at_5
+let g2_20ns_after_c_rises_v = g2_rise_at_20
+let c_rise_to_x_rise_ns = c_to_x_rise * 1e9
+print g2_1ns_after_c_rises_v g2_5ns_after_c_rises_v g2_20ns_after_c_rises_v c_rise_to_x_rise_ns
+
+* first buffer inverter trip, where its output equals its input
+dc vsweep 0 1.8 1m
+let transfer_gap = v(sweep_out) - v(sweep_in)
+meas dc trip when transfer_gap = 0
+let buffer_trip_v = trip
+print buffer_trip_v
+.endc
+
+.end

@@ -25,10 +25,10 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 |---|---|---|---|---|---|
 | `kolm__and3_domino_keeper_1` | footed domino, PMOS keeper | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
 
-Sizes and areas are those that `signoff run signoff/kolm.toml` (signoff 1.6c)
-reported from the drawn layout in the run of 2026-12-20 recorded in the closing
-note of the template issue. The other five cells are not drawn yet; they are
-listed in `signoff/pending`.
+Size and area are the figures that signoff 1.6c reported for the drawn layout
+(lef check and `area_um2`) in the `make` run of 2026-12-20 on the commit that
+added this table. The other five cells are not drawn yet and are listed in
+`signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
 example `A B C CLK VGND VNB VPB VPWR X`.
@@ -79,6 +79,9 @@ met yet, and every part of the plan not built yet, are listed in
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change.
+`make review` runs the short decks in `benches/review/` that test cases of the
+design review, each in its own folder under `build/review/`, and prints their
+figures. They gate nothing.
 The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 `.ci/run` installs what the two commands use and runs both.
 
@@ -90,5 +93,6 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `lef/` | the site and each cell's generated LEF |
 | `scripts/magic/` | Magic batch scripts that write the views |
 | `signoff/` | signoff configuration, locked limits and the pending list |
+| `benches/review/` | short ngspice decks behind the design review's findings |
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
