@@ -11,6 +11,10 @@ for the part it concerns, and that part is listed in ``signoff/pending``.
 First review
 ------------
 
+The figures in these rows are the first review's own, from its schematic
+netlists and short OpenROAD runs. None of them has been rerun on our drawn
+cells yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 30 30 26
