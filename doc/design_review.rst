@@ -1,19 +1,21 @@
 Design review
 =============
 
-Two reviews of the plan were made before any cell existed. The first (DR-1
-to DR-11) used schematic netlists with assumed parasitics and short OpenROAD
-runs. The second (R2-1 to R2-4) was made by reading the plan and the
-specification only. This table keeps each finding, what we changed because of
-it, and the test or run that covers it now. A row marked *not built yet* waits
-for the part it concerns, and that part is listed in ``signoff/pending``.
+The plan has had three reviews. The first two came before any cell existed.
+The first (DR-1 to DR-11) used schematic netlists with assumed parasitics and
+short OpenROAD runs, and the second (R2-1 to R2-4) read the plan and the
+specification only. The third (R3-1 to R3-5) read the plan's changes after the
+first cell, with a short OpenSTA run on a two-cell library beside it. These
+tables keep each finding, what we changed because of it, and the test or run
+that covers it now. A row marked *not built yet* waits for the part it
+concerns, and that part is listed in ``signoff/pending``.
 
 First review
 ------------
 
-The figures in these rows are the first review's own, from its schematic
-netlists and short OpenROAD runs. None of them has been rerun on our drawn
-cells yet.
+The figures in the failing cases are the first review's own, from its
+schematic netlists and short OpenROAD runs. Where a row has been rerun on our
+drawn cells, its last column gives our figures and names the run.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +45,15 @@ cells yet.
        ``charge_sharing_keeper_recovery`` asks for ``dyn`` at the end of the
        window to be at least 90 % of the supply. No size is chosen to make
        the fault show; if it passes after extraction it is a listed miss.
-     - Charge-sharing bench at tt and ss on the extracted netlist, with and
-       without the keeper patch. *Not built yet.*
+     - ``benches/charge_sharing_keeper.sp`` at tt and ss on the extracted
+       netlist, and the fault ``tests/faults/remove_keeper.patch`` in
+       signoff's faults check. In the ``make`` run of 2026-12-20, ``dyn``
+       ended the window at 99.99 % of the supply with the keeper at both
+       corners. Without it, ``dyn`` ended at 60.7 % (1.09 V, tt) and 60.3 %
+       (0.96 V, ss), so the fault is caught by
+       ``charge_sharing_keeper_recovery``. X stayed below 0.3 % of the supply
+       in all four runs, which is the finding: X alone passes the keeperless
+       cell.
    * - DR-3
      - high
      - The inner precharge cell keeps a leakage keeper, so removing its inner
@@ -61,8 +70,12 @@ cells yet.
        cell then held ``dyn`` high and passed.
      - The lesson's pattern: A = 0 and B = C = 1 in the first evaluate. The
        bench prints ``emptied_v``, bounded at 0.1 V by the binding rows.
-     - ``charge_sharing_keeper_emptied`` and ``charge_sharing_footless_emptied``
-       at tt and ss. *Not built yet.*
+     - ``charge_sharing_keeper_emptied`` at tt and ss passes: in the ``make``
+       run of 2026-12-20, ``n1`` and ``n2`` stood at -0.38 V (tt) and
+       -0.31 V (ss) as A rose. They sit below ground because C turns off
+       during precharge and its gate overlap and channel charge pull the
+       floating ``n2`` and ``n1`` down. The locked rows allow down to
+       -0.7 V. ``charge_sharing_footless_emptied`` is *not built yet*.
    * - DR-5
      - medium
      - "Active" clock energy with the data held at 1 breaks the footless
@@ -155,10 +168,10 @@ netlist, or on the schematic stated.
        0.089 fJ a period, while the charge it delivers, counted one way,
        is 3.32 fC, which is 5.98 fJ at 1.8 V and a pin capacitance of
        1.85 fF (``clock_source_energy.sp``).
-     - The study counts, for CLK and for every data input, the supply
-       voltage times the charge each source delivers, with returned charge
-       not credited. *Not built yet*: the study benches are listed in
-       ``signoff/pending`` with this rule.
+     - The first fix, counting the charge each ideal source delivers, was
+       replaced after R3-2. The study drives CLK and every data input from kit
+       buffers on the cell's supply node. *Not built yet*: the study benches
+       are listed in ``signoff/pending`` with this rule.
    * - R2-2
      - A domino input that falls after CLK rises leaves X high through
        evaluate, but the Liberty function and a plain Verilog model return X
@@ -193,3 +206,97 @@ netlist, or on the schematic stated.
        the routed block's parasitics on the X and clock nets, and both edge
        rules are binding rows for each level at tt and ss. *Not built yet*
        and listed.
+
+Third review
+------------
+
+These findings came from reading the plan's changes after the first cell,
+with a short OpenSTA run on a two-cell library beside it. The figures are the
+review's own. None of the parts they concern is built yet, so none has been
+rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R3-1
+     - high
+     - The clock tree builder takes only register clock pins as sinks, so
+       ``clock : true`` makes no domino CLK pin a sink. It builds a tree
+       behind each kolm cell on the clock net, which can buffer a replica's
+       X before the footless CLK pins (0.10 to 0.14 ns at tt) and put the
+       latch gates a buffer (about 0.12 ns) behind the domino CLK pins.
+     - After CTS the block lists every cell between a replica and a
+       footless CLK pin, and compares the clock latency at every domino CLK
+       pin with the latch gates of its tree. The chain bench is built from
+       the post-CTS netlist.
+     - Block run with both post-CTS checks, the footless chain bench, and
+       OpenSTA hold at tt and ss. *Not built yet* (``review:cts_domino_clock_pins``).
+   * - R3-2
+     - high
+     - Summing the energy of ideal CLK and data sources counts twice the
+       charge that CLK pushes into VPWR through the precharge gate on the
+       rise and VPWR pays back on the fall: about 9 fJ against 6 fJ for the
+       keeper cell's clock, worse for the footless cell.
+     - CLK and every data input are driven by kit buffers on the cell's own
+       supply node. The figure is vdd times the net charge drawn from that
+       node, less the same bench without the cell and with the buffers
+       unloaded.
+     - Clock energy against C V^2 from the measured clock pin capacitance,
+       keeper and footless cells. *Not built yet* (``review:energy_from_sources``).
+   * - R3-3
+     - high
+     - 24 constraint decks on the 7 x 7 grid, each point bisected to 1 ps,
+       add about 66 core-minutes, so characterisation takes about 45 minutes
+       on 2 cores and CI passes its 60 minutes.
+     - Constraint tables get their own 3 x 3 template (input transition by
+       CLK transition), and each bisection starts from the neighbouring
+       point's value with a narrow bracket.
+     - Characterisation stage time on 2 cores. *Not built yet*
+       (``review:constraint_budget``).
+   * - R3-4
+     - medium
+     - ``setup_falling`` on a footless input pairs the earlier X's fall with
+       the precharge clock's fall one period later, so a clock 100 ps early
+       still shows slack near the period.
+     - The fall is a ``non_seq_setup_falling`` arc, checked within the
+       cycle, or a zero-cycle multicycle setting on those pins. The form is
+       proven in OpenSTA on a netlist of the chain's shape: moving the clock
+       edge 50 ps the wrong way must turn the slack negative.
+     - The OpenSTA proof case and the block's STA. *Not built yet*
+       (``review:footless_fall_constraint``).
+   * - R3-5
+     - medium
+     - A constraint bisected until ``dyn`` falls below 90 % of the supply is
+       padded by an estimated 60 to 90 ps. The cell then still works 30 %
+       short of the value, where signoff's arcs check wants it disturbed.
+     - Constraints are bisected with X as the judge, correct while within
+       10 % of its rail. The margin of ``dyn`` stays our own bench row.
+     - Signoff's arcs check on each constraint. *Not built yet*
+       (``review:constraint_judged_on_x``).
+
+Cross-check of the charge-sharing bench
+---------------------------------------
+
+``scripts/bench/charge_division.tcl`` adds up the capacitance of ``dyn``,
+``n1`` and ``n2`` from the extracted netlist: its wire capacitors, and each
+device's junctions, overlaps and gate oxide from the zero-bias figures of the
+kit's tt model cards, with half of every conducting channel on each of its
+ends. The drop it predicts is dyn's share of the charge that the emptied
+nodes take, starting from the levels that the bench measured just before A
+rises. ``make crosscheck`` runs it at tt on a copy of the keeper cell with
+the keeper fault applied, and fails if the bench's drop is more than 1.5
+times off either way.
+
+In the ``make`` run of 2026-12-20 the calculation gave 5.22 fF on ``dyn``,
+1.80 fF on ``n1`` and 1.39 fF on ``n2``, and a drop of 0.872 V. The bench
+measured 0.800 V, a ratio of 0.92. The keeper cell itself is not held to it.
+A separate run of the script on the keeper cell's own extracted netlist and
+tt output (``run_deck.tcl``, 2026-12-20) gave a measured drop of 0.391 V
+against 0.665 V calculated, because the keeper feeds ``dyn`` while the charge
+is shared, and a charge division leaves that current out.

@@ -49,6 +49,9 @@ proc check_layout_text {layout} {
                 if {![regexp {^<< [A-Za-z0-9_]+ >>$} $line]} {
                     return "line $number_of_line is not a layer heading: $line"
                 }
+                if {[regexp {^<< error_[a-z]+ >>$} $line]} {
+                    return "line $number_of_line holds Magic's saved DRC markers: $line"
+                }
             }
             rect {
                 if {![regexp $rect $line]} {

@@ -2,15 +2,6 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1797782206
-<< error_p >>
-rect 113 920 166 1004
-rect 196 920 249 1004
-rect -38 261 590 827
-rect 27 47 123 177
-rect 153 47 215 177
-rect 245 47 307 177
-rect 337 47 399 177
-rect 429 47 482 177
 << nwell >>
 rect -38 261 590 827
 << pwell >>

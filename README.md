@@ -57,6 +57,36 @@ small, which keeps charge sharing down.
 Inputs must not fall while CLK is high. The Verilog model drives X unknown from
 such a fall until CLK falls, because the cell itself keeps X high after it.
 
+### Charge sharing
+
+`benches/charge_sharing_keeper.sp` follows the lesson "Dynamic Logic and
+Domino" (Charge Sharing and the Keeper). The first evaluate, with A = 0 and
+B = C = 1, empties `n1` and `n2` through the foot. In the second, B = 1 and
+C = 0, and A rises 0.3 ns after CLK, which shares the charge of `dyn` with the
+emptied nodes. CLK then stays high for 20 ns, and the figures are taken over
+that window. Every edge is 50 ps from 20 % to 80 %, and X drives 5 fF.
+
+| figure | tt | ss | no keeper, tt | no keeper, ss | bound |
+|---|---|---|---|---|---|
+| `out_peak_pct`, highest X (% of vdd) | 0.23 | 0.23 | 0.11 | 0.25 | at most 50 |
+| `dyn_min_v`, lowest `dyn` (V) | 1.430 | 1.280 | 1.092 | 0.965 | |
+| `dyn_end_pct`, `dyn` at the end (% of vdd) | 99.99 | 99.99 | 60.67 | 60.29 | at least 90 |
+| `emptied_v`, higher of `n1` and `n2` as A rises (V) | -0.382 | -0.314 | -0.381 | -0.314 | at most 0.1 |
+
+The keeper's figures are signoff's spec check in the `make` run of
+2026-12-20. The keeperless ones come from `make crosscheck` in the same run,
+on a copy with `tests/faults/remove_keeper.patch` applied. X stays low in
+both cells, because the inverter trips near 0.8 V, so the keeper's job is
+judged on `dyn` at the end of the window. Signoff's faults check plants the
+same patch and finds it caught by `charge_sharing_keeper_recovery`.
+`emptied_v` is below ground because C turns off during precharge and its
+gate overlap and channel charge pull the floating `n1` and `n2` down.
+
+`make crosscheck` also holds the bench to a charge division worked out from
+the extracted netlist (`scripts/bench/charge_division.tcl`, see the design
+review). It runs on the keeperless copy, because the keeper feeds `dyn`
+while the charge is shared and the division leaves that out.
+
 ## Tools
 
 The flow uses Magic (views and extraction), Netgen, KLayout, ngspice 45 with
@@ -75,10 +105,14 @@ met yet, and every part of the plan not built yet, are listed in
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, then runs `signoff run signoff/kolm.toml` whole |
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, runs the charge-division cross-check, then runs `signoff run signoff/kolm.toml` whole |
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change.
+Layouts are saved from Magic with its DRC turned off (`drc off` before
+`save`). Otherwise Magic can store the errors its DRC found as `error_p`
+rectangles in the file, and no kit layout carries them. The views script
+refuses a layout that holds them.
 `make review` runs the short decks in `benches/review/` that test cases of the
 design review, each in its own folder under `build/review/`, and prints their
 figures. They gate nothing.
@@ -92,7 +126,10 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `cells/CELL/` | layout (`.mag`), schematic (`.spice`) and Verilog model (`.v`) |
 | `lef/` | the site and each cell's generated LEF |
 | `scripts/magic/` | Magic batch scripts that write the views |
+| `scripts/bench/` | the deck runner and the charge-division cross-check |
+| `benches/` | ngspice decks that signoff runs, such as the charge-sharing bench |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `benches/review/` | short ngspice decks behind the design review's findings |
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
+| `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
