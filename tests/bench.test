@@ -97,27 +97,27 @@ test bench-netlist-no-node {a netlist without n2} -body {
 
 # bench output
 test bench-figures {the four figures are read from an ngspice log} -body {
-    charge_division::read_figures [file join $bench_cases bench.log]
+    charge_division::read_figures [file join $bench_cases bench.out]
 } -result {dyn_before 1.8 n1_at_a 0.0 n2_at_a 0.0 dyn_first_drop_v 0.9}
 
 test bench-figures-missing {a log without the drop} -body {
-    charge_division::read_figures [file join $bench_cases no_drop.log]
+    charge_division::read_figures [file join $bench_cases no_drop.out]
 } -returnCodes error -match glob -result "*has no figure dyn_first_drop_v"
 
 test bench-figures-empty {an empty value, as a failed measure prints} -body {
-    charge_division::read_figures [file join $bench_cases empty_value.log]
+    charge_division::read_figures [file join $bench_cases empty_value.out]
 } -returnCodes error -match glob -result "*dyn_before as \"\", not a number"
 
 test bench-figures-nan {a value that is not a number} -body {
-    charge_division::read_figures [file join $bench_cases not_a_number.log]
+    charge_division::read_figures [file join $bench_cases not_a_number.out]
 } -returnCodes error -match glob -result "*n2_at_a as \"nan\", not a number"
 
 test bench-figures-twice {a figure given twice} -body {
-    charge_division::read_figures [file join $bench_cases twice.log]
+    charge_division::read_figures [file join $bench_cases twice.out]
 } -returnCodes error -match glob -result "*gives dyn_before twice"
 
 test bench-figures-no-log {a missing log} -body {
-    charge_division::read_figures [file join $bench_cases nosuch.log]
+    charge_division::read_figures [file join $bench_cases nosuch.out]
 } -returnCodes error -match glob -result "no bench output *"
 
 # limits of the comparison
@@ -162,19 +162,19 @@ proc charge_division_command {netlist log} {
 }
 
 test bench-command-pass {the command passes a drop near the calculation} -body {
-    lindex [charge_division_command stack.spice bench.log] 0
+    lindex [charge_division_command stack.spice bench.out] 0
 } -result 0
 
 test bench-command-double {the command fails a drop twice too large} -body {
-    charge_division_command stack.spice double_drop.log
+    charge_division_command stack.spice double_drop.out
 } -match glob -result {1 *more than 1.5 times off*}
 
 test bench-command-garbled {the command fails on a garbled netlist} -body {
-    charge_division_command bad_number.spice bench.log
+    charge_division_command bad_number.spice bench.out
 } -match glob -result {1 *not a number*}
 
 test bench-command-missing {the command fails on a missing netlist} -body {
-    charge_division_command nosuch.spice bench.log
+    charge_division_command nosuch.spice bench.out
 } -match glob -result {1 *no netlist*}
 
 # deck runner, each case one ngspice run
