@@ -16,7 +16,7 @@ proc near {value expected} {
     expr {abs($value - $expected) < 1e-9}
 }
 
-# Node capacitances of tests/cases/bench/stack.spice, summed by hand from the
+# Node capacitances of tests/cases/bench/stack.spice, written out term by term from the
 # nfet_01v8 figures: oxide 8.325, overlap 0.2463, area 1.35, perimeter 0.0367
 # and gate edge 0.2382. X0 (A = 1) conducts and X1 (B = 0) does not.
 set hand_dyn [expr {1.0 + 0.1 + (1.35 * 0.1 + 0.0367 * 1 + 0.2382 * 1) + 0.2463 + 8.325 * 0.15 / 2}]

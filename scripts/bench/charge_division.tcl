@@ -57,23 +57,25 @@ proc charge_division::read_netlist {path} {
     variable devices
     set text [read_input $path netlist]
 
-    # join continuation lines
+    # join continuation lines, keeping each statement's first line number
     set lines {}
+    set numbers {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
         set line [string trim $line]
         if {[string match "+*" $line] && [llength $lines] > 0} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
             lappend lines $line
+            lappend numbers $number
         }
     }
 
     set state before
     set transistors {}
     set capacitors {}
-    set number 0
-    foreach line $lines {
-        incr number
+    foreach line $lines number $numbers {
         if {$line eq "" || [string match "\\**" $line]} {
             continue
         }

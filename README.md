@@ -26,9 +26,10 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 | `kolm__and3_domino_keeper_1` | footed domino, PMOS keeper | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
 
 Size and area are the figures that signoff 1.6c reported for the drawn layout
-(lef check and `area_um2`) in the `make` run of 2026-12-20. The layout has not
-changed since commit dd35f33, which added it. The other five cells are not drawn yet and are listed in
-`signoff/pending`.
+(lef check and `area_um2`) in the `make` run of 2026-12-20. The drawn shapes
+have not changed since commit dd35f33, which added them. Only Magic's saved
+DRC markers have been dropped from the file since. The other five cells are
+not drawn yet and are listed in `signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
 example `A B C CLK VGND VNB VPB VPWR X`.
