@@ -1,6 +1,6 @@
 # kolm AND3 library: views, extraction and signoff
 
-CELLS    := kolm__and3_domino_keeper_1
+CELLS    := kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_static_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -39,25 +39,36 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice signoff/kolm.toml
 	signoff extract signoff/kolm.toml $*
 
-# The charge division leaves out the keeper's current, which takes back a
-# large part of the drop, so the bench is held to it at tt on a copy of the
-# keeper cell with the keeper fault applied. The same copy is run at ss for
-# the record.
-crosscheck: $(KEEPERLESS)/charge_division.txt
+# Copies of the project with a fault applied, run through their cell's
+# charge-sharing bench at tt and ss for the record. Each fault names its cell
+# and bench.
+FAULT_CELL_remove_keeper              := kolm__and3_domino_keeper_1
+FAULT_BENCH_remove_keeper             := charge_sharing_keeper
+FAULT_CELL_remove_inner_precharge     := kolm__and3_domino_inner_precharge_1
+FAULT_BENCH_remove_inner_precharge    := charge_sharing_inner_precharge
 
-$(KEEPERLESS)/charge_division.txt: tests/faults/remove_keeper.patch benches/charge_sharing_keeper.sp \
-		scripts/bench/run_deck.tcl scripts/bench/charge_division.tcl signoff/kolm.toml \
-		$(wildcard cells/kolm__and3_domino_keeper_1/*)
-	rm -rf $(KEEPERLESS)
-	mkdir -p $(KEEPERLESS)/project
-	cp -r cells signoff lef $(KEEPERLESS)/project/
-	patch -s -d $(KEEPERLESS)/project -p1 < tests/faults/remove_keeper.patch
-	cd $(KEEPERLESS)/project && signoff extract signoff/kolm.toml kolm__and3_domino_keeper_1 > extract.txt
+build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_footed.inc \
+		scripts/bench/run_deck.tcl signoff/kolm.toml $$(wildcard cells/$$(FAULT_CELL_$$*)/*) \
+		benches/$$(FAULT_BENCH_$$*).sp
+	rm -rf $(@D)
+	mkdir -p $(@D)/project
+	cp -r cells signoff lef $(@D)/project/
+	patch -s -d $(@D)/project -p1 < $<
+	cd $(@D)/project && signoff extract signoff/kolm.toml $(FAULT_CELL_$*) > extract.txt
 	for corner in tt ss; do \
-		$(TCLSH) scripts/bench/run_deck.tcl $$corner $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
-			benches/charge_sharing_keeper.sp $(KEEPERLESS)/$$corner || exit 1; \
-		echo "== keeperless copy at $$corner"; grep -E '^[a-z_]+_(pct|v) += ' $(KEEPERLESS)/$$corner/run.log; \
-	done
+		$(TCLSH) scripts/bench/run_deck.tcl $$corner $(@D)/project/build/extracted/$(FAULT_CELL_$*).spice \
+			benches/$(FAULT_BENCH_$*).sp $(@D)/$$corner || exit 1; \
+		echo "== $* at $$corner"; grep -E '^[a-z_]+_(pct|v) += ' $(@D)/$$corner/run.log; \
+	done > $@.part
+	mv $@.part $@
+	cat $@
+
+# The charge division leaves out the keeper's current, which takes back a
+# large part of the drop, so the bench is held to it at tt on the keeperless
+# copy.
+crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt
+
+$(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
 		$(KEEPERLESS)/tt/run.log > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@

@@ -61,8 +61,17 @@ drawn cells, its last column gives our figures and names the run.
        judged on X could never fail.
      - Binding row ``charge_sharing_inner_precharge_droop``: the lowest
        ``dyn`` must stay at or above 90 % of the supply.
-     - Charge-sharing bench of the inner precharge cell, with and without the
-       patch. *Not built yet.*
+     - ``benches/charge_sharing_inner_precharge.sp`` at tt and ss on the
+       extracted netlist, and the fault
+       ``tests/faults/remove_inner_precharge.patch`` in signoff's faults
+       check. In the ``make`` run of 2026-12-20 the lowest ``dyn`` was
+       100.00 % of the supply at tt and ss with the inner precharge. Without
+       it, ``dyn`` fell to 73.3 % (1.32 V, tt) and 74.2 % (1.19 V, ss), so
+       the fault is caught by ``charge_sharing_inner_precharge_droop``. As
+       the review found, the weak keeper restored ``dyn`` to 99.98 % (tt)
+       and 99.95 % (ss) by the end of the window and X stayed below 0.1 % of
+       the supply, so neither the recovery nor the output row sees the
+       fault.
    * - DR-4
      - medium
      - Emptying ``n1`` and ``n2`` with A = B = C = 1 lets A fall after CLK
@@ -300,3 +309,10 @@ A separate run of the script on the keeper cell's own extracted netlist and
 tt output (``run_deck.tcl``, 2026-12-20) gave a measured drop of 0.391 V
 against 0.665 V calculated, because the keeper feeds ``dyn`` while the charge
 is shared, and a charge division leaves that current out.
+
+The same holds for the inner precharge cell with its inner precharge fault.
+On that copy's extracted netlist and tt output (``run_deck.tcl`` and the
+script, 2026-12-20, not part of ``make``) the bench's drop was 0.519 V
+against 0.940 V calculated, a ratio of 0.55. With the keeper and its limiter
+also deleted from the netlist, the bench gave 0.981 V against 1.005 V, a
+ratio of 0.98, which shows that the gap is the keeper's current again.

@@ -200,6 +200,20 @@ test bench-run-unknown-cell {an instance of a missing cell is an error} -body {
     run_deck::run $folder
 } -returnCodes error -match glob -result "*ngspice*"
 
+test bench-run-root {$ROOT in a deck is the project root} -body {
+    set folder [make_scratch run_deck]
+    run_deck::write tt [file join $bench_cases divider.spice] [file join $bench_cases included.sp] $folder $project_root
+    set log [read_text [run_deck::run $folder]]
+    regexp -line {^half_v = (\S+)} $log -> half
+    format %.3f $half
+} -result 0.900
+
+test bench-run-missing-include {an include that is not there is an error} -body {
+    set folder [make_scratch run_deck]
+    run_deck::write tt [file join $bench_cases divider.spice] [file join $bench_cases missing_include.sp] $folder $project_root
+    run_deck::run $folder
+} -returnCodes error -match glob -result "ngspice *"
+
 test bench-run-unknown-corner {an unknown corner} -body {
     run_deck::write ff [file join $bench_cases divider.spice] [file join $bench_cases divider.sp] [make_scratch run_deck]
 } -returnCodes error -result "unknown corner ff"

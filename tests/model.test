@@ -1,10 +1,15 @@
-# Verilog model of kolm__and3_domino_keeper_1 under iverilog
+# Verilog models of the footed domino cells under iverilog
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-set model [file join $project_root cells $cell $cell.v]
-set testbench [file join $cases_dir model keeper_tb.v]
+set domino_cells {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1}
+set testbench [file join $cases_dir model domino_tb.v]
 set vectors {000 001 010 011 100 101 110 111}
+
+proc model_of {cell} {
+    global project_root
+    file join $project_root cells $cell $cell.v
+}
 
 # Both simulator steps raise an error on any failure, so a testbench that
 # cannot be built or run fails every test that reads its samples.
@@ -47,66 +52,82 @@ proc parse_samples {log} {
     return $samples
 }
 
-proc sample {group step} {
-    global samples model testbench
-    if {![info exists samples]} {
-        set image [compile_model [file join [make_scratch model] keeper_tb.vvp] [list $model $testbench]]
-        set samples [parse_samples [simulate $image]]
+proc sample {cell group step} {
+    global samples testbench
+    if {![info exists samples($cell)]} {
+        set image [file join [make_scratch model] $cell.vvp]
+        compile_model $image [list [model_of $cell] $testbench] -DCELL=$cell
+        set samples($cell) [parse_samples [simulate $image]]
     }
-    if {![dict exists $samples "$group $step"]} {
+    if {![dict exists $samples($cell) "$group $step"]} {
         error "no sample for $group $step"
     }
-    return [dict get $samples "$group $step"]
+    return [dict get $samples($cell) "$group $step"]
 }
 
-proc samples_of {group steps} {
-    lmap step $steps {sample $group $step}
+proc samples_of {cell group steps} {
+    lmap step $steps {sample $cell $group $step}
 }
 
-# every input vector
-test model-vectors-precharge {X is low while CLK is low} -body {
-    lmap vector $vectors {sample vector_$vector precharge}
-} -result {0 0 0 0 0 0 0 0}
+foreach cell $domino_cells {
+    # every input vector
+    test model-$cell-vectors-precharge {X is low while CLK is low} -body {
+        lmap vector $vectors {sample $cell vector_$vector precharge}
+    } -result {0 0 0 0 0 0 0 0}
 
-test model-vectors-evaluate {X is A&B&C once CLK rises} -body {
-    lmap vector $vectors {sample vector_$vector evaluate}
+    test model-$cell-vectors-evaluate {X is A&B&C once CLK rises} -body {
+        lmap vector $vectors {sample $cell vector_$vector evaluate}
+    } -result {0 0 0 0 0 0 0 1}
+
+    test model-$cell-vectors-clock-fall {X returns low when CLK falls} -body {
+        lmap vector $vectors {sample $cell vector_$vector clock_fall}
+    } -result {0 0 0 0 0 0 0 0}
+
+    # input changes while CLK is high
+    test model-$cell-rise-in-evaluate {an input rising during evaluate raises X} -body {
+        samples_of $cell rise {before after precharge}
+    } -result {0 1 0}
+
+    test model-$cell-fall-in-evaluate {an input falling during evaluate makes X unknown until CLK falls} -body {
+        samples_of $cell fall {before after restored precharge}
+    } -result {1 x x 0}
+
+    test model-$cell-fall-next-cycle {the cycle after the fall is normal} -body {
+        samples_of $cell next {evaluate precharge}
+    } -result {1 0}
+
+    # input changes while CLK is low
+    test model-$cell-fall-in-precharge {an input falling during precharge changes nothing} -body {
+        samples_of $cell quiet {set fell rose evaluate evaluate_low precharge}
+    } -result {0 0 0 1 0 0}
+
+    test model-$cell-power-pins {the model compiles with USE_POWER_PINS} -body {
+        set image [file join [make_scratch model] power_pins.vvp]
+        file tail [compile_model $image [list [model_of $cell]] -DUSE_POWER_PINS]
+    } -result power_pins.vvp
+}
+
+# static cell
+test model-static-vectors {X is A&B&C} -body {
+    set image [compile_model [file join [make_scratch model] static.vvp] \
+        [list [model_of kolm__and3_static_1] [file join $cases_dir model static_tb.v]]]
+    set static_samples [parse_samples [simulate $image]]
+    lmap vector $vectors {dict get $static_samples "vector_$vector static"}
 } -result {0 0 0 0 0 0 0 1}
 
-test model-vectors-clock-fall {X returns low when CLK falls} -body {
-    lmap vector $vectors {sample vector_$vector clock_fall}
-} -result {0 0 0 0 0 0 0 0}
-
-# input changes while CLK is high
-test model-rise-in-evaluate {an input rising during evaluate raises X} -body {
-    samples_of rise {before after precharge}
-} -result {0 1 0}
-
-test model-fall-in-evaluate {an input falling during evaluate makes X unknown until CLK falls} -body {
-    samples_of fall {before after restored precharge}
-} -result {1 x x 0}
-
-test model-fall-next-cycle {the cycle after the fall is normal} -body {
-    samples_of next {evaluate precharge}
-} -result {1 0}
-
-# input changes while CLK is low
-test model-fall-in-precharge {an input falling during precharge changes nothing} -body {
-    samples_of quiet {set fell rose evaluate evaluate_low precharge}
-} -result {0 0 0 1 0 0}
+test model-static-power-pins {the static model compiles with USE_POWER_PINS} -body {
+    set image [file join [make_scratch model] static_power_pins.vvp]
+    file tail [compile_model $image [list [model_of kolm__and3_static_1]] -DUSE_POWER_PINS]
+} -result static_power_pins.vvp
 
 # harness
 test model-compile-missing-file {a missing model file is a compile error} -body {
     set image [file join [make_scratch model] missing.vvp]
-    compile_model $image [list [file join $project_root cells $cell no_such_model.v] $testbench]
+    compile_model $image [list [file join $project_root cells no_such_model.v] $testbench] -DCELL=no_such_model
 } -returnCodes error -match glob -result {iverilog failed: *no_such_model.v*}
 
-test model-power-pins {the model compiles with USE_POWER_PINS} -body {
-    set image [file join [make_scratch model] power_pins.vvp]
-    file tail [compile_model $image [list $model] -DUSE_POWER_PINS]
-} -result power_pins.vvp
-
 test model-missing-sample {a sample the testbench never printed is an error} -body {
-    sample vector_000 never
+    sample kolm__and3_domino_keeper_1 vector_000 never
 } -returnCodes error -result {no sample for vector_000 never}
 
 test model-unparsed-sample {a malformed sample line is an error} -body {

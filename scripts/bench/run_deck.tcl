@@ -4,7 +4,9 @@
 #
 # Writes FOLDER/run.sp (the deck's title, the kit's models at the corner, the
 # corner's temperature and vdd, the netlist, then the rest of the deck) and
-# FOLDER/run.log. Exits 1 when ngspice fails or reports an error.
+# FOLDER/run.log. $ROOT in the deck becomes the project root, as signoff does,
+# which is the current folder when run from the command line. Exits 1 when
+# ngspice fails or reports an error.
 
 package require Tcl 8.6
 
@@ -15,7 +17,7 @@ namespace eval run_deck {
     }
 }
 
-proc run_deck::write {corner netlist deck folder} {
+proc run_deck::write {corner netlist deck folder {root ""}} {
     variable corners
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner"
@@ -34,8 +36,11 @@ proc run_deck::write {corner netlist deck folder} {
         error "no models $models"
     }
 
+    if {$root eq ""} {
+        set root [pwd]
+    }
     set channel [open $deck r]
-    set lines [split [read $channel] \n]
+    set lines [split [string map [list {$ROOT} [file normalize $root]] [read $channel]] \n]
     close $channel
     set settings [dict get $corners $corner]
 

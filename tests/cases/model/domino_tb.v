@@ -1,13 +1,14 @@
-// Testbench for the kolm__and3_domino_keeper_1 model. Each sample line reads
-// "sample GROUP STEP X" and tests/model.test checks the values.
+// Testbench for the footed domino models, built with CELL defined as the
+// model's name. Each sample line reads "sample GROUP STEP X" and
+// tests/model.test checks the values.
 
 `timescale 1ns / 1ps
-module keeper_tb;
+module domino_tb;
     reg a, b, c, clk;
     wire x;
     integer vector;
 
-    kolm__and3_domino_keeper_1 dut (
+    `CELL dut (
         .X(x),
         .A(a),
         .B(b),

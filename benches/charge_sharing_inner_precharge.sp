@@ -1,0 +1,9 @@
+kolm charge sharing, inner precharge domino AND3
+* Signoff supplies the models, the corner's temperature, vdd and the extracted cell.
+
+Vpwr vpwr 0 {vdd}
+Xdut a b c clk 0 0 vpwr vpwr x kolm__and3_domino_inner_precharge_1
+
+.include $ROOT/benches/charge_sharing_footed.inc
+
+.end

@@ -24,12 +24,13 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 | cell | topology | pins | function | size (um) | area (um2) |
 |---|---|---|---|---|---|
 | `kolm__and3_domino_keeper_1` | footed domino, PMOS keeper | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
+| `kolm__and3_domino_inner_precharge_1` | footed domino, inner nodes precharged, weak keeper | A B C CLK X | X = CLK & A & B & C | 3.68 x 5.44 | 20.019 |
+| `kolm__and3_static_1` | static NAND3 and inverter (reference) | A B C X | X = A & B & C | 1.84 x 5.44 | 10.010 |
 
-Size and area are the figures that signoff 1.6c reported for the drawn layout
-(lef check and `area_um2`) in the `make` run of 2026-12-20. The drawn shapes
-have not changed since commit dd35f33, which added them. Only Magic's saved
-DRC markers have been dropped from the file since. The other five cells are
-not drawn yet and are listed in `signoff/pending`.
+Size and area are the figures that signoff 1.6c reported for the drawn
+layouts (lef check and `area_um2`) in the `make` run of 2026-12-20 that also
+gave the charge-sharing figures below. The footless, CPL and GDI cells are not
+drawn yet and are listed in `signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
 example `A B C CLK VGND VNB VPB VPWR X`.
@@ -58,30 +59,104 @@ small, which keeps charge sharing down.
 Inputs must not fall while CLK is high. The Verilog model drives X unknown from
 such a fall until CLK falls, because the cell itself keeps X high after it.
 
+### Footed domino with inner-node precharge
+
+This cell is the keeper cell with two more PMOS on CLK, which precharge `n1`
+and `n2` together with `dyn`. An evaluate that leaves the stack open part way
+then finds the inner nodes full, so there is no charge to share when the last
+input rises. `n3` is not precharged, because the foot holds it low through
+every evaluate.
+
+The keeper only has to hold `dyn` against leakage while the clock is stopped
+high. A minimum PMOS on X in series with a long PMOS whose gate is tied to
+VGND keeps it weak. A single long keeper would be as weak but would load X
+with its gate, 0.84 um2 of oxide or about 6.9 fF at L 2 um.
+
+| device | type | W x L (um) |
+|---|---|---|
+| precharge of `dyn` (gate CLK) | pfet_01v8_hvt | 0.64 x 0.15 |
+| precharge of `n1` and of `n2` (gate CLK) | pfet_01v8_hvt | 0.42 x 0.15 each |
+| keeper (gate X) | pfet_01v8_hvt | 0.42 x 0.15 |
+| keeper limiter (gate VGND) | pfet_01v8_hvt | 0.42 x 1.6 |
+| stack A, B, C and foot | nfet_01v8 | 0.65 x 0.15 |
+| inverter PMOS | pfet_01v8_hvt | 1.26 x 0.15 (two fingers of 0.63) |
+| inverter NMOS | nfet_01v8 | 0.42 x 0.15 |
+
+The cell is eight sites wide against six for the keeper cell. `n1` and `n2`
+need contacts in the stack, and their li1 runs up to the precharge PMOS on
+the tracks between the input pins, so the stack devices sit two tracks apart.
+
+### Static reference
+
+The static cell is a NAND3 (series NMOS, parallel PMOS) driving an inverter,
+sized for a drive close to the kit's `sky130_fd_sc_hd__and3_1`. The NAND3
+stack is in the lower p-row, with A next to the output node `nand`. The input
+polys run straight up to the NAND3 PMOS, which sit under the VPWR rail.
+The inverter PMOS is above the rail and its NMOS is in the upper p-row.
+
+| device | type | W x L (um) |
+|---|---|---|
+| NAND3 stack A, B, C | nfet_01v8 | 0.65 x 0.15 |
+| NAND3 pull-ups A, B, C | pfet_01v8_hvt | 0.42 x 0.15 |
+| inverter PMOS | pfet_01v8_hvt | 1.0 x 0.15 (two fingers of 0.5) |
+| inverter NMOS | nfet_01v8 | 0.65 x 0.15 |
+
 ### Charge sharing
 
-`benches/charge_sharing_keeper.sp` follows the lesson "Dynamic Logic and
-Domino" (Charge Sharing and the Keeper). The first evaluate, with A = 0 and
-B = C = 1, empties `n1` and `n2` through the foot. In the second, B = 1 and
-C = 0, and A rises 0.3 ns after CLK, which shares the charge of `dyn` with the
-emptied nodes. CLK then stays high for 20 ns, and the figures are taken over
-that window. Every edge is 50 ps from 20 % to 80 %, and X drives 5 fF.
+Both footed domino cells run the same charge-sharing test, which follows the
+lesson "Dynamic Logic and Domino" (Charge Sharing and the Keeper). The
+stimulus, load and figures are in `benches/charge_sharing_footed.inc`, and
+each cell's deck (`benches/charge_sharing_keeper.sp`,
+`benches/charge_sharing_inner_precharge.sp`) gives only the supply and the
+cell. The first evaluate, with A = 0 and B = C = 1, empties `n1` and `n2`
+through the foot. In the second, B = 1 and C = 0, and A rises 0.3 ns after
+CLK, which shares the charge of `dyn` with the emptied nodes. CLK then stays
+high for 20 ns, and the figures are taken over that window. Every edge is
+50 ps from 20 % to 80 %, and X drives 5 fF.
 
-| figure | tt | ss | no keeper, tt | no keeper, ss | bound |
-|---|---|---|---|---|---|
-| `out_peak_pct`, highest X (% of vdd) | 0.23 | 0.23 | 0.11 | 0.25 | at most 50 |
-| `dyn_min_v`, lowest `dyn` (V) | 1.430 | 1.280 | 1.092 | 0.965 | |
-| `dyn_end_pct`, `dyn` at the end (% of vdd) | 99.99 | 99.99 | 60.67 | 60.29 | at least 90 |
-| `emptied_v`, higher of `n1` and `n2` as A rises (V) | -0.382 | -0.314 | -0.381 | -0.314 | at most 0.1 |
+| figure | bound |
+|---|---|
+| `out_peak_pct`, highest X (% of vdd) | at most 50 |
+| `dyn_min_pct`, lowest `dyn` (% of vdd) | at least 90 for the inner precharge cell |
+| `dyn_end_pct`, `dyn` at the end of the window (% of vdd) | at least 90 |
+| `emptied_v`, higher of `n1` and `n2` as A rises (V) | at most 0.1 for the keeper cell |
 
-The keeper's figures are signoff's spec check in the `make` run of
-2026-12-20. The keeperless ones come from `make crosscheck` in the same run,
-on a copy with `tests/faults/remove_keeper.patch` applied. X stays low in
-both cells, because the inverter trips near 0.8 V, so the keeper's job is
-judged on `dyn` at the end of the window. Signoff's faults check plants the
-same patch and finds it caught by `charge_sharing_keeper_recovery`.
-`emptied_v` is below ground because C turns off during precharge and its
-gate overlap and channel charge pull the floating `n1` and `n2` down.
+Keeper cell, and a copy with its keeper removed:
+
+| figure | tt | ss | no keeper, tt | no keeper, ss |
+|---|---|---|---|---|
+| `out_peak_pct` | 0.23 | 0.23 | 0.11 | 0.25 |
+| `dyn_min_v` (V) | 1.430 | 1.280 | 1.092 | 0.965 |
+| `dyn_min_pct` | 79.45 | 79.99 | 60.67 | 60.29 |
+| `dyn_end_pct` | 99.99 | 99.99 | 60.67 | 60.29 |
+| `emptied_v` (V) | -0.382 | -0.314 | -0.381 | -0.314 |
+
+Inner precharge cell, and a copy with its inner precharge PMOS removed:
+
+| figure | tt | ss | no inner precharge, tt | no inner precharge, ss |
+|---|---|---|---|---|
+| `out_peak_pct` | 0.04 | 0.06 | 0.05 | 0.05 |
+| `dyn_min_v` (V) | 1.800 | 1.600 | 1.319 | 1.187 |
+| `dyn_min_pct` | 100.00 | 100.00 | 73.30 | 74.21 |
+| `dyn_end_pct` | 100.00 | 100.00 | 99.98 | 99.95 |
+| `emptied_v` (V) | 1.978 | 1.759 | -0.308 | -0.244 |
+
+Each cell's own figures are from signoff's spec check in the `make` run of
+2026-12-20. The columns with a fault are from `make crosscheck` in the same
+run, which applies `tests/faults/remove_keeper.patch` or
+`tests/faults/remove_inner_precharge.patch` to a copy. Signoff's faults check
+plants the same patches and finds the first caught by
+`charge_sharing_keeper_recovery` and the second by
+`charge_sharing_inner_precharge_droop`.
+
+X stays low in every run, because the inverter trips near 0.8 V, so the
+keeper's job is judged on `dyn` at the end of the window. `emptied_v` is
+below ground when `n1` and `n2` were emptied, because C turns off during
+precharge and its gate overlap and channel charge pull the floating nodes
+down. In the inner precharge cell they are above the supply when A rises,
+because CLK rising couples them up through the precharge PMOS. Its weak keeper
+still restores `dyn` within the window once the inner precharge is removed,
+so that fault shows only in the droop.
 
 `make crosscheck` also holds the bench to a charge division worked out from
 the extracted netlist (`scripts/bench/charge_division.tcl`, see the design
@@ -106,7 +181,7 @@ met yet, and every part of the plan not built yet, are listed in
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, runs the charge-division cross-check, then runs `signoff run signoff/kolm.toml` whole |
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change.
