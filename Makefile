@@ -1,6 +1,6 @@
 # kolm AND3 library: views, extraction and signoff
 
-CELLS    := kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_static_1
+CELLS    := kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_domino_footless_1 kolm__and3_static_1
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -47,7 +47,7 @@ FAULT_BENCH_remove_keeper             := charge_sharing_keeper
 FAULT_CELL_remove_inner_precharge     := kolm__and3_domino_inner_precharge_1
 FAULT_BENCH_remove_inner_precharge    := charge_sharing_inner_precharge
 
-build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_footed.inc \
+build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_footed.inc benches/charge_sharing_figures.inc \
 		scripts/bench/run_deck.tcl signoff/kolm.toml $$(wildcard cells/$$(FAULT_CELL_$$*)/*) \
 		benches/$$(FAULT_BENCH_$$*).sp
 	rm -rf $(@D)
@@ -66,11 +66,29 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # The charge division leaves out the keeper's current, which takes back a
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
-crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt
+crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
+	build/crosscheck/footless_chain/contention.txt
 
-$(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl
+$(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
 		$(KEEPERLESS)/tt/run.log > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# The footless chain's contention charge is held at tt to the inputs-high
+# current times the overlap.
+CHAIN_CELLS := build/extracted/kolm__and3_domino_keeper_1.spice build/extracted/kolm__and3_domino_footless_1.spice
+
+build/crosscheck/footless_chain/contention.txt: $(CHAIN_CELLS) benches/footless_chain.sp benches/footless_inputs_high.sp \
+		scripts/bench/run_deck.tcl scripts/bench/figures.tcl scripts/bench/contention_check.tcl
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cat $(CHAIN_CELLS) > $(@D)/cells.spice
+	$(TCLSH) scripts/bench/run_deck.tcl tt $(@D)/cells.spice benches/footless_chain.sp $(@D)/chain_tt
+	$(TCLSH) scripts/bench/run_deck.tcl tt build/extracted/kolm__and3_domino_footless_1.spice \
+		benches/footless_inputs_high.sp $(@D)/inputs_high_tt
+	$(TCLSH) scripts/bench/contention_check.tcl $(@D)/chain_tt/run.log $(@D)/inputs_high_tt/run.log > $@.part \
+		|| { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -93,7 +93,10 @@ drawn cells, its last column gives our figures and names the run.
      - Active inputs rise after CLK rises and fall before a footless cell's
        CLK falls. The bench fails on an illegal input.
      - Clock energy bench of the footless cell, compared with C V^2 from its
-       clock pin capacitance. *Not built yet.*
+       clock pin capacitance. *Not built yet.* The fight itself is measured
+       by ``benches/footless_inputs_high.sp``: with every input high and CLK
+       low, ``dyn`` sat at 420 mV and the cell drew 79.6 uA at tt in the
+       ``make`` run of 2026-12-20, close to the review's 81.5 uA.
    * - DR-6
      - medium
      - In ngspice 45, ``reset`` discards an earlier ``alter``, so a sweep
@@ -131,7 +134,19 @@ drawn cells, its last column gives our figures and names the run.
      - Both edge rules hold at every corner, measured against the earlier
        stage's own X, with 40 % of its precharge delay to spare on the falling
        edge. A replica keeper cell is the first choice of delay element.
-     - Footless chain bench at tt and ss. *Not built yet.*
+     - ``benches/footless_chain.sp`` at tt and ss: three keeper cells into a
+       footless cell, whose CLK comes from a replica keeper cell clocked by a
+       second replica, inputs tied high. In the ``make`` run of 2026-12-20
+       the falling edge kept 72.1 % (tt) and 76.3 % (ss) of level 1's
+       precharge delay to spare, against the binding 40 %. One replica alone
+       falls with level 1's X and kept -36.9 % (tt) and -39.5 % (ss), in a
+       run of the same deck with the second replica taken out. The rising
+       edge is missed: the clock reached 90 % 285 ps (tt) and 467 ps (ss)
+       after level 1's X reached 10 %, and the footless cell drew 17.8 fC
+       (tt) and 15.7 fC (ss) meanwhile. Both are stretch rows, and the miss
+       is listed as ``plan:rule:footless_clock_rise``. The level-3 stage and
+       the block's parasitics wait for the block
+       (``review:footless_chain_levels``).
    * - DR-10
      - low
      - 78 arc decks of 49 points meet the 12-minute budget on 2 cores only

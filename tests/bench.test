@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root scripts bench charge_division.tcl]
 source [file join $project_root scripts bench run_deck.tcl]
+source [file join $project_root scripts bench contention_check.tcl]
 
 set bench_cases [file join $cases_dir bench]
 set levels {A 1 B 0}
@@ -146,11 +147,11 @@ test bench-judge-nothing {no calculated drop is an error, not a pass} -body {
 } -returnCodes error -match glob -result "*nothing to compare"
 
 # the command
-proc charge_division_command {netlist log} {
+proc bench_command {name first second} {
     global project_root bench_cases
-    set script [file join $project_root scripts bench charge_division.tcl]
-    set status [catch {exec tclsh $script [file join $bench_cases $netlist] \
-        [file join $bench_cases $log] 2>@1} output options]
+    set script [file join $project_root scripts bench $name.tcl]
+    set status [catch {exec tclsh $script [file join $bench_cases $first] \
+        [file join $bench_cases $second] 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -159,6 +160,10 @@ proc charge_division_command {netlist log} {
         return [list [lindex $code 2] $output]
     }
     return [list 0 $output]
+}
+
+proc charge_division_command {netlist log} {
+    bench_command charge_division $netlist $log
 }
 
 test bench-command-pass {the command passes a drop near the calculation} -body {
@@ -176,6 +181,46 @@ test bench-command-garbled {the command fails on a garbled netlist} -body {
 test bench-command-missing {the command fails on a missing netlist} -body {
     charge_division_command nosuch.spice bench.out
 } -match glob -result {1 *no netlist*}
+
+# contention charge against current times overlap: 100 uA over 100 ps is 10 fC
+test bench-contention-expected {current times overlap} -body {
+    contention_check::expected_fc 100 -100
+} -result 10.0
+
+foreach {charge pass} {15.1 0 14.9 1 6.7 1 6.6 0} {
+    test bench-contention-limit-$charge "a charge of $charge fC against 10 fC" -body {
+        dict get [figures::ratio_within $charge [contention_check::expected_fc 100 -100] \
+            $contention_check::ratio_limit] pass
+    } -result $pass
+}
+
+test bench-contention-no-overlap {a clock that rose first leaves nothing to compare} -body {
+    contention_check::expected_fc 100 25
+} -returnCodes error -match glob -result {*no overlap to compare}
+
+test bench-contention-no-current {a zero inputs-high current is an error} -body {
+    contention_check::expected_fc 0 -100
+} -returnCodes error -match glob -result {*nothing to compare}
+
+test bench-contention-command {the command passes a charge within the limit} -body {
+    bench_command contention_check chain.out inputs_high.out
+} -match glob -result {0 *ratio              = 1.2*agrees*}
+
+test bench-contention-command-no-overlap {the command fails when the clock rose first} -body {
+    bench_command contention_check chain_no_overlap.out inputs_high.out
+} -match glob -result {1 *no overlap*}
+
+test bench-contention-command-garbled {the command fails on a garbled charge} -body {
+    bench_command contention_check chain_garbled.out inputs_high.out
+} -match glob -result {1 *not a number*}
+
+test bench-contention-command-missing-figure {the command fails on a log without the charge} -body {
+    bench_command contention_check chain_no_charge.out inputs_high.out
+} -match glob -result {1 *no figure contention_fc*}
+
+test bench-contention-command-missing-log {the command fails on a missing log} -body {
+    bench_command contention_check chain.out nosuch.out
+} -match glob -result {1 *no bench output*}
 
 # deck runner, each case one ngspice run
 test bench-run-corners {a deck runs at tt and ss with each corner's vdd} -body {

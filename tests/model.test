@@ -107,6 +107,38 @@ foreach cell $domino_cells {
     } -result power_pins.vvp
 }
 
+# footless cell: A, B and C all high while CLK is low is a fight, and X is unknown
+set footless kolm__and3_domino_footless_1
+
+test model-footless-vectors-precharge {X is low while CLK is low, unknown for 111} -body {
+    lmap vector $vectors {sample $footless vector_$vector precharge}
+} -result {0 0 0 0 0 0 0 x}
+
+test model-footless-vectors-evaluate {X is A&B&C once CLK rises} -body {
+    lmap vector $vectors {sample $footless vector_$vector evaluate}
+} -result {0 0 0 0 0 0 0 1}
+
+test model-footless-vectors-clock-fall {X returns low when CLK falls, unless all inputs are still high} -body {
+    lmap vector $vectors {sample $footless vector_$vector clock_fall}
+} -result {0 0 0 0 0 0 0 x}
+
+test model-footless-rise-in-evaluate {an input rising during evaluate raises X} -body {
+    samples_of $footless rise {before after}
+} -result {0 1}
+
+test model-footless-fall-in-evaluate {an input falling during evaluate makes X unknown} -body {
+    samples_of $footless fall {before after restored}
+} -result {1 x x}
+
+test model-footless-inputs-in-precharge {inputs high through precharge make X unknown until one falls} -body {
+    samples_of $footless quiet {set fell rose evaluate evaluate_low precharge}
+} -result {x 0 x 1 0 0}
+
+test model-footless-power-pins {the footless model compiles with USE_POWER_PINS} -body {
+    set image [file join [make_scratch model] footless_power_pins.vvp]
+    file tail [compile_model $image [list [model_of $footless]] -DUSE_POWER_PINS]
+} -result footless_power_pins.vvp
+
 # static cell
 test model-static-vectors {X is A&B&C} -body {
     set image [compile_model [file join [make_scratch model] static.vvp] \

@@ -8,6 +8,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
 namespace eval charge_division {
     # Zero-bias capacitances of the kit's tt model cards (libs.tech/combined,
     # continuous models with the tt parameters): gate oxide from toxe, overlap
@@ -29,33 +31,9 @@ namespace eval charge_division {
     variable ratio_limit 1.5
 }
 
-# Numbers in SPICE form: 1.2e-16, 0.5f, 3p
-proc charge_division::spice_number {text} {
-    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> mantissa suffix]} {
-        error "not a number: \"$text\""
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
-}
-
-proc charge_division::read_input {path description} {
-    if {![file readable $path]} {
-        error "no $description $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Devices and capacitors of the one subcircuit in a netlist. Any line that is
-# not a comment, the subcircuit's bounds, a device or a capacitor is an error.
 proc charge_division::read_netlist {path} {
     variable devices
-    set text [read_input $path netlist]
+    set text [figures::read_input $path netlist]
 
     # join continuation lines, keeping each statement's first line number
     set lines {}
@@ -101,7 +79,7 @@ proc charge_division::read_netlist {path} {
                     if {![regexp {^([A-Za-z]+)=(\S+)$} $pair -> key value]} {
                         error "$path line $number: not a parameter: $pair"
                     }
-                    dict set device [string tolower $key] [spice_number $value]
+                    dict set device [string tolower $key] [figures::spice_number $value]
                 }
                 foreach key {w l ad as pd ps} {
                     if {![dict exists $device $key]} {
@@ -116,7 +94,7 @@ proc charge_division::read_netlist {path} {
                 }
                 lassign $words name first second value
                 lappend capacitors [dict create name $name first $first second $second \
-                    farad [spice_number $value]]
+                    farad [figures::spice_number $value]]
             }
             default {
                 error "$path line $number: unparsed line: $line"
@@ -196,34 +174,9 @@ proc charge_division::predicted_drop {netlist levels start} {
         settled_v $settled drop_v [expr {$v_dyn - $settled}]]
 }
 
-# "name = number" figures from an ngspice log. Each figure the calculation
-# needs must be there once, as a number.
 proc charge_division::read_figures {path} {
     variable figures
-    set text [read_input $path "bench output"]
-
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)} $line -> name value]} {
-            continue
-        }
-        if {$name ni $figures} {
-            continue
-        }
-        if {[dict exists $found $name]} {
-            error "$path gives $name twice"
-        }
-        if {[catch {spice_number $value} number]} {
-            error "$path gives $name as \"$value\", not a number"
-        }
-        dict set found $name $number
-    }
-    foreach name $figures {
-        if {![dict exists $found $name]} {
-            error "$path has no figure $name"
-        }
-    }
-    return $found
+    figures::read_log $path $figures
 }
 
 # Compare the measured drop with the calculated one. Returns a dict with
@@ -233,9 +186,7 @@ proc charge_division::judge {measured calculated} {
     if {$calculated <= 0} {
         error "the calculated drop is $calculated V, so there is nothing to compare"
     }
-    set ratio [expr {$measured / $calculated}]
-    set pass [expr {$ratio >= 1.0 / $ratio_limit && $ratio <= $ratio_limit}]
-    return [dict create ratio $ratio pass $pass]
+    figures::ratio_within $measured $calculated $ratio_limit
 }
 
 proc charge_division::main {arguments} {
@@ -256,17 +207,14 @@ proc charge_division::main {arguments} {
         return 1
     }
 
+    set shown {}
     foreach name {c_dyn_ff c_n1_ff c_n2_ff settled_v drop_v} {
-        puts [format "%-18s = %.4g" hand_$name [dict get $calculation $name]]
+        dict set shown hand_$name [dict get $calculation $name]
     }
-    puts [format "%-18s = %.4g" bench_drop_v [dict get $measured dyn_first_drop_v]]
-    puts [format "%-18s = %.4g" drop_ratio [dict get $verdict ratio]]
-    if {![dict get $verdict pass]} {
-        puts stderr "charge_division: the bench's drop is more than $charge_division::ratio_limit times off the charge division"
-        return 1
-    }
-    puts "charge_division: the bench's drop agrees with the charge division"
-    return 0
+    dict set shown bench_drop_v [dict get $measured dyn_first_drop_v]
+    figures::report charge_division $shown $verdict \
+        "the bench's drop agrees with the charge division" \
+        "the bench's drop is more than $charge_division::ratio_limit times off the charge division"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

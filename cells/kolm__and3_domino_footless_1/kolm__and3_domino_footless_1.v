@@ -1,0 +1,54 @@
+// kolm__and3_domino_footless_1: footless domino AND3 with a keeper.
+// X follows CLK & A & B & C while the inputs rise only during evaluate and are
+// all low before CLK falls. With A, B and C all high while CLK is low, the
+// precharge PMOS fights the stack and X is unknown. An input falling while
+// CLK is high leaves X unknown until CLK falls, as in the footed cells.
+
+`timescale 1ns / 1ps
+`celldefine
+module kolm__and3_domino_footless_1 (
+    X,
+    A,
+    B,
+    C,
+    CLK
+`ifdef USE_POWER_PINS
+    ,
+    VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+    output X;
+    input  A;
+    input  B;
+    input  C;
+    input  CLK;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    reg fell_in_evaluate;
+    initial fell_in_evaluate = 1'b0;
+
+    always @(negedge CLK)
+        fell_in_evaluate = 1'b0;
+
+    always @(negedge A or negedge B or negedge C)
+        if (CLK === 1'b1) begin
+            fell_in_evaluate = 1'b1;
+            $display("%m: input fell while CLK was high at %0t", $time);
+        end
+
+    wire fights = (CLK === 1'b0) && A && B && C;
+
+    always @(posedge fights)
+        $display("%m: A, B and C high while CLK was low at %0t", $time);
+
+    assign X = (fell_in_evaluate || fights) ? 1'bx : (CLK & A & B & C);
+endmodule
+`endcelldefine

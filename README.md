@@ -25,12 +25,13 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 |---|---|---|---|---|---|
 | `kolm__and3_domino_keeper_1` | footed domino, PMOS keeper | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
 | `kolm__and3_domino_inner_precharge_1` | footed domino, inner nodes precharged, weak keeper | A B C CLK X | X = CLK & A & B & C | 3.68 x 5.44 | 20.019 |
+| `kolm__and3_domino_footless_1` | footless domino, PMOS keeper, on a delayed precharge clock | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
 | `kolm__and3_static_1` | static NAND3 and inverter (reference) | A B C X | X = A & B & C | 1.84 x 5.44 | 10.010 |
 
 Size and area are the figures that signoff 1.6c reported for the drawn
 layouts (lef check and `area_um2`) in the `make` run of 2026-12-20 that also
-gave the charge-sharing figures below. The footless, CPL and GDI cells are not
-drawn yet and are listed in `signoff/pending`.
+gave the charge-sharing figures below. The CPL and GDI cells are not drawn
+yet and are listed in `signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
 example `A B C CLK VGND VNB VPB VPWR X`.
@@ -86,6 +87,44 @@ The cell is eight sites wide against six for the keeper cell. `n1` and `n2`
 need contacts in the stack, and their li1 runs up to the precharge PMOS on
 the tracks between the input pins, so the stack devices sit two tracks apart.
 
+### Footless domino and its precharge clock
+
+The footless cell is the keeper cell without its foot, so C's NMOS goes
+straight to VGND. Its devices and sizes are the keeper cell's, less the foot,
+and it is drawn on the same six sites. Every input must be low while CLK is
+low. With A, B and C all high during precharge, the precharge PMOS fights the
+stack (`benches/footless_inputs_high.sp`, figures below), and the Verilog
+model drives X unknown.
+
+In a chain the footless cell's inputs are X outputs of earlier domino cells,
+and its CLK comes from a delayed precharge clock. The clock must fall only
+after the earlier X has fallen below 10 % of the supply, with 40 % of that
+stage's precharge delay to spare, and it should rise before the earlier X
+rises. `benches/footless_chain.sp` builds the clock from a replica keeper cell
+with its inputs tied high, clocked by a second replica. Three keeper cells
+drive the footless cell's inputs, and two more footless CLK pins load the
+clock. One replica alone falls together with the earlier X, so it gives no
+margin.
+
+| figure | tt | ss | bound |
+|---|---|---|---|
+| `fall_margin_pct`, earlier X below 10 % to clock below 90 %, % of the precharge delay | 72.1 | 76.3 | at least 40 |
+| `fall_margin_ps`, the same in ps | 131.6 | 208.6 | |
+| `rise_margin_ps`, clock above 90 % to earlier X above 10 % | -284.9 | -466.7 | at least 0 (stretch) |
+| `contention_fc`, charge from the footless cell's supply meanwhile | 17.8 | 15.7 | |
+| `dyn_mv`, `dyn` with every input high and CLK low | 420 | | the lesson's gate: 74 mV |
+| `supply_ua`, supply current then | 79.6 | | the lesson's gate: 180.5 uA |
+
+The figures are signoff's spec check in the `make` run of 2026-12-20. The
+second replica gives the falling edge its margin but makes the clock rise
+about one evaluate delay late, so the footless stage fights its inputs until
+then and its X waits for the clock. That miss is listed in `signoff/pending`.
+The lesson's footless gate has 2 um stack devices against a 1 um precharge
+PMOS, so it pulls `dyn` much lower than our cell with 0.65 um devices against
+0.64 um. `make crosscheck` holds the contention charge at tt to the
+inputs-high current times the overlap (`scripts/bench/contention_check.tcl`,
+22.7 fC calculated in the same run, a ratio of 0.79).
+
 ### Static reference
 
 The static cell is a NAND3 (series NMOS, parallel PMOS) driving an inverter,
@@ -103,23 +142,27 @@ The inverter PMOS is above the rail and its NMOS is in the upper p-row.
 
 ### Charge sharing
 
-Both footed domino cells run the same charge-sharing test, which follows the
-lesson "Dynamic Logic and Domino" (Charge Sharing and the Keeper). The
-stimulus, load and figures are in `benches/charge_sharing_footed.inc`, and
-each cell's deck (`benches/charge_sharing_keeper.sp`,
+Every domino cell runs a charge-sharing test, which follows the lesson
+"Dynamic Logic and Domino" (Charge Sharing and the Keeper). The load and
+figures are in `benches/charge_sharing_figures.inc` and the footed cells'
+stimulus in `benches/charge_sharing_footed.inc`, so each footed cell's deck
+(`benches/charge_sharing_keeper.sp`,
 `benches/charge_sharing_inner_precharge.sp`) gives only the supply and the
 cell. The first evaluate, with A = 0 and B = C = 1, empties `n1` and `n2`
 through the foot. In the second, B = 1 and C = 0, and A rises 0.3 ns after
 CLK, which shares the charge of `dyn` with the emptied nodes. CLK then stays
 high for 20 ns, and the figures are taken over that window. Every edge is
-50 ps from 20 % to 80 %, and X drives 5 fF.
+50 ps from 20 % to 80 %, and X drives 5 fF. The footless cell's deck
+(`benches/charge_sharing_footless.sp`) keeps every input low while CLK is
+low, so B and C fall before the first precharge and B rises again in the
+second evaluate.
 
 | figure | bound |
 |---|---|
 | `out_peak_pct`, highest X (% of vdd) | at most 50 |
 | `dyn_min_pct`, lowest `dyn` (% of vdd) | at least 90 for the inner precharge cell |
 | `dyn_end_pct`, `dyn` at the end of the window (% of vdd) | at least 90 |
-| `emptied_v`, higher of `n1` and `n2` as A rises (V) | at most 0.1 for the keeper cell |
+| `emptied_v`, higher of `n1` and `n2` as A rises (V) | at most 0.1 for the keeper and footless cells |
 
 Keeper cell, and a copy with its keeper removed:
 
@@ -141,6 +184,16 @@ Inner precharge cell, and a copy with its inner precharge PMOS removed:
 | `dyn_end_pct` | 100.00 | 100.00 | 99.98 | 99.95 |
 | `emptied_v` (V) | 1.978 | 1.759 | -0.308 | -0.244 |
 
+Footless cell:
+
+| figure | tt | ss |
+|---|---|---|
+| `out_peak_pct` | 0.24 | 0.32 |
+| `dyn_min_v` (V) | 1.682 | 1.485 |
+| `dyn_min_pct` | 93.42 | 92.78 |
+| `dyn_end_pct` | 99.99 | 99.99 |
+| `emptied_v` (V) | 0.219 | 0.118 |
+
 Each cell's own figures are from signoff's spec check in the `make` run of
 2026-12-20. The columns with a fault are from `make crosscheck` in the same
 run, which applies `tests/faults/remove_keeper.patch` or
@@ -154,9 +207,17 @@ keeper's job is judged on `dyn` at the end of the window. `emptied_v` is
 below ground when `n1` and `n2` were emptied, because C turns off during
 precharge and its gate overlap and channel charge pull the floating nodes
 down. In the inner precharge cell they are above the supply when A rises,
-because CLK rising couples them up through the precharge PMOS. Its weak keeper
+because CLK rising couples them up through the gates of their precharge PMOS
+(a probe on 2026-12-20 saw `n1` go from 1.80 V to 1.96 V at tt as CLK rose,
+with nothing else moving). Its weak keeper
 still restores `dyn` within the window once the inner precharge is removed,
-so that fault shows only in the droop.
+so that fault shows only in the droop. The footless cell misses the
+`emptied_v` bound at both corners. When B rises again in the second
+evaluate, the channel it forms takes its charge from the floating `n1` and
+`n2` and lifts them by about 0.55 V, from -0.33 V and -0.39 V to 0.22 V at
+tt (a probe of the same stimulus on 2026-12-20). With every input low
+during precharge there is no way to empty them after that, so the miss is
+listed in `signoff/pending`.
 
 `make crosscheck` also holds the bench to a charge division worked out from
 the extracted netlist (`scripts/bench/charge_division.tcl`, see the design
@@ -202,7 +263,7 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `cells/CELL/` | layout (`.mag`), schematic (`.spice`) and Verilog model (`.v`) |
 | `lef/` | the site and each cell's generated LEF |
 | `scripts/magic/` | Magic batch scripts that write the views |
-| `scripts/bench/` | the deck runner and the charge-division cross-check |
+| `scripts/bench/` | the deck runner, the figure reader and the charge-division and contention cross-checks |
 | `benches/` | ngspice decks that signoff runs, such as the charge-sharing bench |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `benches/review/` | short ngspice decks behind the design review's findings |
