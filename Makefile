@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract crosscheck signoff review test lef clean
+.PHONY: all views extract char crosscheck signoff review test lef lib clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -25,6 +25,7 @@ endef
 all:
 	$(call stage,views)
 	$(call stage,extract)
+	$(call stage,char)
 	$(call stage,crosscheck)
 	$(call stage,signoff)
 
@@ -38,6 +39,28 @@ extract: $(EXTRACTED)
 
 build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice signoff/kolm.toml
 	signoff extract signoff/kolm.toml $*
+
+# Characterisation: one ngspice run for each corner, cell and arc (or the
+# cell's pins and leakage), then one Liberty file for each corner
+CHAR_RUNS    := $(shell $(TCLSH) scripts/char/characterise.tcl list | tr ' ' /)
+CHAR_RESULTS := $(CHAR_RUNS:%=build/char/%/result.tcl)
+CHAR_SCRIPTS := scripts/char/characterise.tcl scripts/char/liberty.tcl scripts/bench/run_deck.tcl scripts/bench/figures.tcl
+LIBS         := build/lib/kolm__tt_025C_1v80.lib build/lib/kolm__ss_100C_1v60.lib
+CHAR_tt      := $(filter build/char/tt/%,$(CHAR_RESULTS))
+CHAR_ss      := $(filter build/char/ss/%,$(CHAR_RESULTS))
+
+MODELS       := $(foreach cell,$(CELLS),build/verilog/$(cell)/$(cell).v)
+
+char: $(LIBS) $(MODELS)
+
+build/char/%/result.tcl: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(@D)
+
+build/lib/kolm__%.lib: $$(CHAR_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS) $(wildcard lef/kolm__*.lef)
+	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/char $@
+
+build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
+	$(TCLSH) scripts/char/characterise.tcl verilog build/char $(notdir $*) $@
 
 # Copies of the project with a fault applied, run through their cell's
 # charge-sharing bench at tt and ss for the record. Each fault names its cell
@@ -67,7 +90,8 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
 crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
-	build/crosscheck/footless_chain/contention.txt
+	build/crosscheck/footless_chain/contention.txt build/crosscheck/char_step/step.txt \
+	build/crosscheck/clock_capacitance.txt
 
 $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
@@ -92,6 +116,27 @@ build/crosscheck/footless_chain/contention.txt: $(CHAIN_CELLS) benches/footless_
 	mv $@.part $@
 	cat $@
 
+# One arc of the characterisation rerun at a 1 ps step. The footless CLK
+# fall arc is the one that signoff's arcs check cannot simulate.
+STEP_ARC := tt/kolm__and3_domino_footless_1/clk_fall
+
+build/crosscheck/char_step/step.txt: build/char/$(STEP_ARC)/result.tcl scripts/char/step_check.tcl
+	rm -rf $(@D)
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$(STEP_ARC)) $(@D)/run 1
+	$(TCLSH) scripts/char/step_check.tcl build/char/$(STEP_ARC)/result.tcl $(@D)/run/result.tcl > $@.part \
+		|| { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# The keeper cell's CLK capacitance in the tt Liberty against its gates on CLK
+build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/extracted/kolm__and3_domino_keeper_1.spice \
+		scripts/char/clock_capacitance.tcl scripts/bench/charge_division.tcl
+	mkdir -p $(@D)
+	$(TCLSH) scripts/char/clock_capacitance.tcl build/extracted/kolm__and3_domino_keeper_1.spice \
+		build/lib/kolm__tt_025C_1v80.lib kolm__and3_domino_keeper_1 > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
 signoff:
 	signoff run signoff/kolm.toml
 
@@ -106,6 +151,13 @@ build/review/%/run.log: benches/review/%.sp $(EXTRACTED)
 # copy the rebuilt LEF over the committed one after a layout change
 lef: $(LEF)
 	cp $(LEF) lef/
+
+# copy the rebuilt Liberty and Verilog models over the committed ones after
+# a change to the cells or the characteriser
+lib: $(LIBS) $(MODELS)
+	mkdir -p lib
+	cp $(LIBS) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/; done
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -105,8 +105,11 @@ drawn cells, its last column gives our figures and names the run.
      - Each point is set with ``alterparam`` before ``reset``. Every result
        echoes its slew and load, which the characteriser checks against the
        grid, and an empty or failed value stops the run.
-     - Characteriser tests: two grid points whose delays must differ, and a
-       deck whose measure fails. *Not built yet.*
+     - ``tests/char.test``: two grid points of a real run whose delays must
+       differ, a real deck whose measure fails and stops the run, and logs
+       with a missing, extra, garbled or wrongly echoed point. Signoff's arcs
+       check then passed every table it compared, at tt and ss, in the
+       ``make`` run of 2026-12-20.
    * - DR-7
      - medium
      - Don't-use does not protect an instance. ``repair_timing`` replaced
@@ -154,9 +157,13 @@ drawn cells, its last column gives our figures and names the run.
        erred by 1.9 ps.
      - Step at most 5 ps, window at most 10 ns, one ngspice process per arc,
        and CI prints each stage's time.
-     - One arc rerun at a 1 ps step against the 5 ps table, and CI's stage
-       times. The stage times are printed now; the characteriser is
-       *not built yet*.
+     - ``make crosscheck`` reruns the footless cell's CLK fall arc at tt at
+       a 1 ps step (``scripts/char/step_check.tcl``). In the ``make`` run of
+       2026-12-20 the 5 ps table stayed within 0.71 ps of it in delay,
+       0.42 ps in transition and 0.22 % in energy. The decks integrate with
+       gear, because trapezoidal 5 ps steps left the supply charge of fast
+       edges up to 36 % off the 1 ps run in a probe of the same arc, while
+       their delays stayed within 0.25 ps. CI prints the char stage's time.
    * - DR-11
      - low
      - The detailed placer never checks rails. A double-height cell placed on

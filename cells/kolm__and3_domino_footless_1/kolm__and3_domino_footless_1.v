@@ -50,5 +50,14 @@ module kolm__and3_domino_footless_1 (
         $display("%m: A, B and C high while CLK was low at %0t", $time);
 
     assign X = (fell_in_evaluate || fights) ? 1'bx : (CLK & A & B & C);
+
+    // Delays at tt from the Liberty tables at 53.1 ps input transition and
+    // 7.07 fF load, written by scripts/char/characterise.tcl
+    specify
+        (A => X) = 0.1707;
+        (B => X) = 0.1761;
+        (C => X) = 0.1781;
+        (CLK => X) = 0.1849;
+    endspecify
 endmodule
 `endcelldefine

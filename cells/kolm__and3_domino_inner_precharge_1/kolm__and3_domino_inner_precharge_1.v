@@ -45,5 +45,14 @@ module kolm__and3_domino_inner_precharge_1 (
         end
 
     assign X = fell_in_evaluate ? 1'bx : (CLK & A & B & C);
+
+    // Delays at tt from the Liberty tables at 53.1 ps input transition and
+    // 7.07 fF load, written by scripts/char/characterise.tcl
+    specify
+        (A => X) = 0.1785;
+        (B => X) = 0.2058;
+        (C => X) = 0.2256;
+        (CLK => X) = (0.2324, 0.1810);
+    endspecify
 endmodule
 `endcelldefine

@@ -45,5 +45,14 @@ module kolm__and3_domino_keeper_1 (
         end
 
     assign X = fell_in_evaluate ? 1'bx : (CLK & A & B & C);
+
+    // Delays at tt from the Liberty tables at 53.1 ps input transition and
+    // 7.07 fF load, written by scripts/char/characterise.tcl
+    specify
+        (A => X) = 0.1943;
+        (B => X) = 0.2053;
+        (C => X) = 0.2132;
+        (CLK => X) = (0.2205, 0.2241);
+    endspecify
 endmodule
 `endcelldefine

@@ -27,5 +27,13 @@ module kolm__and3_static_1 (
 `endif
 
     assign X = A & B & C;
+
+    // Delays at tt from the Liberty tables at 53.1 ps input transition and
+    // 7.07 fF load, written by scripts/char/characterise.tcl
+    specify
+        (A => X) = (0.1549, 0.1870);
+        (B => X) = (0.1621, 0.2127);
+        (C => X) = (0.1649, 0.2350);
+    endspecify
 endmodule
 `endcelldefine

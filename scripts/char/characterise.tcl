@@ -1,0 +1,580 @@
+# Characterisation of the kolm cells with ngspice, and the Liberty it writes
+#
+#   tclsh scripts/char/characterise.tcl list
+#   tclsh scripts/char/characterise.tcl run CORNER CELL RUN FOLDER ?STEP_PS?
+#   tclsh scripts/char/characterise.tcl liberty CORNER CHAR_FOLDER OUTPUT
+#   tclsh scripts/char/characterise.tcl verilog CHAR_FOLDER CELL OUTPUT
+#
+# "list" prints every run as CORNER CELL RUN. "run" writes FOLDER/run.sp for
+# one arc (or the cell's pins or leakage), runs ngspice there and writes the
+# checked results to FOLDER/result.tcl, with the largest time step given or
+# 5 ps. "liberty" reads the results of one
+# corner and writes the library, "verilog" a cell's model with specify delays
+# from the tt results. Each step exits 1 on any error.
+
+package require Tcl 8.6
+
+set char_dir [file dirname [file normalize [info script]]]
+source [file join $char_dir .. bench run_deck.tcl]
+source [file join $char_dir .. bench figures.tcl]
+
+namespace eval char {
+    variable project_root [file dirname [file dirname $::char_dir]]
+
+    # Grid of every table: input transition (ns) and output load (pF)
+    variable slews {0.01 0.0230506 0.0531329 0.1224745 0.2823108 0.6507428 1.5}
+    variable loads {0.0005 0.00120914 0.00292402 0.00707107 0.0170998 0.0413519 0.1}
+
+    # Pin capacitance is taken at this input transition (ns)
+    variable capacitance_slew 0.1224745
+
+    # Measured edge, end of window and largest time step. Decks integrate
+    # with gear: trapezoidal steps of 5 ps left the supply charge of fast
+    # edges up to 36 % off a 1 ps run, and gear keeps it within 0.1 % with
+    # delays within 0.8 ps. The cross-check reruns one arc at 1 ps.
+    variable edge_ns 3.0
+    variable end_ns 10.0
+    variable step_ps 5
+
+    # Edges that set a cell up before the measured one: 50 ps from 20 % to 80 %
+    variable setup_ramp_ns 0.0833
+
+    variable corner_names {tt kolm__tt_025C_1v80 ss kolm__ss_100C_1v60}
+
+    variable cells {
+        kolm__and3_domino_keeper_1          footed
+        kolm__and3_domino_inner_precharge_1 footed
+        kolm__and3_domino_footless_1        footless
+        kolm__and3_static_1                 static
+    }
+
+    # Timing arcs of each kind: input pin, its edge, and X's edge. A footless
+    # cell has no CLK rise arc, because its inputs must be low while CLK is
+    # low, and no domino cell has a data fall arc.
+    variable arcs {
+        footed {
+            clk_rise {CLK rise rise} clk_fall {CLK fall fall}
+            a_rise {A rise rise} b_rise {B rise rise} c_rise {C rise rise}
+        }
+        footless {
+            clk_fall {CLK fall fall}
+            a_rise {A rise rise} b_rise {B rise rise} c_rise {C rise rise}
+        }
+        static {
+            a_rise {A rise rise} a_fall {A fall fall} b_rise {B rise rise}
+            b_fall {B fall fall} c_rise {C rise rise} c_fall {C fall fall}
+        }
+    }
+}
+
+proc char::kind {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "unknown cell $cell"
+    }
+    dict get $cells $cell
+}
+
+proc char::inputs {cell} {
+    if {[kind $cell] eq "static"} {
+        return {A B C}
+    }
+    return {A B C CLK}
+}
+
+proc char::ports {cell} {
+    concat [inputs $cell] {VGND VNB VPB VPWR X}
+}
+
+proc char::arc {cell name} {
+    variable arcs
+    set table [dict get $arcs [kind $cell]]
+    if {![dict exists $table $name]} {
+        error "cell $cell has no arc $name"
+    }
+    lassign [dict get $table $name] pin input_edge output_edge
+    dict create pin $pin input_edge $input_edge output_edge $output_edge
+}
+
+# Every run of a corner and cell: its arcs, then pins and leakage
+proc char::runs {cell} {
+    variable arcs
+    concat [dict keys [dict get $arcs [kind $cell]]] {pins leakage}
+}
+
+proc char::corner {name} {
+    if {![dict exists $run_deck::corners $name]} {
+        error "unknown corner $name"
+    }
+    dict get $run_deck::corners $name
+}
+
+# Numbers written into a deck
+proc char::ns {value} {
+    return "[format %.6g $value]n"
+}
+
+proc char::header {corner cell title} {
+    variable project_root
+    set settings [corner $corner]
+    set pdk_root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk_root $::env(PDK_ROOT)
+    }
+    set netlist [file join $project_root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        error "no extracted netlist $netlist"
+    }
+    set vdd [dict get $settings vdd]
+    return [join [list \
+        "kolm characterisation: $cell $title at $corner" \
+        "* written by scripts/char/characterise.tcl" \
+        ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] [dict get $settings section]" \
+        ".temp [dict get $settings temp]" \
+        ".option method=gear" \
+        ".include $netlist" \
+        ".param vdd=$vdd slew=1e-11 load=5e-16" \
+        ".param ramp=\{slew/0.6\}" \
+        "Vpwr vpwr 0 \{vdd\}" \
+        "Xdut [string map {vgnd 0 vnb 0 vpb vpwr} [string tolower [ports $cell]]] $cell" \
+        ""] \n]
+}
+
+# Source lines of an arc. Pins hold their side state from the start, set-up
+# edges come before the measured one at edge_ns, which takes {ramp}.
+proc char::arc_sources {cell name} {
+    variable edge_ns
+    variable setup_ramp_ns
+    set arc [arc $cell $name]
+    set pin [dict get $arc pin]
+    set kind [kind $cell]
+    set edge [ns $edge_ns]
+    set ramp_end "\{[format %.6g $edge_ns]n+ramp\}"
+
+    set measured [dict create \
+        rise "pwl(0 0 $edge 0 $ramp_end \{vdd\})" \
+        fall "pwl(0 \{vdd\} $edge \{vdd\} $ramp_end 0)"]
+    set clock_up "pwl(0 0 0.5n 0 [ns [expr {0.5 + $setup_ramp_ns}]] \{vdd\})"
+    set inputs_up "pwl(0 0 0.8n 0 [ns [expr {0.8 + $setup_ramp_ns}]] \{vdd\})"
+
+    set sources {}
+    foreach input [inputs $cell] {
+        if {$input eq $pin} {
+            if {$pin eq "CLK" && [dict get $arc input_edge] eq "fall"} {
+                # high from the operating point, where X has settled high
+                set wave "pwl(0 \{vdd\} $edge \{vdd\} $ramp_end 0)"
+            } else {
+                set wave [dict get $measured [dict get $arc input_edge]]
+            }
+        } elseif {$input eq "CLK"} {
+            set wave $clock_up
+        } elseif {$kind eq "footless" && $pin eq "CLK"} {
+            # inputs fall before CLK does, and X stays high
+            set wave "pwl(0 \{vdd\} 1.3n \{vdd\} [ns [expr {1.3 + $setup_ramp_ns}]] 0)"
+        } elseif {$kind eq "footless"} {
+            set wave $inputs_up
+        } else {
+            set wave "dc \{vdd\}"
+        }
+        lappend sources "V[string tolower $input] [string tolower $input] 0 $wave"
+    }
+    return $sources
+}
+
+proc char::arc_deck {corner cell name} {
+    variable slews
+    variable loads
+    variable edge_ns
+    variable end_ns
+    variable step_ps
+    set arc [arc $cell $name]
+    set vdd [dict get [corner $corner] vdd]
+    set pin [string tolower [dict get $arc pin]]
+    set in_edge [dict get $arc input_edge]
+    set out_edge [dict get $arc output_edge]
+    set after [ns [expr {$edge_ns - 0.001}]]
+    set half [expr {0.5 * $vdd}]
+    if {$out_edge eq "rise"} {
+        set first [expr {0.2 * $vdd}]
+        set second [expr {0.8 * $vdd}]
+        set load_energy "\$load * [expr {$vdd * $vdd}]"
+    } else {
+        set first [expr {0.8 * $vdd}]
+        set second [expr {0.2 * $vdd}]
+        set load_energy 0
+    }
+    set duration [expr {($end_ns - $edge_ns) * 1e-9}]
+
+    set lines [list [header $corner $cell $name]]
+    lappend lines {*}[arc_sources $cell $name]
+    lappend lines "Cload x 0 \{load\}" "" ".control" "set num_threads=1"
+    lappend lines "foreach slew [lmap value $slews {format %.7ge-9 $value}]"
+    lappend lines "  foreach load [lmap value $loads {format %.7ge-12 $value}]"
+    lappend lines \
+        "    alterparam slew=\$slew" \
+        "    alterparam load=\$load" \
+        "    reset" \
+        "    tran 1p [ns $end_ns] 0 ${step_ps}p" \
+        "    meas tran t_in when v($pin)=$half $in_edge=1 td=$after" \
+        "    meas tran t_out when v(x)=$half $out_edge=1 td=$after" \
+        "    meas tran t_first when v(x)=$first $out_edge=1 td=$after" \
+        "    meas tran t_second when v(x)=$second $out_edge=1 td=$after" \
+        "    meas tran q_supply integ i(vpwr) from=[ns $edge_ns] to=[ns $end_ns]" \
+        "    meas tran i_end find i(vpwr) at=[ns $end_ns]" \
+        "    let delay = t_out - t_in" \
+        "    let transition = t_second - t_first" \
+        "    let energy = -$vdd * q_supply + $vdd * i_end * $duration - $load_energy" \
+        "    echo point \$slew \$load \$&delay \$&transition \$&energy" \
+        "  end" \
+        "end" \
+        ".endc" \
+        ".end"
+    join $lines \n
+}
+
+# Each input toggles alone, up at 1 ns and down at 5 ns, in a legal side
+# state that leaves X unchanged. Domino inputs move in precharge, except a
+# footless cell's, which rise and fall while CLK is high.
+proc char::side_state {cell pin} {
+    set state {}
+    foreach input [inputs $cell] {
+        if {$input eq $pin} {
+            continue
+        }
+        set level 0
+        if {$input eq "CLK" && [kind $cell] eq "footless"} {
+            set level 1
+        }
+        dict set state $input $level
+    }
+    return $state
+}
+
+proc char::pins_deck {corner cell} {
+    variable slews
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list [header $corner $cell pins]]
+    foreach input [inputs $cell] {
+        set name [string tolower $input]
+        lappend lines ".param low_$name=0 high_$name=0"
+        lappend lines "V$name $name 0 pwl(0 0 0.3n 0 0.3833n \{low_$name\} 1n \{low_$name\} \{1n+ramp\} \{high_$name\} 5n \{high_$name\} \{5n+ramp\} \{low_$name\})"
+    }
+    lappend lines "" ".control" "set num_threads=1"
+    foreach input [inputs $cell] {
+        set state [side_state $cell $input]
+        foreach other [inputs $cell] {
+            set name [string tolower $other]
+            if {$other eq $input} {
+                lappend lines "alterparam low_$name=0" "alterparam high_$name=$vdd"
+            } else {
+                set level [expr {[dict get $state $other] * $vdd}]
+                lappend lines "alterparam low_$name=$level" "alterparam high_$name=$level"
+            }
+        }
+        set name [string tolower $input]
+        lappend lines \
+            "foreach slew [lmap value $slews {format %.7ge-9 $value}]" \
+            "  alterparam slew=\$slew" \
+            "  reset" \
+            "  tran 1p 9n 0 5p" \
+            "  meas tran q_rise integ i(vpwr) from=1n to=5n" \
+            "  meas tran q_fall integ i(vpwr) from=5n to=9n" \
+            "  meas tran i_high find i(vpwr) at=4.9n" \
+            "  meas tran i_low find i(vpwr) at=9n" \
+            "  meas tran q_pin_rise integ i(v$name) from=1n to=5n" \
+            "  meas tran q_pin_fall integ i(v$name) from=5n to=9n" \
+            "  let rise_energy = -$vdd * q_rise + $vdd * i_high * 4e-9" \
+            "  let fall_energy = -$vdd * q_fall + $vdd * i_low * 4e-9" \
+            "  let rise_capacitance = -q_pin_rise / $vdd" \
+            "  let fall_capacitance = q_pin_fall / $vdd" \
+            "  echo pin $input \$slew \$&rise_energy \$&fall_energy \$&rise_capacitance \$&fall_capacitance" \
+            "end"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Input states the cell allows: a footless cell's inputs are low while CLK is
+proc char::leakage_states {cell} {
+    set inputs [inputs $cell]
+    set count [llength $inputs]
+    set states {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state {}
+        foreach input $inputs bit [lreverse [lrange [split [format %0${count}b $code] ""] 0 end]] {
+            dict set state $input $bit
+        }
+        if {[kind $cell] eq "footless" && ![dict get $state CLK]
+                && ([dict get $state A] || [dict get $state B] || [dict get $state C])} {
+            continue
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+proc char::when {state} {
+    join [lmap {input level} $state {expr {$level ? $input : "!$input"}}] &
+}
+
+# Leakage is the operating point of each state. Floating inner nodes settle
+# for minutes in a transient, so the operating point stands for a cell left
+# in the state. dyn starts high, as after a precharge, and stays so unless
+# the stack conducts.
+proc char::leakage_deck {corner cell} {
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list [header $corner $cell leakage]]
+    foreach input [inputs $cell] {
+        set name [string tolower $input]
+        lappend lines ".param level_$name=0" "V$name $name 0 dc \{level_$name\}"
+    }
+    if {[kind $cell] ne "static"} {
+        lappend lines ".nodeset v(xdut.dyn)=$vdd"
+    }
+    lappend lines "" ".control" "set num_threads=1"
+    set index 0
+    foreach state [leakage_states $cell] {
+        incr index
+        dict for {input level} $state {
+            lappend lines "alterparam level_[string tolower $input]=[expr {$level * $vdd}]"
+        }
+        lappend lines \
+            "reset" \
+            "op" \
+            "let leakage = -$vdd * i(vpwr)" \
+            "echo state $index \$&leakage"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+proc char::deck {corner cell name} {
+    switch -- $name {
+        pins {return [pins_deck $corner $cell]}
+        leakage {return [leakage_deck $corner $cell]}
+        default {return [arc_deck $corner $cell $name]}
+    }
+}
+
+# Results
+proc char::number {text where} {
+    if {[catch {figures::spice_number $text} value]} {
+        error "$where: \"$text\" is not a number"
+    }
+    return $value
+}
+
+proc char::same {a b} {
+    expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
+}
+
+# Arc points: one line "point SLEW LOAD DELAY TRANSITION ENERGY" for each grid
+# point in grid order, each echoing the slew and load it was run at. Returns
+# a list of {delay transition energy} in ns and pJ, slew-major.
+proc char::read_points {log} {
+    variable slews
+    variable loads
+    set points {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {![string match "point*" $line]} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "unparsed line: $line"
+        }
+        lappend points [lrange $line 1 end]
+    }
+    set expected [expr {[llength $slews] * [llength $loads]}]
+    if {[llength $points] != $expected} {
+        error "[llength $points] points where the grid has $expected"
+    }
+    set results {}
+    set index 0
+    foreach slew $slews {
+        foreach load $loads {
+            lassign [lindex $points $index] run_slew run_load delay transition energy
+            incr index
+            set where "point $index"
+            if {![same [number $run_slew $where] [expr {$slew * 1e-9}]]
+                    || ![same [number $run_load $where] [expr {$load * 1e-12}]]} {
+                error "$where was run at $run_slew and $run_load, not at $slew ns and $load pF"
+            }
+            set delay [expr {[number $delay $where] * 1e9}]
+            set transition [expr {[number $transition $where] * 1e9}]
+            set energy [expr {[number $energy $where] * 1e12}]
+            if {$delay <= 0 || $transition <= 0} {
+                error "$where: delay $delay ns and transition $transition ns must be positive"
+            }
+            lappend results [list $delay $transition $energy]
+        }
+    }
+    return $results
+}
+
+# Pin lines "pin NAME SLEW RISE_ENERGY FALL_ENERGY RISE_CAP FALL_CAP": a dict
+# of pin to a list of {rise_energy fall_energy rise_cap fall_cap} by slew,
+# in pJ and pF.
+proc char::read_pins {log pins} {
+    variable slews
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {![string match "pin *" $line]} {
+            continue
+        }
+        if {[llength $line] != 7} {
+            error "unparsed line: $line"
+        }
+        dict lappend found [lindex $line 1] [lrange $line 2 end]
+    }
+    set results {}
+    foreach pin $pins {
+        if {![dict exists $found $pin] || [llength [dict get $found $pin]] != [llength $slews]} {
+            error "pin $pin does not have one line for each of the [llength $slews] slews"
+        }
+        set rows {}
+        foreach slew $slews values [dict get $found $pin] {
+            lassign $values run_slew rise_energy fall_energy rise_cap fall_cap
+            set where "pin $pin at $slew ns"
+            if {![same [number $run_slew $where] [expr {$slew * 1e-9}]]} {
+                error "$where was run at $run_slew"
+            }
+            set rise_cap [expr {[number $rise_cap $where] * 1e12}]
+            set fall_cap [expr {[number $fall_cap $where] * 1e12}]
+            if {$rise_cap <= 0 || $fall_cap <= 0} {
+                error "$where: capacitance must be positive"
+            }
+            lappend rows [list [expr {[number $rise_energy $where] * 1e12}] \
+                [expr {[number $fall_energy $where] * 1e12}] $rise_cap $fall_cap]
+        }
+        dict set results $pin $rows
+    }
+    if {[dict size $found] != [llength $pins]} {
+        error "pins [dict keys $found] where the cell has $pins"
+    }
+    return $results
+}
+
+# State lines "state INDEX POWER", numbered from 1 in the order of
+# leakage_states: a dict of when to leakage power in nW
+proc char::read_leakage {log states} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {![string match "state *" $line]} {
+            continue
+        }
+        if {[llength $line] != 3} {
+            error "unparsed line: $line"
+        }
+        lassign $line - index value
+        if {![string is integer -strict $index] || $index < 1 || $index > [llength $states]} {
+            error "unparsed line: $line"
+        }
+        set when [when [lindex $states $index-1]]
+        if {[dict exists $found $when]} {
+            error "state $when twice"
+        }
+        dict set found $when [expr {[number $value "state $when"] * 1e9}]
+    }
+    foreach state $states {
+        if {![dict exists $found [when $state]]} {
+            error "no leakage for state [when $state]"
+        }
+    }
+    return $found
+}
+
+proc char::read_result {cell name log} {
+    switch -- $name {
+        pins {return [read_pins $log [inputs $cell]]}
+        leakage {return [read_leakage $log [leakage_states $cell]]}
+        default {return [read_points $log]}
+    }
+}
+
+proc char::run {corner cell name folder {step ""}} {
+    variable step_ps
+    if {$step ne ""} {
+        if {![string is double -strict $step] || $step <= 0 || $step > 5} {
+            error "a time step of $step ps is outside 0 to 5 ps"
+        }
+        set step_ps $step
+    }
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [deck $corner $cell $name]
+    close $channel
+    set log [run_deck::run $folder]
+    set result [read_result $cell $name [figures::read_input $log "ngspice log"]]
+    set channel [open [file join $folder result.tcl] w]
+    puts $channel [list $corner $cell $name $result]
+    close $channel
+    return $result
+}
+
+proc char::read_result_file {path} {
+    set text [figures::read_input $path "result"]
+    if {[catch {llength $text} count] || $count != 4} {
+        error "$path is garbled"
+    }
+    return $text
+}
+
+proc char::load_result {folder corner cell name} {
+    set path [file join $folder $corner $cell $name result.tcl]
+    lassign [read_result_file $path] run_corner run_cell run_name result
+    if {$run_corner ne $corner || $run_cell ne $cell || $run_name ne $name} {
+        error "$path holds $run_corner $run_cell $run_name"
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    source [file join $char_dir liberty.tcl]
+    set status [catch {
+        switch -- [lindex $argv 0] {
+            list {
+                foreach corner [dict keys $run_deck::corners] {
+                    foreach cell [dict keys $char::cells] {
+                        foreach name [char::runs $cell] {
+                            puts "$corner $cell $name"
+                        }
+                    }
+                }
+            }
+            run {
+                if {[llength $argv] ni {5 6}} {
+                    error "usage: run CORNER CELL RUN FOLDER ?STEP_PS?"
+                }
+                char::run {*}[lrange $argv 1 end]
+            }
+            liberty {
+                if {[llength $argv] != 4} {
+                    error "usage: liberty CORNER CHAR_FOLDER OUTPUT"
+                }
+                char::write_liberty {*}[lrange $argv 1 end]
+            }
+            verilog {
+                if {[llength $argv] != 4} {
+                    error "usage: verilog CHAR_FOLDER CELL OUTPUT"
+                }
+                char::write_verilog {*}[lrange $argv 1 end]
+            }
+            default {
+                error "usage: characterise.tcl list | run CORNER CELL RUN FOLDER ?STEP_PS? | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
+            }
+        }
+    } message]
+    if {$status} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

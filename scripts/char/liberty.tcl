@@ -1,0 +1,325 @@
+# Liberty from the characterisation results of one corner
+
+namespace eval char {}
+
+proc char::liberty_number {value} {
+    format %.7f $value
+}
+
+proc char::liberty_list {values} {
+    return "\"[join [lmap value $values {liberty_number $value}] {, }]\""
+}
+
+# Table of one column (0 delay, 1 transition, 2 energy) from arc points,
+# a row for each slew
+proc char::table_rows {points column} {
+    variable loads
+    set rows {}
+    set row {}
+    foreach point $points {
+        lappend row [lindex $point $column]
+        if {[llength $row] == [llength $loads]} {
+            lappend rows [liberty_list $row]
+            set row {}
+        }
+    }
+    return $rows
+}
+
+proc char::table {indent group template points column} {
+    variable slews
+    variable loads
+    set pad [string repeat " " $indent]
+    set rows [table_rows $points $column]
+    set lines [list "$pad$group (\"$template\") \{" \
+        "$pad    index_1([liberty_list $slews]);" \
+        "$pad    index_2([liberty_list $loads]);" \
+        "$pad    values([join $rows ", \\\n$pad        "]);" \
+        "$pad\}"]
+    join $lines \n
+}
+
+proc char::cell_size {cell} {
+    variable project_root
+    set lef [figures::read_input [file join $project_root lef $cell.lef] LEF]
+    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $lef -> width height]} {
+        error "lef/$cell.lef has no SIZE"
+    }
+    list $width $height
+}
+
+proc char::function {cell} {
+    if {[kind $cell] eq "static"} {
+        return "(A&B&C)"
+    }
+    return "(CLK&A&B&C)"
+}
+
+proc char::pg_pins {} {
+    return {        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }}
+}
+
+proc char::input_pin {cell pin rows} {
+    variable slews
+    variable capacitance_slew
+    set index [lsearch -real $slews $capacitance_slew]
+    lassign [lindex $rows $index] - - rise_cap fall_cap
+    set lines [list "        pin (\"$pin\") \{" \
+        "            direction : \"input\";" \
+        "            capacitance : [liberty_number [expr {($rise_cap + $fall_cap) / 2.0}]];" \
+        "            rise_capacitance : [liberty_number $rise_cap];" \
+        "            fall_capacitance : [liberty_number $fall_cap];" \
+        "            max_transition : 1.5000000;" \
+        "            related_power_pin : \"VPWR\";" \
+        "            related_ground_pin : \"VGND\";"]
+    if {$pin eq "CLK"} {
+        lappend lines "            clock : \"true\";"
+    }
+    lappend lines "            internal_power () \{"
+    foreach {group column} {rise_power 0 fall_power 1} {
+        lappend lines "                $group (\"kolm_input_power\") \{" \
+            "                    index_1([liberty_list $slews]);" \
+            "                    values([liberty_list [lmap row $rows {lindex $row $column}]]);" \
+            "                \}"
+    }
+    lappend lines "            \}" "        \}"
+    join $lines \n
+}
+
+# Timing and internal power of X for one related pin, from its rise and fall
+# arcs (either may be missing)
+proc char::output_arcs {pin rise fall} {
+    if {$rise ne "" && $fall ne ""} {
+        set type combinational
+    } elseif {$rise ne ""} {
+        set type combinational_rise
+    } else {
+        set type combinational_fall
+    }
+    set lines [list "            timing () \{" \
+        "                related_pin : \"$pin\";" \
+        "                timing_sense : \"positive_unate\";" \
+        "                timing_type : \"$type\";"]
+    if {$rise ne ""} {
+        lappend lines [table 16 cell_rise kolm_delay $rise 0] [table 16 rise_transition kolm_delay $rise 1]
+    }
+    if {$fall ne ""} {
+        lappend lines [table 16 cell_fall kolm_delay $fall 0] [table 16 fall_transition kolm_delay $fall 1]
+    }
+    lappend lines "            \}" "            internal_power () \{" "                related_pin : \"$pin\";"
+    if {$rise ne ""} {
+        lappend lines [table 16 rise_power kolm_power $rise 2]
+    }
+    if {$fall ne ""} {
+        lappend lines [table 16 fall_power kolm_power $fall 2]
+    }
+    lappend lines "            \}"
+    join $lines \n
+}
+
+proc char::cell_group {folder corner cell} {
+    variable arcs
+    lassign [cell_size $cell] width height
+    set leakage [load_result $folder $corner $cell leakage]
+    set pins [load_result $folder $corner $cell pins]
+
+    set total 0.0
+    dict for {when value} $leakage {
+        set total [expr {$total + $value}]
+    }
+    set lines [list "    cell (\"$cell\") \{" \
+        "        area : [format %.4f [expr {$width * $height}]];" \
+        "        cell_leakage_power : [liberty_number [expr {$total / [dict size $leakage]}]];"]
+    dict for {when value} $leakage {
+        lappend lines "        leakage_power () \{" \
+            "            when : \"$when\";" \
+            "            value : [liberty_number $value];" \
+            "        \}"
+    }
+    lappend lines [pg_pins]
+    foreach pin [inputs $cell] {
+        lappend lines [input_pin $cell $pin [dict get $pins $pin]]
+    }
+
+    lappend lines "        pin (\"X\") \{" \
+        "            direction : \"output\";" \
+        "            function : \"[function $cell]\";" \
+        "            max_capacitance : [liberty_number [lindex $char::loads end]];" \
+        "            related_power_pin : \"VPWR\";" \
+        "            related_ground_pin : \"VGND\";"
+    set table [dict get $arcs [kind $cell]]
+    foreach pin [inputs $cell] {
+        set edges {}
+        foreach edge {rise fall} {
+            set found ""
+            dict for {name arc} $table {
+                if {[lindex $arc 0] eq $pin && [lindex $arc 1] eq $edge} {
+                    set found [load_result $folder $corner $cell $name]
+                }
+            }
+            lappend edges $found
+        }
+        if {[lindex $edges 0] ne "" || [lindex $edges 1] ne ""} {
+            lappend lines [output_arcs $pin {*}$edges]
+        }
+    }
+    lappend lines "        \}" "    \}"
+    join $lines \n
+}
+
+proc char::write_liberty {corner folder output} {
+    variable corner_names
+    variable cells
+    variable slews
+    variable loads
+    set settings [corner $corner]
+    set name [dict get $corner_names $corner]
+    set vdd [dict get $settings vdd]
+    set temp [dict get $settings temp]
+    set conditions "[dict get $settings section]_[format %03d $temp]C_[string map {. v} [format %.2f $vdd]]"
+
+    set lines [list \
+        "/* Generated by scripts/char/characterise.tcl from ngspice runs on the" \
+        "   netlists that signoff extract writes; rebuild it, do not edit it. */" \
+        "library (\"$name\") \{" \
+        "    technology (\"cmos\");" \
+        "    delay_model : \"table_lookup\";" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1mA\";" \
+        "    leakage_power_unit : \"1nW\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    capacitive_load_unit (1, \"pf\");" \
+        "    nom_process : 1;" \
+        "    nom_voltage : $vdd;" \
+        "    nom_temperature : $temp;" \
+        "    operating_conditions (\"$conditions\") \{" \
+        "        process : 1;" \
+        "        voltage : $vdd;" \
+        "        temperature : $temp;" \
+        "    \}" \
+        "    default_operating_conditions : \"$conditions\";" \
+        "    input_threshold_pct_rise : 50;" \
+        "    input_threshold_pct_fall : 50;" \
+        "    output_threshold_pct_rise : 50;" \
+        "    output_threshold_pct_fall : 50;" \
+        "    slew_lower_threshold_pct_rise : 20;" \
+        "    slew_lower_threshold_pct_fall : 20;" \
+        "    slew_upper_threshold_pct_rise : 80;" \
+        "    slew_upper_threshold_pct_fall : 80;" \
+        "    slew_derate_from_library : 1;" \
+        "    default_max_transition : 1.5;" \
+        "    voltage_map (\"VPWR\", $vdd);" \
+        "    voltage_map (\"VPB\", $vdd);" \
+        "    voltage_map (\"VGND\", 0);" \
+        "    voltage_map (\"VNB\", 0);" \
+        "    lu_table_template (\"kolm_delay\") \{" \
+        "        variable_1 : input_net_transition;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1([liberty_list $slews]);" \
+        "        index_2([liberty_list $loads]);" \
+        "    \}" \
+        "    power_lut_template (\"kolm_power\") \{" \
+        "        variable_1 : input_transition_time;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1([liberty_list $slews]);" \
+        "        index_2([liberty_list $loads]);" \
+        "    \}" \
+        "    power_lut_template (\"kolm_input_power\") \{" \
+        "        variable_1 : input_transition_time;" \
+        "        index_1([liberty_list $slews]);" \
+        "    \}"]
+    foreach cell [dict keys $cells] {
+        lappend lines [cell_group $folder $corner $cell]
+    }
+    lappend lines "\}"
+
+    file mkdir [file dirname $output]
+    set channel [open $output.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $output.part $output
+}
+
+# Verilog model with specify delays from one grid point of the tt tables,
+# the one nearest the study's 50 ps and 5 fF
+proc char::specify_block {folder cell} {
+    variable arcs
+    variable slews
+    variable loads
+    set slew_index 2
+    set load_index 3
+    set point [expr {$slew_index * [llength $loads] + $load_index}]
+    set table [dict get $arcs [kind $cell]]
+
+    set lines [list \
+        "    // Delays at tt from the Liberty tables at [format %.1f [expr {[lindex $slews $slew_index] * 1000}]] ps input transition and" \
+        "    // [format %.2f [expr {[lindex $loads $load_index] * 1000}]] fF load, written by scripts/char/characterise.tcl" \
+        "    specify"]
+    foreach pin [inputs $cell] {
+        set delays {}
+        foreach edge {rise fall} {
+            dict for {name arc} $table {
+                if {[lindex $arc 0] eq $pin && [lindex $arc 1] eq $edge} {
+                    set points [load_result $folder tt $cell $name]
+                    dict set delays $edge [format %.4f [lindex $points $point 0]]
+                }
+            }
+        }
+        if {[dict size $delays] == 2} {
+            lappend lines "        ($pin => X) = ([dict get $delays rise], [dict get $delays fall]);"
+        } elseif {[dict size $delays] == 1} {
+            lappend lines "        ($pin => X) = [lindex $delays 1];"
+        }
+    }
+    lappend lines "    endspecify"
+    join $lines \n
+}
+
+proc char::write_verilog {folder cell output} {
+    variable project_root
+    set source [file join $project_root cells $cell $cell.v]
+    set lines [split [figures::read_input $source "Verilog model"] \n]
+
+    # an earlier block is replaced, otherwise the block goes before endmodule
+    set start [lsearch -glob $lines "    // Delays at tt from the Liberty tables*"]
+    if {$start >= 0} {
+        set stop [lsearch -start $start -exact $lines "    endspecify"]
+        if {$stop < 0} {
+            error "$source has a specify block with no endspecify"
+        }
+        set lines [lreplace $lines $start $stop]
+    } else {
+        set start [lsearch -exact $lines "endmodule"]
+        if {$start < 0} {
+            error "$source has no endmodule"
+        }
+        set lines [linsert $lines $start ""]
+        incr start
+    }
+    set lines [linsert $lines $start {*}[split [specify_block $folder $cell] \n]]
+
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+}

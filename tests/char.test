@@ -1,0 +1,382 @@
+# scripts/char: the characteriser, its Liberty and Verilog, and its cross-checks
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+source [file join $project_root scripts char characterise.tcl]
+source [file join $project_root scripts char liberty.tcl]
+source [file join $project_root scripts char step_check.tcl]
+source [file join $project_root scripts char clock_capacitance.tcl]
+
+set char_cases [file join $cases_dir char]
+set grid_slews $char::slews
+set grid_loads $char::loads
+
+# An arc log for the whole grid: delay grows with slew and load
+proc arc_log {{skip -1} {extra ""}} {
+    global grid_slews grid_loads
+    set lines {}
+    set index 0
+    foreach slew $grid_slews {
+        foreach load $grid_loads {
+            if {$index != $skip} {
+                lappend lines [format "point %.7ge-9 %.7ge-12 %g %g %g" $slew $load \
+                    [expr {(100 + 10 * $index) * 1e-12}] 5e-11 2e-14]
+            }
+            incr index
+        }
+    }
+    if {$extra ne ""} {
+        lappend lines $extra
+    }
+    join $lines \n
+}
+
+# A result folder for every run of one corner, each arc with the grid's
+# delays, pins with the given capacitances and leakage in every state
+proc fake_results {folder corner {rise_cap 0.001} {fall_cap 0.002}} {
+    global grid_slews grid_loads
+    foreach cell [dict keys $char::cells] {
+        foreach name [char::runs $cell] {
+            switch -- $name {
+                pins {
+                    set result {}
+                    foreach pin [char::inputs $cell] {
+                        dict set result $pin [lmap slew $grid_slews {list 0.001 0.002 $rise_cap $fall_cap}]
+                    }
+                }
+                leakage {
+                    set result {}
+                    foreach state [char::leakage_states $cell] {
+                        dict set result [char::when $state] 0.02
+                    }
+                }
+                default {
+                    set result [char::read_points [arc_log]]
+                }
+            }
+            file mkdir [file join $folder $corner $cell $name]
+            set channel [open [file join $folder $corner $cell $name result.tcl] w]
+            puts $channel [list $corner $cell $name $result]
+            close $channel
+        }
+    }
+}
+
+# A project root with the static cell's schematic standing in for its
+# extracted netlist, so that decks run without make. The kit's devices are
+# subcircuits, so its M lines become X lines.
+proc scratch_root {{netlist ""}} {
+    global project_root
+    set root [make_scratch char_root]
+    file mkdir [file join $root build extracted]
+    set target [file join $root build extracted kolm__and3_static_1.spice]
+    if {$netlist eq ""} {
+        set text [read_text [file join $project_root cells kolm__and3_static_1 kolm__and3_static_1.spice]]
+        set channel [open $target w]
+        puts $channel [regsub -all -line {^M} $text X]
+        close $channel
+    } else {
+        file copy $netlist $target
+    }
+    return $root
+}
+
+proc with_root {root script} {
+    set saved $char::project_root
+    set char::project_root $root
+    try {
+        uplevel 1 $script
+    } finally {
+        set char::project_root $saved
+    }
+}
+
+proc with_grid {slews loads script} {
+    set saved [list $char::slews $char::loads]
+    set char::slews $slews
+    set char::loads $loads
+    try {
+        uplevel 1 $script
+    } finally {
+        lassign $saved char::slews char::loads
+    }
+}
+
+# arc points
+test char-points {a whole grid is read in ns and pJ} -body {
+    set points [char::read_points [arc_log]]
+    list [llength $points] [lindex $points 0] [format %.3f [lindex $points end 0]]
+} -result {49 {0.1 0.05 0.02} 0.580}
+
+test char-points-short {a grid with a point missing is an error} -body {
+    char::read_points [arc_log 10]
+} -returnCodes error -result {48 points where the grid has 49}
+
+test char-points-long {a grid with a point too many is an error} -body {
+    char::read_points [arc_log -1 "point 1e-9 1e-12 1e-10 1e-10 1e-14"]
+} -returnCodes error -result {50 points where the grid has 49}
+
+test char-points-slew-echo {a point run at another slew is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12" "point 0.010001e-9 0.0005e-12"} [arc_log]]
+} -returnCodes error -match glob -result {point 1 was run at 0.010001e-9 and 0.0005e-12*}
+
+test char-points-load-echo {a point run at another load is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12" "point 0.01e-9 0.000501e-12"} [arc_log]]
+} -returnCodes error -match glob -result {point 1 was run at*}
+
+test char-points-echo-rounding {an echo within a part in a million is the grid point} -body {
+    llength [char::read_points [string map {"point 0.01e-9 0.0005e-12" "point 0.0100000049e-9 0.0005e-12"} [arc_log]]]
+} -result 49
+
+test char-points-failed-measure {a measure that failed stops the run} -body {
+    char::read_points "[arc_log]\n meas tran t_out when v(x)=0.9 rise=1 td=2.999n failed!"
+} -returnCodes error -match glob -result {ngspice: meas tran t_out*failed!}
+
+test char-points-error {an ngspice error stops the run} -body {
+    char::read_points "Error: measure  t_out  when(WHEN) : out of interval\n[arc_log]"
+} -returnCodes error -match glob -result {ngspice: Error: measure*}
+
+test char-points-empty-value {a point without its values is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12 1e-10 5e-11 2e-14" "point 0.01e-9 0.0005e-12"} [arc_log]]
+} -returnCodes error -result {unparsed line: point 0.01e-9 0.0005e-12}
+
+test char-points-garbled {a value that is no number is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12 1e-10" "point 0.01e-9 0.0005e-12 &delay"} [arc_log]]
+} -returnCodes error -result {point 1: "&delay" is not a number}
+
+test char-points-zero-delay {a delay of zero is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12 1e-10" "point 0.01e-9 0.0005e-12 0"} [arc_log]]
+} -returnCodes error -match glob -result {point 1: delay 0.0 ns*}
+
+test char-points-least-delay {a delay of a femtosecond is kept} -body {
+    format %.3g [lindex [char::read_points [string map {"point 0.01e-9 0.0005e-12 1e-10" "point 0.01e-9 0.0005e-12 1e-15"} [arc_log]]] 0 0]
+} -result 1e-06
+
+test char-points-negative-transition {a negative transition is an error} -body {
+    char::read_points [string map {"point 0.01e-9 0.0005e-12 1e-10 5e-11" "point 0.01e-9 0.0005e-12 1e-10 -5e-11"} [arc_log]]
+} -returnCodes error -match glob -result {point 1: *must be positive}
+
+# pins and leakage
+test char-pins-missing {a pin without lines is an error} -body {
+    char::read_pins [join [lmap slew $grid_slews {format "pin A %.7ge-9 1e-15 1e-15 1e-15 1e-15" $slew}] \n] {A B}
+} -returnCodes error -result {pin B does not have one line for each of the 7 slews}
+
+test char-pins-zero-capacitance {a pin of no capacitance is an error} -body {
+    char::read_pins [join [lmap slew $grid_slews {format "pin A %.7ge-9 1e-15 1e-15 0 1e-15" $slew}] \n] {A}
+} -returnCodes error -match glob -result {pin A at 0.01 ns: capacitance must be positive}
+
+test char-leakage-states {each kind allows its own states} -body {
+    lmap cell {kolm__and3_domino_keeper_1 kolm__and3_domino_footless_1 kolm__and3_static_1} {
+        llength [char::leakage_states $cell]
+    }
+} -result {16 9 8}
+
+test char-leakage-footless {the only footless state with CLK low has every input low} -body {
+    lsearch -all -inline [lmap state [char::leakage_states kolm__and3_domino_footless_1] {char::when $state}] *!CLK
+} -result {!A&!B&!C&!CLK}
+
+test char-leakage-missing {a state without its line is an error} -body {
+    char::read_leakage "state 1 1e-11" [char::leakage_states kolm__and3_static_1]
+} -returnCodes error -match glob -result {no leakage for state*}
+
+test char-leakage-twice {a state given twice is an error} -body {
+    char::read_leakage "state 1 1e-11\nstate 1 2e-11" [char::leakage_states kolm__and3_static_1]
+} -returnCodes error -result {state !A&!B&!C twice}
+
+test char-leakage-index {a state beyond the list is an error} -body {
+    char::read_leakage "state 9 1e-11" [char::leakage_states kolm__and3_static_1]
+} -returnCodes error -result {unparsed line: state 9 1e-11}
+
+# ngspice runs on a reduced grid
+test char-run-grid-points-differ {two grid points give different delays} -body {
+    set root [scratch_root]
+    with_root $root {
+        with_grid {0.01 0.5} {0.001 0.05} {
+            set points [char::run tt kolm__and3_static_1 a_rise [file join $root run]]
+        }
+    }
+    set delays [lmap point $points {lindex $point 0}]
+    list [llength $delays] [expr {[lindex $delays 1] > [lindex $delays 0]}] [expr {[lindex $delays 2] != [lindex $delays 0]}]
+} -result {4 1 1}
+
+test char-run-failed-measure {a deck whose measure fails stops the run} -body {
+    set root [scratch_root [file join $char_cases stuck_low.spice]]
+    with_root $root {
+        with_grid {0.01} {0.001} {
+            char::run tt kolm__and3_static_1 a_rise [file join $root run]
+        }
+    }
+} -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test char-run-missing-netlist {a missing extracted netlist is an error} -body {
+    set root [make_scratch char_root]
+    with_root $root {
+        char::run tt kolm__and3_static_1 a_rise [file join $root run]
+    }
+} -returnCodes error -match glob -result {no extracted netlist *kolm__and3_static_1.spice}
+
+test char-run-garbled-netlist {a garbled extracted netlist is an error} -body {
+    set root [scratch_root [file join $char_cases garbled.spice]]
+    with_root $root {
+        with_grid {0.01} {0.001} {
+            char::run tt kolm__and3_static_1 a_rise [file join $root run]
+        }
+    }
+} -returnCodes error -match glob -result {*ngspice*}
+
+test char-run-step {a time step just above 5 ps is refused} -body {
+    char::run tt kolm__and3_static_1 a_rise [make_scratch char_run] 5.001
+} -returnCodes error -result {a time step of 5.001 ps is outside 0 to 5 ps}
+
+# Liberty
+proc fake_library {{rise_cap 0.001} {fall_cap 0.002}} {
+    global project_root
+    set folder [make_scratch char_results]
+    fake_results $folder tt $rise_cap $fall_cap
+    set output [file join $folder out.lib]
+    char::write_liberty tt $folder $output
+    read_text $output
+}
+
+test char-liberty-cells {every cell is written with its arcs} -body {
+    set text [fake_library]
+    list [regexp -all {\n    cell \("} $text] [regexp -all {timing \(\)} $text] \
+        [regexp -all {combinational_rise} $text] [regexp -all {combinational_fall} $text]
+} -result {4 15 9 1}
+
+test char-liberty-capacitance-both-orders {pin capacitance is the mean of rise and fall, either way round} -body {
+    lmap pair {{0.001 0.003} {0.003 0.001}} {
+        regexp {pin \("A"\) \{\s*direction : "input";\s*capacitance : ([0-9.]+);} [fake_library {*}$pair] -> value
+        set value
+    }
+} -result {0.0020000 0.0020000}
+
+test char-liberty-missing-result {a run without its result is an error} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    file delete [file join $folder tt kolm__and3_static_1 b_fall result.tcl]
+    char::write_liberty tt $folder [file join $folder out.lib]
+} -returnCodes error -match glob -result {no result *b_fall/result.tcl}
+
+test char-liberty-garbled-result {a garbled result is an error} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    set channel [open [file join $folder tt kolm__and3_static_1 leakage result.tcl] w]
+    puts $channel "tt kolm__and3_static_1 \{"
+    close $channel
+    char::write_liberty tt $folder [file join $folder out.lib]
+} -returnCodes error -match glob -result {*leakage/result.tcl is garbled}
+
+test char-liberty-wrong-result {a result of another run is an error} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    file copy -force [file join $folder tt kolm__and3_static_1 a_rise result.tcl] \
+        [file join $folder tt kolm__and3_static_1 b_rise result.tcl]
+    char::write_liberty tt $folder [file join $folder out.lib]
+} -returnCodes error -match glob -result {*b_rise/result.tcl holds tt kolm__and3_static_1 a_rise}
+
+# Verilog
+test char-verilog-insert-and-replace {the specify block goes in once and is replaced after} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    set first [file join $folder first.v]
+    char::write_verilog $folder kolm__and3_static_1 $first
+    set saved $char::project_root
+    set root [make_scratch char_root]
+    file mkdir [file join $root cells kolm__and3_static_1]
+    file copy $first [file join $root cells kolm__and3_static_1 kolm__and3_static_1.v]
+    with_root $root {
+        char::write_verilog $folder kolm__and3_static_1 [file join $folder second.v]
+    }
+    set text [read_text [file join $folder second.v]]
+    list [regexp -all {\n    specify\n} $text] [regexp -all {\(A => X\) = \(0\.2700, 0\.2700\);} $text] \
+        [string equal $text [read_text $first]]
+} -result {1 1 1}
+
+test char-verilog-no-endmodule {a model without endmodule is an error} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    set root [make_scratch char_root]
+    file mkdir [file join $root cells kolm__and3_static_1]
+    file copy [file join $char_cases no_endmodule.v] [file join $root cells kolm__and3_static_1 kolm__and3_static_1.v]
+    with_root $root {
+        char::write_verilog $folder kolm__and3_static_1 [file join $folder out.v]
+    }
+} -returnCodes error -match glob -result {*has no endmodule}
+
+# step check: 1 ps or 1 % for times, whichever is larger, and 1 % for energy
+proc step_pair {delay_a delay_b {energy_a 0.01} {energy_b 0.01}} {
+    step_check::compare [list [list $delay_a 0.05 $energy_a]] [list [list $delay_b 0.05 $energy_b]]
+}
+
+foreach {name a b misses} {
+    time-past-ps     0.05101 0.05 1
+    time-within-ps   0.05099 0.05 0
+    time-either-way  0.04899 0.05 1
+    time-within-pct  0.2019  0.2  0
+    time-past-pct    0.20201 0.2  1
+} {
+    test char-step-$name "delay $a ns against $b ns" -body {
+        llength [dict get [step_pair $a $b] misses]
+    } -result $misses
+}
+
+foreach {name a b misses} {
+    energy-past    0.010102 0.01 1
+    energy-within  0.010099 0.01 0
+    energy-below   0.009898 0.01 1
+} {
+    test char-step-$name "energy $a pJ against $b pJ" -body {
+        llength [dict get [step_pair 0.05 0.05 $a $b] misses]
+    } -result $misses
+}
+
+test char-step-worst-both-orders {the largest difference is kept whichever point comes first} -body {
+    lmap order {{0.0503 0.0501} {0.0501 0.0503}} {
+        set table [lmap delay $order {list $delay 0.05 0.01}]
+        set rerun [lmap delay $order {list 0.05 0.05 0.01}]
+        format %.2f [dict get [step_check::compare $table $rerun] worst delay_ps]
+    }
+} -result {0.30 0.30}
+
+test char-step-length {grids of different sizes are an error} -body {
+    step_check::compare {{0.1 0.1 0.1}} {}
+} -returnCodes error -result {1 points against 0}
+
+test char-step-zero-energy {a rerun energy of zero is an error} -body {
+    step_pair 0.05 0.05 0.01 0
+} -returnCodes error -result {point 1: the rerun's energy is zero}
+
+# clock capacitance: 0.5 x 0.2 um nfet and 1 x 0.15 um pfet on CLK
+set hand_clock [expr {0.5 * 0.2 * 8.325 + 2 * 0.5 * 0.2463 + 1 * 0.15 * 8.163 + 2 * 1 * 0.0713}]
+
+test char-clock-gates {oxide and overlaps of the devices gated by CLK} -body {
+    set netlist [charge_division::read_netlist [file join $char_cases clock.spice]]
+    expr {abs([clock_capacitance::gate_ff $netlist CLK] - $hand_clock) < 1e-9}
+} -result 1
+
+test char-clock-no-gates {a netlist with nothing on CLK is an error} -body {
+    clock_capacitance::gate_ff [charge_division::read_netlist [file join $char_cases no_clock.spice]] CLK
+} -returnCodes error -result {no device has its gate on CLK}
+
+test char-clock-liberty {the CLK capacitance of the named cell} -body {
+    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] gates CLK
+} -result 0.0021
+
+test char-clock-liberty-missing-cell {a cell the Liberty does not hold is an error} -body {
+    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] nosuch CLK
+} -returnCodes error -result {the Liberty has no cell nosuch}
+
+test char-clock-liberty-missing-pin {a pin the cell does not have is an error} -body {
+    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] gates B
+} -returnCodes error -result {cell gates has no capacitance for pin B}
+
+foreach {liberty pass} [list \
+        [expr {$hand_clock * 1.49}] 1 [expr {$hand_clock * 1.51}] 0 \
+        [expr {$hand_clock / 1.49}] 1 [expr {$hand_clock / 1.51}] 0] {
+    test char-clock-limit-[format %.3f $liberty] "a CLK capacitance of [format %.3f $liberty] fF" -body {
+        dict get [figures::ratio_within $liberty $hand_clock $clock_capacitance::ratio_limit] pass
+    } -result $pass
+}
+
+remove_scratch
+cleanupTests

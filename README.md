@@ -224,6 +224,47 @@ the extracted netlist (`scripts/bench/charge_division.tcl`, see the design
 review). It runs on the keeperless copy, because the keeper feeds `dyn`
 while the charge is shared and the division leaves that out.
 
+## Characterisation
+
+`scripts/char/characterise.tcl` characterises the four central cells at tt
+(1.80 V, 25 C) and ss (1.60 V, 100 C) on the netlists that `signoff extract`
+writes, and `make` writes `lib/kolm__tt_025C_1v80.lib` and
+`lib/kolm__ss_100C_1v60.lib` from the results. Each arc is one ngspice deck
+that sweeps the 7 x 7 grid in one process, setting each point with
+`alterparam` before `reset`. Every point's line echoes the slew and load it
+was run at, and the script checks them against the grid. A failed measure,
+an ngspice error or a missing point stops the run. Each deck runs in its own
+folder under `build/char/CORNER/CELL/ARC/` with one ngspice thread, and make
+spreads the decks over the cores.
+
+| item | value |
+|---|---|
+| input transition | 0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5 ns (the kit's) |
+| output load | 0.5, 1.21, 2.92, 7.07, 17.1, 41.4, 100 fF |
+| thresholds | delay 50 %, transition 20 % to 80 % |
+| driver | straight ramp over transition / 0.6 |
+| time step | 5 ps at most, gear integration, 10 ns window |
+| energy | supply energy less leakage, and less the load's C V^2 on a rising X |
+| pin capacitance | charge from the driver over the swing, mean of rise and fall at 0.122 ns |
+| leakage | operating point of every state the cell allows |
+
+The domino arcs are CLK rise to X rise (A = B = C = 1), CLK fall to X fall,
+and A, B, C rise to X rise with CLK and the other inputs high. A footless
+cell has no CLK rise arc, because its inputs must be low while CLK is low,
+and its inputs fall before CLK falls in its CLK fall arc. The static cell has
+both edges from each input. Timing checks (setup and hold on the data pins)
+are not characterised yet. The Verilog models carry specify delays from the
+tt tables at 53 ps and 7.07 fF, written by the same script, and signoff's
+rebuilt check holds the committed Liberty and models equal to the rebuilt
+ones.
+
+Signoff's logic, liberty and arcs checks pass for all four cells at both
+corners. Its arcs check cannot simulate the footless cell's CLK fall arc, so
+`make crosscheck` reruns that arc at a 1 ps step against its table. It also
+compares the keeper cell's CLK capacitance with the oxide and overlaps of
+its precharge PMOS and foot from their sizes
+(`scripts/char/clock_capacitance.tcl`).
+
 ## Tools
 
 The flow uses Magic (views and extraction), Netgen, KLayout, ngspice 45 with
@@ -242,10 +283,11 @@ met yet, and every part of the plan not built yet, are listed in
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
-`make lef` copies the rebuilt LEF over the committed one after a layout change.
+`make lef` copies the rebuilt LEF over the committed one after a layout change,
+and `make lib` copies the rebuilt Liberty and Verilog models over theirs.
 Layouts are saved from Magic with its DRC turned off (`drc off` before
 `save`). Otherwise Magic can store the errors its DRC found as `error_p`
 rectangles in the file, and no kit layout carries them. The views script
@@ -264,6 +306,8 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `lef/` | the site and each cell's generated LEF |
 | `scripts/magic/` | Magic batch scripts that write the views |
 | `scripts/bench/` | the deck runner, the figure reader and the charge-division and contention cross-checks |
+| `scripts/char/` | the characteriser, its Liberty and Verilog writer, and its cross-checks |
+| `lib/` | the generated Liberty of each corner |
 | `benches/` | ngspice decks that signoff runs, such as the charge-sharing bench |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `benches/review/` | short ngspice decks behind the design review's findings |
