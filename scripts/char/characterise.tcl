@@ -368,25 +368,32 @@ proc char::same {a b} {
     expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
 }
 
+# Lines of an ngspice log that start with a word, each split into words.
+# An error or a failed measure anywhere in the log stops the run.
+proc char::log_lines {log word count} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[lindex [split $line] 0] ne $word} {
+            continue
+        }
+        if {[llength $line] != $count} {
+            error "unparsed line: $line"
+        }
+        lappend found [lrange $line 1 end]
+    }
+    return $found
+}
+
 # Arc points: one line "point SLEW LOAD DELAY TRANSITION ENERGY" for each grid
 # point in grid order, each echoing the slew and load it was run at. Returns
 # a list of {delay transition energy} in ns and pJ, slew-major.
 proc char::read_points {log} {
     variable slews
     variable loads
-    set points {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
-            error "ngspice: [string trim $line]"
-        }
-        if {![string match "point*" $line]} {
-            continue
-        }
-        if {[llength $line] != 6} {
-            error "unparsed line: $line"
-        }
-        lappend points [lrange $line 1 end]
-    }
+    set points [log_lines $log point 6]
     set expected [expr {[llength $slews] * [llength $loads]}]
     if {[llength $points] != $expected} {
         error "[llength $points] points where the grid has $expected"
@@ -420,17 +427,8 @@ proc char::read_points {log} {
 proc char::read_pins {log pins} {
     variable slews
     set found {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
-            error "ngspice: [string trim $line]"
-        }
-        if {![string match "pin *" $line]} {
-            continue
-        }
-        if {[llength $line] != 7} {
-            error "unparsed line: $line"
-        }
-        dict lappend found [lindex $line 1] [lrange $line 2 end]
+    foreach words [log_lines $log pin 7] {
+        dict lappend found [lindex $words 0] [lrange $words 1 end]
     }
     set results {}
     foreach pin $pins {
@@ -464,19 +462,10 @@ proc char::read_pins {log pins} {
 # leakage_states: a dict of when to leakage power in nW
 proc char::read_leakage {log states} {
     set found {}
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
-            error "ngspice: [string trim $line]"
-        }
-        if {![string match "state *" $line]} {
-            continue
-        }
-        if {[llength $line] != 3} {
-            error "unparsed line: $line"
-        }
-        lassign $line - index value
+    foreach words [log_lines $log state 3] {
+        lassign $words index value
         if {![string is integer -strict $index] || $index < 1 || $index > [llength $states]} {
-            error "unparsed line: $line"
+            error "unparsed line: state $words"
         }
         set when [when [lindex $states $index-1]]
         if {[dict exists $found $when]} {
