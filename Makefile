@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract char crosscheck signoff review test lef lib clean
+.PHONY: all views extract char block crosscheck signoff review test lef lib reports clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -26,6 +26,7 @@ all:
 	$(call stage,views)
 	$(call stage,extract)
 	$(call stage,char)
+	$(call stage,block)
 	$(call stage,crosscheck)
 	$(call stage,signoff)
 
@@ -61,6 +62,31 @@ build/lib/kolm__%.lib: $$(CHAR_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS) 
 
 build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
 	$(TCLSH) scripts/char/characterise.tcl verilog build/char $(notdir $*) $@
+
+# The block wide_and through ORFS on sky130hd, with the committed LEF and
+# Liberty and the GDS just built. Every run starts from an empty folder.
+BLOCK_RESULTS := build/block/results/sky130hd/wide_and/base
+RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
+
+block: build/block/trees.txt build/block/wide_and_sta.md
+
+$(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+		> build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
+	grep -E '^(dont_touch|pre_pdn|post_pdn)|PSM-0040|PSM-0069' build/block/flow.log
+
+build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tcl
+	$(TCLSH) scripts/block/check_trees.tcl $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+build/block/wide_and_sta.md: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_report.tcl lib/kolm__tt_025C_1v80.lib lib/kolm__ss_100C_1v60.lib
+	RESULTS=$(BLOCK_RESULTS) REPORT=$@.part RUN_NAME="$(RUN_NAME)" sta -no_init -exit scripts/block/sta_report.tcl \
+		> build/block/sta.log 2>&1 || { tail -20 build/block/sta.log; exit 1; }
+	mv $@.part $@
+	cat $@
 
 # Copies of the project with a fault applied, run through their cell's
 # charge-sharing bench at tt and ss for the record. Each fault names its cell
@@ -151,6 +177,11 @@ build/review/%/run.log: benches/review/%.sp $(EXTRACTED)
 # copy the rebuilt LEF over the committed one after a layout change
 lef: $(LEF)
 	cp $(LEF) lef/
+
+# copy the block's timing report over the committed one
+reports: build/block/wide_and_sta.md
+	mkdir -p reports
+	cp build/block/wide_and_sta.md reports/
 
 # copy the rebuilt Liberty and Verilog models over the committed ones after
 # a change to the cells or the characteriser

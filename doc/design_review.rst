@@ -34,8 +34,11 @@ drawn cells, its last column gives our figures and names the run.
      - ``PRE_PDN_TCL`` removes the ``kolm_dbl`` rows before pdngen and
        ``POST_PDN_TCL`` restores them. The flow runs ``check_power_grid`` on
        VSS and VDD.
-     - Block floorplan and PDN run, then signoff's routed DRC and LVS.
-       *Not built yet.*
+     - ``block/pre_pdn.tcl`` and ``block/post_pdn.tcl`` in ``make block``.
+       In the run of 2026-12-20, 12 ``kolm_dbl`` rows were set aside and
+       restored, ``check_power_grid`` found every shape on VSS and VDD
+       connected, and signoff's routed check passed DRC (Magic and KLayout)
+       and LVS (2243 devices).
    * - DR-2
      - high
      - The high-skew inverter trips near 0.8 V, so with the keeper removed
@@ -84,7 +87,9 @@ drawn cells, its last column gives our figures and names the run.
        -0.31 V (ss) as A rose. They sit below ground because C turns off
        during precharge and its gate overlap and channel charge pull the
        floating ``n2`` and ``n1`` down. The locked rows allow down to
-       -0.7 V. ``charge_sharing_footless_emptied`` is *not built yet*.
+       -0.7 V. ``charge_sharing_footless_emptied`` misses: 0.219 V (tt) and
+       0.118 V (ss), because B must rise again in the footless cell's second
+       evaluate. It is listed with these margins.
    * - DR-5
      - medium
      - "Active" clock energy with the data held at 1 breaks the footless
@@ -117,8 +122,12 @@ drawn cells, its last column gives our figures and names the run.
        tree quietly stopped using our cells.
      - Every kolm instance gets ``set_dont_touch`` before floorplan, and each
        tree's instances are counted after routing.
-     - Block run and signoff's routed check that every row cell is used.
-       *Not built yet.*
+     - ``block/dont_touch.tcl`` marks the 56 kolm instances before
+       floorplan. The mark comes off for CTS alone, which must reconnect the
+       domino CLK pins, and the repair after CTS is skipped.
+       ``scripts/block/check_trees.tcl`` then finds every tree's 13 cells,
+       and the replicas, in the routed netlist, and signoff's routed check
+       finds every row cell used (run of 2026-12-20).
    * - DR-8
      - medium
      - The clock tree builder treats a domino CLK pin as a plain load, so the
@@ -127,8 +136,10 @@ drawn cells, its last column gives our figures and names the run.
        280 ps (ss).
      - Domino CLK pins and latch gates are fed from the same clock leaves,
        and OpenSTA checks hold at the latches at tt and ss.
-     - OpenSTA hold report of the routed block at both corners.
-       *Not built yet.*
+     - ``reports/wide_and_sta.md``. In the block CTS took the domino CLK
+       pins as sinks, so they share leaves with the latch gates. Hold at the
+       latches is met with at least 0.55 ns (tt) and 0.99 ns (ss) in the run
+       of 2026-12-20.
    * - DR-9
      - medium
      - An OR2 precharge clock rose after level 1's X, so level 2 fought its
@@ -173,7 +184,12 @@ drawn cells, its last column gives our figures and names the run.
        rail, and the core's origin is never moved off one. The template puts
        VGND on both outer edges, so R0 and MX placements of a cell are both
        right on such a row.
-     - Signoff's routed DRC and LVS. *Not built yet.*
+     - Signoff's routed DRC and LVS passed in the run of 2026-12-20. The
+       floorplan created the ``kolm_dbl`` rows on the core's bottom edge,
+       alternately R0 and MX. The detailed placer gave an antenna diode the
+       MX of the row it landed on, and its VPWR met a VGND rail
+       (``check_power_grid`` in the final report failed). ``post_pdn.tcl``
+       now restores every ``kolm_dbl`` row as R0.
 
 Second review
 -------------
@@ -267,7 +283,12 @@ rerun here.
        pin with the latch gates of its tree. The chain bench is built from
        the post-CTS netlist.
      - Block run with both post-CTS checks, the footless chain bench, and
-       OpenSTA hold at tt and ss. *Not built yet* (``review:cts_domino_clock_pins``).
+       OpenSTA hold at tt and ss. Partly run: in the block of 2026-12-20 CTS
+       put three ``clkbuf_8`` between a replica's X and the level-2 footless
+       CLK pins, and the domino CLK leaves had 0.73 ns of latency against
+       0.38 ns at the latch gates on one tt path. Latch hold is met. The
+       chain bench is not rebuilt from the post-CTS netlist
+       (``review:cts_domino_clock_pins``).
    * - R3-2
      - high
      - Summing the energy of ideal CLK and data sources counts twice the

@@ -1,0 +1,3 @@
+# Mark the kolm instances again once the clock tree is built
+source [file join [file dirname [info script]] kolm_instances.tcl]
+puts "dont_touch after CTS: [mark_kolm_instances 1] kolm instances"

@@ -1,0 +1,19 @@
+# Take the kolm_dbl rows out while pdngen draws the follow-pin rails, which
+# would otherwise put VDD on their outer edges where our VGND rails lie. The
+# hook is sourced inside a procedure, so the rows go in a global.
+set ::kolm_rows {}
+set block [ord::get_db_block]
+foreach row [$block getRows] {
+    set site [$row getSite]
+    if {[$site getName] ne "kolm_dbl"} {
+        continue
+    }
+    lassign [$row getOrigin] x y
+    lappend ::kolm_rows [list [$row getName] $site $x $y [$row getOrient] \
+        [$row getDirection] [$row getSiteCount] [$row getSpacing]]
+    odb::dbRow_destroy $row
+}
+puts "pre_pdn: [llength $::kolm_rows] kolm_dbl rows set aside"
+if {[llength $::kolm_rows] == 0} {
+    error "no kolm_dbl row in the floorplan"
+}

@@ -224,6 +224,34 @@ the extracted netlist (`scripts/bench/charge_division.tcl`, see the design
 review). It runs on the keeperless copy, because the keeper feeds `dyn`
 while the charge is shared and the division leaves that out.
 
+## Block
+
+`block/wide_and.v` is a real block that uses every central cell. 27 flops
+launch on the falling clock edge, during precharge, and four 27-input AND
+trees of 13 cells each (static, keeper, inner precharge, and footless with
+keeper cells at level 1) feed four latches that are open while clk is high.
+Each footless level runs on a precharge clock made of two replica keeper
+cells, as in the footless chain bench.
+
+`make block` runs OpenROAD-flow-scripts on sky130hd with `block/config.mk`,
+which adds our LEF, GDS, Liberty and the `kolm_dbl` site. Our cells are
+don't-use, and `block/dont_touch.tcl` marks every kolm instance before
+floorplan. The mark comes off while CTS reconnects the domino CLK pins to
+its leaves (`block/pre_cts.tcl`, `block/post_cts.tcl`), and the repair after
+CTS is skipped. `block/pre_pdn.tcl` takes the `kolm_dbl` rows out while
+pdngen draws the follow-pin rails, and `block/post_pdn.tcl` puts them back as
+R0 and runs `check_power_grid` on VSS and VDD. After routing,
+`scripts/block/check_trees.tcl` checks that each tree still holds its own
+cells, and `scripts/block/sta_report.tcl` times the block at tt and ss with
+OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`.
+
+In the `make block` run of 2026-12-20 the die was 71.5 x 71.5 um with a
+core of 69.0 x 65.3 um, the design area 2415 um2 (54 % of the core) and the
+flow took 61 s on this machine's 2 cores. Signoff's routed check passed:
+every row cell is used, DRC is clean in Magic and KLayout, and LVS matched
+2243 devices. The timing of that run is in `reports/wide_and_sta.md`. Hold
+at the latches is met at both corners.
+
 ## Characterisation
 
 `scripts/char/characterise.tcl` characterises the four central cells at tt
@@ -283,7 +311,7 @@ met yet, and every part of the plan not built yet, are listed in
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change,
@@ -314,3 +342,6 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
+| `block/` | the block wide_and: Verilog, constraints and the ORFS configuration with its hooks |
+| `scripts/block/` | the post-route tree check and the OpenSTA report |
+| `reports/` | generated reports, each naming the run that made it |
