@@ -64,7 +64,8 @@ build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
 	$(TCLSH) scripts/char/characterise.tcl verilog build/char $(notdir $*) $@
 
 # The block wide_and through ORFS on sky130hd, with the committed LEF and
-# Liberty and the GDS just built. Every run starts from an empty folder.
+# Liberty and the GDS just built. Every run starts from an empty folder, and
+# ORFS runs one job at a time, because its stages are not safe in parallel.
 BLOCK_RESULTS := build/block/results/sky130hd/wide_and/base
 RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
@@ -73,7 +74,7 @@ block: build/block/trees.txt build/block/wide_and_sta.md
 $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
 	rm -rf build/block
 	mkdir -p build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 		> build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
 	grep -E '^(dont_touch|pre_pdn|post_pdn)|PSM-0040|PSM-0069' build/block/flow.log
 
