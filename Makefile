@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract char block crosscheck signoff review test lef lib reports clean
+.PHONY: all views extract char block crosscheck signoff study review test lef lib reports clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -29,6 +29,7 @@ all:
 	$(call stage,block)
 	$(call stage,crosscheck)
 	$(call stage,signoff)
+	$(call stage,study)
 
 views: $(GDS) $(LEF)
 
@@ -167,6 +168,16 @@ build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/e
 signoff:
 	signoff run signoff/kolm.toml
 
+# The study report from signoff's figures, with the lesson's gates run at tt
+study: build/study/and3_study.md
+
+build/study/lesson_tt/run.log: benches/lesson_domino.sp benches/lesson_domino_cells.spice scripts/bench/run_deck.tcl
+	$(TCLSH) scripts/bench/run_deck.tcl tt benches/lesson_domino_cells.spice benches/lesson_domino.sp $(@D)
+
+build/study/and3_study.md: build/study/lesson_tt/run.log scripts/study/report.tcl build/signoff/kolm/report.json
+	$(TCLSH) scripts/study/report.tcl build/signoff/kolm/spec/values.csv build/signoff/kolm/report.json \
+		build/study/lesson_tt/run.log $@ "$(RUN_NAME)" > build/study/report.out || { cat build/study/report.out; exit 1; }
+
 # short decks that test cases of the design review, one folder each
 review: $(REVIEW)
 
@@ -179,10 +190,10 @@ build/review/%/run.log: benches/review/%.sp $(EXTRACTED)
 lef: $(LEF)
 	cp $(LEF) lef/
 
-# copy the block's timing report over the committed one
-reports: build/block/wide_and_sta.md
+# copy the block's timing report and the study over the committed ones
+reports: build/block/wide_and_sta.md build/study/and3_study.md
 	mkdir -p reports
-	cp build/block/wide_and_sta.md reports/
+	cp build/block/wide_and_sta.md build/study/and3_study.md reports/
 
 # copy the rebuilt Liberty and Verilog models over the committed ones after
 # a change to the cells or the characteriser

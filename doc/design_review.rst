@@ -97,8 +97,11 @@ drawn cells, its last column gives our figures and names the run.
        0.73 pJ a cycle against 40 fJ of C V^2.
      - Active inputs rise after CLK rises and fall before a footless cell's
        CLK falls. The bench fails on an illegal input.
-     - Clock energy bench of the footless cell, compared with C V^2 from its
-       clock pin capacitance. *Not built yet.* The fight itself is measured
+     - ``benches/study_footless.sp``: its inputs rise after CLK and fall
+       before it, and the binding row ``study_footless_legal_inputs`` fails
+       the bench if all three are ever high while CLK is low. Its idle clock
+       energy is held to C V^2 from its CLK capacitance in the study report.
+       The fight itself is measured
        by ``benches/footless_inputs_high.sp``: with every input high and CLK
        low, ``dyn`` sat at 420 mV and the cell drew 79.6 uA at tt in the
        ``make`` run of 2026-12-20, close to the review's 81.5 uA.
@@ -217,8 +220,7 @@ netlist, or on the schematic stated.
        1.85 fF (``clock_source_energy.sp``).
      - The first fix, counting the charge each ideal source delivers, was
        replaced after R3-2. The study drives CLK and every data input from kit
-       buffers on the cell's supply node. *Not built yet*: the study benches
-       are listed in ``signoff/pending`` with this rule.
+       buffers on the cell's supply node (``benches/study_clocked.inc``).
    * - R2-2
      - A domino input that falls after CLK rises leaves X high through
        evaluate, but the Liberty function and a plain Verilog model return X
@@ -299,8 +301,12 @@ rerun here.
        supply node. The figure is vdd times the net charge drawn from that
        node, less the same bench without the cell and with the buffers
        unloaded.
-     - Clock energy against C V^2 from the measured clock pin capacitance,
-       keeper and footless cells. *Not built yet* (``review:energy_from_sources``).
+     - ``benches/study_clocked.inc`` drives each domino cell this way, with
+       a twin bench without the cell, and ``scripts/study/report.tcl`` holds
+       the idle clock energy to C V^2 from the measured CLK capacitance
+       within 1.5 times. In the run of ``reports/and3_study.md`` the ratios
+       were 1.07 to 1.10 for the keeper, inner precharge and footless cells
+       at tt and ss.
    * - R3-3
      - high
      - 24 constraint decks on the 7 x 7 grid, each point bisected to 1 ps,

@@ -243,7 +243,8 @@ pdngen draws the follow-pin rails, and `block/post_pdn.tcl` puts them back as
 R0 and runs `check_power_grid` on VSS and VDD. After routing,
 `scripts/block/check_trees.tcl` checks that each tree still holds its own
 cells, and `scripts/block/sta_report.tcl` times the block at tt and ss with
-OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`.
+OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`, and
+the study report to `reports/and3_study.md`.
 
 In the `make block` run of 2026-12-20 the die was 71.5 x 71.5 um with a
 core of 69.0 x 65.3 um, the design area 2415 um2 (54 % of the core) and the
@@ -251,6 +252,35 @@ flow took 61 s on this machine's 2 cores. Signoff's routed check passed:
 every row cell is used, DRC is clean in Magic and KLayout, and LVS matched
 2243 devices. The timing of that run is in `reports/wide_and_sta.md`. Hold
 at the latches is met at both corners.
+
+## Study
+
+The study compares the four central cells with the kit's
+`sky130_fd_sc_hd__and3_1` at one point, 50 ps input transition and 5 fF on
+X, at tt and ss, on the netlists that `signoff extract` writes (the kit cell
+as Magic extracts it from the kit's layout). Signoff runs the benches
+`benches/study_*.sp` as stretch rows, and `scripts/study/report.tcl` writes
+`reports/and3_study.md` from its figures.
+
+| figure | how it is taken |
+|---|---|
+| CLK pin capacitance | charge from an ideal ramp on CLK over the swing, inputs low |
+| clock energy, idle and active | CLK and every input driven by kit buffers on the cell's own supply, vdd times the charge of a cycle less that of the same bench without the cell; in the active cycle the inputs rise after CLK and X evaluates high |
+| evaluate, precharge, data | CLK rise to X rise, CLK fall to X fall, A rise to X rise, from ideal ramps |
+| energy per transition | the cell's supply energy as X rises after A, with and without the load's C V^2, and as X falls |
+| area | signoff's figure for our cells, the kit's LEF for and3_1 |
+
+A footless cell's inputs rise after CLK and fall before it in every bench,
+and the binding row `study_footless_legal_inputs` fails the bench if all
+three are ever high while CLK is low. It has no evaluate from CLK. The
+report also gives the lowest `dyn` of each domino cell in its
+charge-sharing bench, the lesson's two-input domino AND and three-input
+charge-sharing case rebuilt from the lesson's sizes
+(`benches/lesson_domino_cells.spice`, run at tt by `benches/lesson_domino.sp`)
+beside the lesson's figures, and the misses of the run. On the way it holds
+each domino cell's idle clock energy to C V^2 from its CLK capacitance
+(within 1.5 times) and every delay to the Liberty table at the same point
+(within 10 %), and stops if either fails.
 
 ## Characterisation
 
@@ -311,7 +341,7 @@ met yet, and every part of the plan not built yet, are listed in
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), then runs `signoff run signoff/kolm.toml` whole |
+| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, then writes the study report (`make study`) |
 | `make test` | runs our own tests (`tests/all.tcl`) |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change,
@@ -344,4 +374,5 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
 | `block/` | the block wide_and: Verilog, constraints and the ORFS configuration with its hooks |
 | `scripts/block/` | the post-route tree check and the OpenSTA report |
+| `scripts/study/` | the study report and its cross-checks |
 | `reports/` | generated reports, each naming the run that made it |
