@@ -1,6 +1,6 @@
 # wide_and: timing of the routed block
 
-Written by scripts/block/sta_report.tcl with OpenSTA from the make run of 2026-12-20 at commit 9ed6837.
+Written by scripts/block/sta_report.tcl with OpenSTA from the make run of 2026-12-20 at commit 2f8c924.
 The routed netlist and its tt parasitics are timed with the kit's
 Liberty and ours at each corner, at a 5 ns clock. Slacks are in ns.
 
