@@ -250,7 +250,9 @@ netlist, or on the schematic stated.
      - The footless chain bench covers one keeper stage driving one footless
        stage, so level 3's precharge clock and the routed loads of the block
        are never checked against the edge rules.
-     - Not run: the footless cell is not built yet.
+     - Not run as a whole. ``benches/footless_chain.sp`` covers keeper into
+       footless on extracted cells, and in the routed block CTS put three
+       buffers between the level-2 clock's replica and its footless cells.
      - The chain bench must drive keeper, footless and footless stages, with
        the routed block's parasitics on the X and clock nets, and both edge
        rules are binding rows for each level at tt and ss. *Not built yet*
@@ -261,8 +263,8 @@ Third review
 
 These findings came from reading the plan's changes after the first cell,
 with a short OpenSTA run on a two-cell library beside it. The figures are the
-review's own. None of the parts they concern is built yet, so none has been
-rerun here.
+review's own. The rows give what has been rerun since, on the parts built
+after them.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +317,8 @@ rerun here.
      - Constraint tables get their own 3 x 3 template (input transition by
        CLK transition), and each bisection starts from the neighbouring
        point's value with a narrow bracket.
-     - Characterisation stage time on 2 cores. *Not built yet*
+     - Characterisation stage time on 2 cores. The delay arcs alone took
+       374 s in the CI run of commit 80d5e13; the constraints are *not built yet*
        (``review:constraint_budget``).
    * - R3-4
      - medium

@@ -246,9 +246,10 @@ cells, and `scripts/block/sta_report.tcl` times the block at tt and ss with
 OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`, and
 the study report to `reports/and3_study.md`.
 
-In the `make block` run of 2026-12-20 the die was 71.5 x 71.5 um with a
-core of 69.0 x 65.3 um, the design area 2415 um2 (54 % of the core) and the
-flow took 61 s on this machine's 2 cores. Signoff's routed check passed:
+In the `make` run at commit 2f8c924, which wrote both committed reports, the
+die was 71.5 x 71.5 um with a core of 69.0 x 65.3 um, the design area
+2415 um2 (54 % of the core), and the block stage took 65 s. Signoff's routed
+check passed:
 every row cell is used, DRC is clean in Magic and KLayout, and LVS matched
 2243 devices. The timing of that run is in `reports/wide_and_sta.md`. Hold
 at the latches is met at both corners.
