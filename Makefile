@@ -1,4 +1,4 @@
-# kolm AND3 library: views, extraction and signoff
+# kolm AND3 library: views, extraction, characterisation, block, signoff and study
 
 CELLS    := kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_domino_footless_1 kolm__and3_static_1
 PDK_ROOT ?= /opt/pdk
