@@ -15,7 +15,7 @@ proc study_values {{changes {}}} {
     set values {}
     foreach {name bench cell kind} $study::cells {
         foreach corner $study::corners {
-            set vdd [dict get {tt 1.8 ss 1.6} $corner]
+            set vdd [dict get $run_deck::corners $corner vdd]
             foreach {title figure kinds} $study::columns {
                 dict set values "[study::row_name $bench $figure] $corner" 10.0
             }

@@ -14,6 +14,7 @@ package require json
 
 set study_dir [file dirname [file normalize [info script]]]
 source [file join $study_dir .. bench figures.tcl]
+source [file join $study_dir .. bench run_deck.tcl]
 
 namespace eval study {
     variable project_root [file dirname [file dirname $::study_dir]]
@@ -254,7 +255,7 @@ proc study::cross_checks {values liberties} {
             continue
         }
         foreach corner $corners {
-            set vdd [dict get {tt 1.8 ss 1.6} $corner]
+            set vdd [dict get $run_deck::corners $corner vdd]
             set cv2 [expr {[value $values $bench clk_cap_ff $corner] * $vdd * $vdd}]
             set idle [value $values $bench clock_energy_idle_fj $corner]
             set verdict [figures::ratio_within $idle $cv2 $energy_limit]
