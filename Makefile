@@ -118,29 +118,11 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
 crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
-	build/crosscheck/footless_chain/contention.txt build/crosscheck/char_step/step.txt \
-	build/crosscheck/clock_capacitance.txt
+	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt
 
 $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
 		$(KEEPERLESS)/tt/run.log > $@.part || { cat $@.part; exit 1; }
-	mv $@.part $@
-	cat $@
-
-# The footless chain's contention charge is held at tt to the inputs-high
-# current times the overlap.
-CHAIN_CELLS := build/extracted/kolm__and3_domino_keeper_1.spice build/extracted/kolm__and3_domino_footless_1.spice
-
-build/crosscheck/footless_chain/contention.txt: $(CHAIN_CELLS) benches/footless_chain.sp benches/footless_inputs_high.sp \
-		scripts/bench/run_deck.tcl scripts/bench/figures.tcl scripts/bench/contention_check.tcl
-	rm -rf $(@D)
-	mkdir -p $(@D)
-	cat $(CHAIN_CELLS) > $(@D)/cells.spice
-	$(TCLSH) scripts/bench/run_deck.tcl tt $(@D)/cells.spice benches/footless_chain.sp $(@D)/chain_tt
-	$(TCLSH) scripts/bench/run_deck.tcl tt build/extracted/kolm__and3_domino_footless_1.spice \
-		benches/footless_inputs_high.sp $(@D)/inputs_high_tt
-	$(TCLSH) scripts/bench/contention_check.tcl $(@D)/chain_tt/run.log $(@D)/inputs_high_tt/run.log > $@.part \
-		|| { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 
@@ -168,8 +150,16 @@ build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/e
 signoff:
 	signoff run signoff/kolm.toml
 
-# The study report from signoff's figures, with the lesson's gates run at tt
-study: build/study/and3_study.md
+# The study report from signoff's figures, with the lesson's gates run at tt,
+# and the footless chain's contention charge held at tt to the inputs-high
+# current times the overlap, from the figures of the same signoff run
+study: build/study/and3_study.md build/study/contention.txt
+
+build/study/contention.txt: build/signoff/kolm/report.json scripts/bench/contention_check.tcl scripts/bench/figures.tcl
+	mkdir -p $(@D)
+	$(TCLSH) scripts/bench/contention_check.tcl build/signoff/kolm/spec/values.csv > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
 
 build/study/lesson_tt/run.log: benches/lesson_domino.sp benches/lesson_domino_cells.spice scripts/bench/run_deck.tcl
 	$(TCLSH) scripts/bench/run_deck.tcl tt benches/lesson_domino_cells.spice benches/lesson_domino.sp $(@D)

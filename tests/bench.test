@@ -147,11 +147,11 @@ test bench-judge-nothing {no calculated drop is an error, not a pass} -body {
 } -returnCodes error -match glob -result "*nothing to compare"
 
 # the command
-proc bench_command {name first second} {
+proc bench_command {name args} {
     global project_root bench_cases
     set script [file join $project_root scripts bench $name.tcl]
-    set status [catch {exec tclsh $script [file join $bench_cases $first] \
-        [file join $bench_cases $second] 2>@1} output options]
+    set inputs [lmap input $args {file join $bench_cases $input}]
+    set status [catch {exec tclsh $script {*}$inputs 2>@1} output options]
     if {$status} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -203,24 +203,24 @@ test bench-contention-no-current {a zero inputs-high current is an error} -body 
 } -returnCodes error -match glob -result {*nothing to compare}
 
 test bench-contention-command {the command passes a charge within the limit} -body {
-    bench_command contention_check chain.out inputs_high.out
+    bench_command contention_check contention.csv
 } -match glob -result {0 *ratio              = 1.2*agrees*}
 
 test bench-contention-command-no-overlap {the command fails when the clock rose first} -body {
-    bench_command contention_check chain_no_overlap.out inputs_high.out
+    bench_command contention_check contention_no_overlap.csv
 } -match glob -result {1 *no overlap*}
 
 test bench-contention-command-garbled {the command fails on a garbled charge} -body {
-    bench_command contention_check chain_garbled.out inputs_high.out
+    bench_command contention_check contention_garbled.csv
 } -match glob -result {1 *not a number*}
 
-test bench-contention-command-missing-figure {the command fails on a log without the charge} -body {
-    bench_command contention_check chain_no_charge.out inputs_high.out
-} -match glob -result {1 *no figure contention_fc*}
+test bench-contention-command-missing-figure {the command fails on figures without the charge} -body {
+    bench_command contention_check contention_no_charge.csv
+} -match glob -result {1 *no value of footless_chain_contention at tt*}
 
-test bench-contention-command-missing-log {the command fails on a missing log} -body {
-    bench_command contention_check chain.out nosuch.out
-} -match glob -result {1 *no bench output*}
+test bench-contention-command-missing-values {the command fails on a missing values file} -body {
+    bench_command contention_check nosuch.csv
+} -match glob -result {1 *no values*}
 
 # deck runner, each case one ngspice run
 test bench-run-corners {a deck runs at tt and ss with each corner's vdd} -body {

@@ -109,19 +109,19 @@ test study-no-misses {a passing report lists none} -body {
 
 # inputs
 test study-values-missing {a missing values file is an error} -body {
-    study::read_values [file join $study_cases nosuch.csv]
+    figures::read_values [file join $study_cases nosuch.csv]
 } -returnCodes error -match glob -result {no values *nosuch.csv}
 
 test study-values-heading {a file without signoff's heading is an error} -body {
-    study::read_values [file join $study_cases wrong_heading.csv]
+    figures::read_values [file join $study_cases wrong_heading.csv]
 } -returnCodes error -match glob -result {*does not start with signoff's heading}
 
 test study-values-short {a line of too few fields is an error} -body {
-    study::read_values [file join $study_cases short_line.csv]
+    figures::read_values [file join $study_cases short_line.csv]
 } -returnCodes error -match glob -result {*unparsed line: study_keeper_clk_cap,tt,1.9}
 
 test study-values-empty {an empty value is an error, never a zero} -body {
-    study::read_values [file join $study_cases empty_value.csv]
+    figures::read_values [file join $study_cases empty_value.csv]
 } -returnCodes error -match glob -result {*study_keeper_data at tt is "", not a number}
 
 test study-report-garbled {a garbled report is an error} -body {

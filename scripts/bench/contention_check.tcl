@@ -1,9 +1,9 @@
 # Footless chain's contention charge against the inputs-high supply current
 #
-#   tclsh scripts/bench/contention_check.tcl CHAIN_LOG INPUTS_HIGH_LOG
+#   tclsh scripts/bench/contention_check.tcl VALUES_CSV
 #
-# The logs are the ngspice output of benches/footless_chain.sp and
-# benches/footless_inputs_high.sp at the same corner. While the precharge
+# VALUES_CSV is signoff's spec/values.csv, which holds the tt figures of
+# benches/footless_chain.sp and benches/footless_inputs_high.sp. While the precharge
 # clock is late, the footless cell draws about the current of its precharge
 # PMOS fighting the whole stack, so the charge is close to that current
 # times the overlap. Exits 1 when the bench's charge is more than 1.5 times
@@ -31,23 +31,23 @@ proc contention_check::expected_fc {supply_ua rise_margin_ps} {
 
 proc contention_check::main {arguments} {
     variable ratio_limit
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh contention_check.tcl CHAIN_LOG INPUTS_HIGH_LOG"
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh contention_check.tcl VALUES_CSV"
         return 2
     }
-    lassign $arguments chain_path high_path
     if {[catch {
-        set chain [figures::read_log $chain_path {rise_margin_ps contention_fc}]
-        set high [figures::read_log $high_path {supply_ua}]
-        set expected [expected_fc [dict get $high supply_ua] [dict get $chain rise_margin_ps]]
-        set verdict [figures::ratio_within [dict get $chain contention_fc] $expected $ratio_limit]
+        set values [figures::read_values [lindex $arguments 0]]
+        set charge [figures::value $values footless_chain_contention tt]
+        set expected [expected_fc [figures::value $values footless_inputs_high_current tt] \
+            [figures::value $values footless_chain_rise_margin tt]]
+        set verdict [figures::ratio_within $charge $expected $ratio_limit]
     } message]} {
         puts stderr "contention_check: $message"
         return 1
     }
 
     figures::report contention_check \
-        [dict create hand_contention_fc $expected bench_contention_fc [dict get $chain contention_fc]] \
+        [dict create hand_contention_fc $expected bench_contention_fc $charge] \
         $verdict "the bench's charge agrees with the current times the overlap" \
         "the bench's charge is more than $ratio_limit times off the current times the overlap"
 }

@@ -80,3 +80,32 @@ proc figures::report {script figures verdict agrees differs} {
     puts "$script: $agrees"
     return 0
 }
+
+# signoff's spec/values.csv: a dict of "row corner" to value. Every line must parse.
+proc figures::read_values {path} {
+    set text [figures::read_input $path "values"]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with signoff's heading"
+    }
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: unparsed line: $line"
+        }
+        lassign $fields row corner value
+        if {![string is double -strict $value]} {
+            error "$path: $row at $corner is \"$value\", not a number"
+        }
+        dict set values "$row $corner" $value
+    }
+    return $values
+}
+
+proc figures::value {values row corner} {
+    if {![dict exists $values "$row $corner"]} {
+        error "no value of $row at $corner"
+    }
+    dict get $values "$row $corner"
+}

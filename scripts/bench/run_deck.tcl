@@ -17,6 +17,14 @@ namespace eval run_deck {
     }
 }
 
+# The kit's root: PDK_ROOT, or /opt/pdk when it is not set
+proc run_deck::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
 proc run_deck::write {corner netlist deck folder {root ""}} {
     variable corners
     if {![dict exists $corners $corner]} {
@@ -27,11 +35,7 @@ proc run_deck::write {corner netlist deck folder {root ""}} {
             error "no file $path"
         }
     }
-    set pdk_root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk_root $::env(PDK_ROOT)
-    }
-    set models [file join $pdk_root sky130A libs.tech combined sky130.lib.spice]
+    set models [file join [pdk_root] sky130A libs.tech combined sky130.lib.spice]
     if {![file readable $models]} {
         error "no models $models"
     }

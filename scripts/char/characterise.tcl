@@ -117,10 +117,6 @@ proc char::ns {value} {
 proc char::header {corner cell title} {
     variable project_root
     set settings [corner $corner]
-    set pdk_root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk_root $::env(PDK_ROOT)
-    }
     set netlist [file join $project_root build extracted $cell.spice]
     if {![file readable $netlist]} {
         error "no extracted netlist $netlist"
@@ -129,7 +125,7 @@ proc char::header {corner cell title} {
     return [join [list \
         "kolm characterisation: $cell $title at $corner" \
         "* written by scripts/char/characterise.tcl" \
-        ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] [dict get $settings section]" \
+        ".lib [file join [run_deck::pdk_root] sky130A libs.tech combined sky130.lib.spice] [dict get $settings section]" \
         ".temp [dict get $settings temp]" \
         ".option method=gear" \
         ".include $netlist" \
@@ -160,12 +156,9 @@ proc char::arc_sources {cell name} {
     set sources {}
     foreach input [inputs $cell] {
         if {$input eq $pin} {
-            if {$pin eq "CLK" && [dict get $arc input_edge] eq "fall"} {
-                # high from the operating point, where X has settled high
-                set wave "pwl(0 \{vdd\} $edge \{vdd\} $ramp_end 0)"
-            } else {
-                set wave [dict get $measured [dict get $arc input_edge]]
-            }
+            # a falling pin is high from the operating point, where X has
+            # settled high in a CLK fall arc
+            set wave [dict get $measured [dict get $arc input_edge]]
         } elseif {$input eq "CLK"} {
             set wave $clock_up
         } elseif {$kind eq "footless" && $pin eq "CLK"} {
@@ -252,6 +245,7 @@ proc char::side_state {cell pin} {
 
 proc char::pins_deck {corner cell} {
     variable slews
+    variable step_ps
     set vdd [dict get [corner $corner] vdd]
     set lines [list [header $corner $cell pins]]
     foreach input [inputs $cell] {
@@ -276,7 +270,7 @@ proc char::pins_deck {corner cell} {
             "foreach slew [lmap value $slews {format %.7ge-9 $value}]" \
             "  alterparam slew=\$slew" \
             "  reset" \
-            "  tran 1p 9n 0 5p" \
+            "  tran 1p 9n 0 ${step_ps}p" \
             "  meas tran q_rise integ i(vpwr) from=1n to=5n" \
             "  meas tran q_fall integ i(vpwr) from=5n to=9n" \
             "  meas tran i_high find i(vpwr) at=4.9n" \
@@ -294,14 +288,15 @@ proc char::pins_deck {corner cell} {
     join $lines \n
 }
 
-# Input states the cell allows: a footless cell's inputs are low while CLK is
+# Input states the cell allows: a footless cell's inputs are all low while
+# CLK is low
 proc char::leakage_states {cell} {
     set inputs [inputs $cell]
     set count [llength $inputs]
     set states {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
         set state {}
-        foreach input $inputs bit [lreverse [lrange [split [format %0${count}b $code] ""] 0 end]] {
+        foreach input $inputs bit [lreverse [split [format %0${count}b $code] ""]] {
             dict set state $input $bit
         }
         if {[kind $cell] eq "footless" && ![dict get $state CLK]
@@ -317,9 +312,9 @@ proc char::when {state} {
     join [lmap {input level} $state {expr {$level ? $input : "!$input"}}] &
 }
 
-# Leakage is the operating point of each state. Floating inner nodes settle
-# for minutes in a transient, so the operating point stands for a cell left
-# in the state. dyn starts high, as after a precharge, and stays so unless
+# Leakage is the operating point of each state. Floating inner nodes were
+# still drawing about 10 nW 5 ns into a transient, so the operating point
+# stands for a cell left in the state. dyn starts high, as after a precharge, and stays so unless
 # the stack conducts.
 proc char::leakage_deck {corner cell} {
     set vdd [dict get [corner $corner] vdd]

@@ -11,6 +11,7 @@ package require Tcl 8.6
 
 set char_dir [file dirname [file normalize [info script]]]
 source [file join $char_dir .. bench charge_division.tcl]
+source [file join $char_dir liberty.tcl]
 
 namespace eval clock_capacitance {
     variable ratio_limit 1.5
@@ -38,15 +39,7 @@ proc clock_capacitance::gate_ff {netlist pin} {
 
 # Capacitance of one pin of one cell, in pF
 proc clock_capacitance::liberty_pf {text cell pin} {
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        error "the Liberty has no cell $cell"
-    }
-    set next [string first "\n    cell (" $text [expr {$start + 1}]]
-    if {$next < 0} {
-        set next [string length $text]
-    }
-    set body [string range $text $start $next]
+    set body [char::cell_body $text $cell]
     set pattern [string map [list PIN $pin] {pin \("PIN"\) \{[^\}]*?\n\s*capacitance : ([^;]+);}]
     if {![regexp $pattern $body -> value]} {
         error "cell $cell has no capacitance for pin $pin"

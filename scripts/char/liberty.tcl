@@ -39,6 +39,19 @@ proc char::table {indent group template points column} {
     join $lines \n
 }
 
+# The text of one cell group of a Liberty file
+proc char::cell_body {text cell} {
+    set start [string first "cell (\"$cell\")" $text]
+    if {$start < 0} {
+        error "the Liberty has no cell $cell"
+    }
+    set next [string first "\n    cell (" $text [expr {$start + 1}]]
+    if {$next < 0} {
+        set next [string length $text]
+    }
+    string range $text $start $next
+}
+
 proc char::cell_size {cell} {
     variable project_root
     set lef [figures::read_input [file join $project_root lef $cell.lef] LEF]

@@ -15,6 +15,7 @@ package require json
 set study_dir [file dirname [file normalize [info script]]]
 source [file join $study_dir .. bench figures.tcl]
 source [file join $study_dir .. bench run_deck.tcl]
+source [file join $study_dir .. char liberty.tcl]
 
 namespace eval study {
     variable project_root [file dirname [file dirname $::study_dir]]
@@ -83,27 +84,6 @@ proc study::lesson_lines {log_path} {
     return $lines
 }
 
-# values.csv: a dict of "row corner" to value. Every line must parse.
-proc study::read_values {path} {
-    set text [figures::read_input $path "values"]
-    set lines [split [string trim $text] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path does not start with signoff's heading"
-    }
-    set values {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$path: unparsed line: $line"
-        }
-        lassign $fields row corner value
-        if {![string is double -strict $value]} {
-            error "$path: $row at $corner is \"$value\", not a number"
-        }
-        dict set values "$row $corner" $value
-    }
-    return $values
-}
 
 proc study::read_report {path} {
     set text [figures::read_input $path "report"]
@@ -124,11 +104,7 @@ proc study::row_name {bench figure} {
 }
 
 proc study::value {values bench figure corner} {
-    set row [row_name $bench $figure]
-    if {![dict exists $values "$row $corner"]} {
-        error "no value of $row at $corner"
-    }
-    dict get $values "$row $corner"
+    figures::value $values [row_name $bench $figure] $corner
 }
 
 proc study::area {report cell} {
@@ -138,11 +114,7 @@ proc study::area {report cell} {
         return [dict get $report figures $key]
     }
     # the kit's cell, from the kit's LEF
-    set pdk_root /opt/pdk
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-        set pdk_root $::env(PDK_ROOT)
-    }
-    set lef [figures::read_input [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] "kit LEF"]
+    set lef [figures::read_input [file join [run_deck::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef] "kit LEF"]
     if {![regexp "MACRO $cell\n(?:\[^\n\]*\n)*?\\s*SIZE (\[0-9.\]+) BY (\[0-9.\]+) ;" $lef -> width height]} {
         error "no area for $cell"
     }
@@ -197,12 +169,7 @@ proc study::misses {report} {
 proc study::liberty_delay {text cell pin table} {
     variable slew_ns
     variable load_pf
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
-        error "the Liberty has no cell $cell"
-    }
-    set next [string first "\n    cell (" $text [expr {$start + 1}]]
-    set body [string range $text $start [expr {$next < 0 ? [string length $text] : $next}]]
+    set body [char::cell_body $text $cell]
     set group ""
     foreach part [lrange [split [string map [list "timing () \{" \x01] $body] \x01] 1 end] {
         if {[string first "related_pin : \"$pin\";" $part] >= 0} {
@@ -371,7 +338,7 @@ proc study::main {arguments} {
     }
     lassign $arguments values_path report_path lesson_log output run
     if {[catch {
-        set values [read_values $values_path]
+        set values [figures::read_values $values_path]
         set report [read_report $report_path]
         set liberties {}
         foreach {corner file} {tt kolm__tt_025C_1v80.lib ss kolm__ss_100C_1v60.lib} {

@@ -121,9 +121,10 @@ about one evaluate delay late, so the footless stage fights its inputs until
 then and its X waits for the clock. That miss is listed in `signoff/pending`.
 The lesson's footless gate has 2 um stack devices against a 1 um precharge
 PMOS, so it pulls `dyn` much lower than our cell with 0.65 um devices against
-0.64 um. `make crosscheck` holds the contention charge at tt to the
-inputs-high current times the overlap (`scripts/bench/contention_check.tcl`,
-22.7 fC calculated in the same run, a ratio of 0.79).
+0.64 um. `make study` holds the contention charge at tt to the inputs-high
+current times the overlap, both from signoff's figures of the same run
+(`scripts/bench/contention_check.tcl`; 22.7 fC calculated in the `make` run
+at commit 2f8c924, a ratio of 0.79).
 
 ### Static reference
 
