@@ -1,19 +1,35 @@
 # kolm AND3 library: views, extraction, characterisation, block, signoff and study
 
-CELLS    := kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_domino_footless_1 kolm__and3_static_1
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-TCLSH    ?= tclsh
-JOBS     ?= $(shell nproc)
+include flow/kolm_cells.mk
+CELLS     := $(KOLM_CELLS)
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH     ?= tclsh
+JOBS      ?= $(shell nproc)
+
+# The kit and the flow are checked before anything runs. Without the kit
+# Magic loads no technology and still exits 0.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+KIT_FILES := $(MAGICRC) $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+ifneq ($(filter-out $(wildcard $(KIT_FILES)),$(KIT_FILES)),)
+$(error PDK_ROOT: no sky130A kit at $(PDK_ROOT), $(firstword $(filter-out $(wildcard $(KIT_FILES)),$(KIT_FILES))) is missing)
+endif
+ifeq ($(wildcard $(FLOW_HOME)/Makefile),)
+$(error FLOW_HOME: no OpenROAD-flow-scripts at $(FLOW_HOME), $(FLOW_HOME)/Makefile is missing)
+endif
+endif
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
+CDL       := build/cdl/kolm.cdl
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract char block crosscheck signoff study review test lef lib reports clean
+.PHONY: all views extract char block crosscheck signoff study review test lef cdl lib reports clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -30,12 +46,21 @@ all:
 	$(call stage,crosscheck)
 	$(call stage,signoff)
 	$(call stage,study)
+	@tail -n 1 build/log/signoff.log
 
-views: $(GDS) $(LEF)
+views: $(GDS) $(LEF) $(CDL)
 
+# The kit's magicrc quits with status 0 when it cannot load the technology,
+# before our script runs, so the files themselves are checked.
 build/gds/%.gds build/lef/%.lef: cells/$$*/$$*.mag scripts/magic/write_views.tcl
 	@mkdir -p build/log
-	CELL=$* $(MAGIC) scripts/magic/write_views.tcl > build/log/views_$*.log 2>&1 || { tail -5 build/log/views_$*.log; exit 1; }
+	rm -f build/gds/$*.gds build/lef/$*.lef
+	CELL=$* $(MAGIC) scripts/magic/write_views.tcl < /dev/null > build/log/views_$*.log 2>&1 || { tail -5 build/log/views_$*.log; exit 1; }
+	@test -s build/gds/$*.gds && test -s build/lef/$*.lef || \
+		{ tail -5 build/log/views_$*.log; echo "views: magic wrote no GDS or LEF for $*"; exit 1; }
+
+$(CDL): scripts/magic/write_cdl.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice lef/$(cell).lef)
+	$(TCLSH) scripts/magic/write_cdl.tcl $@ $(CELLS)
 
 extract: $(EXTRACTED)
 
@@ -72,7 +97,7 @@ RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --
 
 block: build/block/trees.txt build/block/wide_and_sta.md
 
-$(BLOCK_RESULTS)/6_final.odb: $(wildcard block/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
+$(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
 	rm -rf build/block
 	mkdir -p build/block
 	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
@@ -148,7 +173,8 @@ build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/e
 	cat $@
 
 signoff:
-	signoff run signoff/kolm.toml
+	@mkdir -p build/log
+	signoff run signoff/kolm.toml > build/log/signoff.log 2>&1; status=$$?; cat build/log/signoff.log; exit $$status
 
 # The study report from signoff's figures, with the lesson's gates run at tt,
 # and the footless chain's contention charge held at tt to the inputs-high
@@ -173,12 +199,17 @@ review: $(REVIEW)
 
 build/review/%/run.log: benches/review/%.sp $(EXTRACTED)
 	@mkdir -p $(@D)
-	cd $(@D) && PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/$< > run.log 2>&1
+	cd $(@D) && ngspice -b $(CURDIR)/$< > run.log 2>&1
 	@echo "== $*"; grep -E '^[a-z0-9_]+ += ' $@
 
-# copy the rebuilt LEF over the committed one after a layout change
+# copy the rebuilt LEF over the committed one after a layout change, and the
+# rebuilt CDL after a schematic change
 lef: $(LEF)
 	cp $(LEF) lef/
+
+cdl: $(CDL)
+	mkdir -p cdl
+	cp $(CDL) cdl/
 
 # copy the block's timing report and the study over the committed ones
 reports: build/block/wide_and_sta.md build/study/and3_study.md
@@ -192,7 +223,8 @@ lib: $(LIBS) $(MODELS)
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/; done
 
-test:
+# the fragment's test routes a small design with the built GDS
+test: $(GDS)
 	$(TCLSH) tests/all.tcl
 
 clean:

@@ -12,6 +12,12 @@ if {![info exists ::env(CELL)] || $::env(CELL) eq ""} {
     fail "CELL is not set"
 }
 set cell $::env(CELL)
+
+# Without its rc file Magic runs this script on its own minimum technology
+if {[tech name] ne "sky130A"} {
+    fail "magic has the technology \"[tech name]\" loaded, not sky130A; is PDK_ROOT the kit's root?"
+}
+
 set root [pwd]
 set views build
 if {[info exists ::env(VIEWS_DIR)] && $::env(VIEWS_DIR) ne ""} {

@@ -1,3 +1,4 @@
-# Mark the kolm instances again once the clock tree is built
+# Mark the kolm instances again once the clock tree is built, also where the
+# design skips the repair after CTS
 source [file join [file dirname [info script]] kolm_instances.tcl]
 puts "dont_touch after CTS: [mark_kolm_instances 1] kolm instances"

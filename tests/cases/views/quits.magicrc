@@ -1,0 +1,2 @@
+# A magicrc that quits at once, as the kit's does when its technology does not load
+quit -noprompt

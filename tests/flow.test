@@ -1,0 +1,120 @@
+# flow/kolm.mk, the ORFS fragment, read by make alone and in a user's design
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set fragment [file join $project_root flow kolm.mk]
+set kolm_cells {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1
+                kolm__and3_domino_footless_1 kolm__and3_static_1}
+
+# Read the fragment from a small makefile, with the given lines before and
+# after the include, and print the variables it names. Returns status and
+# make's output, or a dict of the variables' values.
+proc probe {fragment before after names} {
+    set folder [make_scratch flow]
+    set makefile [file join $folder probe.mk]
+    set channel [open $makefile w]
+    puts $channel [join $before \n]
+    puts $channel "kolm_probe_before := \$(.VARIABLES)"
+    puts $channel "include $fragment"
+    puts $channel [join $after \n]
+    puts $channel "kolm_probe_added := \$(sort \$(filter-out \$(kolm_probe_before) kolm_probe_before,\$(.VARIABLES)))"
+    puts $channel "show:"
+    foreach name $names {
+        puts $channel "\t@echo '$name=\$($name)'"
+    }
+    close $channel
+    set status [catch {exec env -u PRE_CTS_TCL -u DONT_USE_CELLS make -s -f $makefile show 2>@1} output]
+    if {$status} {
+        return [list failure $output]
+    }
+    set values [dict create]
+    foreach line [split $output \n] {
+        regexp {^([A-Za-z_]+)=(.*)$} $line -> name value
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc sky130hd_probe {names {before {}} {after {}}} {
+    global fragment
+    probe $fragment [list "PLATFORM = sky130hd" {*}$before] $after $names
+}
+
+# what the fragment sets
+test flow-variables {the fragment adds the library's variables and no others} -body {
+    dict get [sky130hd_probe {kolm_probe_added}] kolm_probe_added
+} -result [lsort {ADDITIONAL_GDS ADDITIONAL_LEFS ADDITIONAL_LIBS ADDITIONAL_SITES DONT_USE_CELLS
+    KOLM_CELLS KOLM_GDS KOLM_ROOT KOLM_SS_LIB KOLM_TT_LIB kolm_hook
+    POST_CTS_TCL POST_PDN_TCL PRE_CTS_TCL PRE_FLOORPLAN_TCL PRE_PDN_TCL}]
+
+test flow-root {KOLM_ROOT is the checkout that holds the fragment} -body {
+    dict get [sky130hd_probe KOLM_ROOT] KOLM_ROOT
+} -result $project_root
+
+test flow-dont-use {the don't-use list gains our cells and keeps the design's own} -body {
+    dict get [sky130hd_probe DONT_USE_CELLS {"DONT_USE_CELLS = sky130_fd_sc_hd__probe_p_8"}] DONT_USE_CELLS
+} -result [list sky130_fd_sc_hd__probe_p_8 {*}$kolm_cells]
+
+test flow-views {LEF, GDS and Liberty of both corners exist where the fragment names them} -body {
+    set values [sky130hd_probe {ADDITIONAL_LEFS ADDITIONAL_GDS ADDITIONAL_LIBS KOLM_SS_LIB ADDITIONAL_SITES}]
+    set files [concat {*}[lmap name {ADDITIONAL_LEFS ADDITIONAL_GDS ADDITIONAL_LIBS KOLM_SS_LIB} {dict get $values $name}]]
+    list [llength $files] [llength [lmap path $files {if {[file isfile $path]} {set path} else continue}]] \
+        [file tail [dict get $values ADDITIONAL_LIBS]] [file tail [dict get $values KOLM_SS_LIB]] \
+        [dict get $values ADDITIONAL_SITES]
+} -result {11 11 kolm__tt_025C_1v80.lib kolm__ss_100C_1v60.lib kolm_dbl}
+
+test flow-hooks {each hook is a script of the fragment's folder} -body {
+    set names {PRE_FLOORPLAN_TCL PRE_PDN_TCL POST_PDN_TCL PRE_CTS_TCL POST_CTS_TCL}
+    set values [sky130hd_probe $names]
+    lmap name $names {
+        set path [dict get $values $name]
+        expr {[file isfile $path] && [file dirname $path] eq [file join $project_root flow]}
+    }
+} -result {1 1 1 1 1}
+
+test flow-own-hook-after {a design's own hook set after the include takes the step} -body {
+    dict get [sky130hd_probe PRE_CTS_TCL {} {"PRE_CTS_TCL = /design/pre_cts.tcl"}] PRE_CTS_TCL
+} -result /design/pre_cts.tcl
+
+# designs the fragment refuses
+test flow-own-hook-before {a design's own hook set before the include is refused by name} -body {
+    sky130hd_probe PRE_CTS_TCL {"PRE_CTS_TCL = /design/pre_cts.tcl"}
+} -match glob -result {failure {*kolm: PRE_CTS_TCL is already set to /design/pre_cts.tcl*}}
+
+test flow-platform {another platform is refused} -body {
+    probe $fragment {"PLATFORM = nokit"} {} KOLM_ROOT
+} -match glob -result {failure {*kolm: the cells are drawn for sky130hd, and PLATFORM is "nokit"*}}
+
+test flow-no-platform {a design that sets PLATFORM after the include is refused} -body {
+    probe $fragment {} {"PLATFORM = sky130hd"} KOLM_ROOT
+} -match glob -result {failure {*PLATFORM is ""*}}
+
+test flow-no-gds {a checkout without built GDS names the first missing file} -body {
+    set checkout [make_scratch checkout]
+    file copy [file join $project_root flow] [file join $checkout flow]
+    probe [file join $checkout flow kolm.mk] {"PLATFORM = sky130hd"} {} KOLM_ROOT
+} -match glob -result [list failure "*kolm: no GDS at */build/gds/kolm__and3_domino_keeper_1.gds; run \"make views\" in *"]
+
+# A user's small design (six flops, two static cells, a keeper cell and a
+# latch) through ORFS with the fragment alone, from Verilog to the final GDS
+test flow-user-design {a user's design routes with the fragment alone} -body {
+    set work [make_scratch user_and]
+    set config [file join $cases_dir flow user_and config.mk]
+    set log [file join $work flow.log]
+    set status [catch {exec timeout 1200 make -C $::env(FLOW_HOME) DESIGN_CONFIG=$config \
+        WORK_HOME=$work KOLM_CHECKOUT=$project_root < /dev/null > $log 2>@1}]
+    set text [read_text $log]
+    set results [file join $work results sky130hd user_and base]
+    set netlist [expr {[file exists $results/6_final.v] ? [read_text $results/6_final.v] : ""}]
+    set drc [file join $work reports sky130hd user_and base 5_route_drc.rpt]
+    list $status \
+        [regexp -all -line {^dont_touch( before repair)?: 3 kolm instances$} $text] \
+        [regexp -line {^pre_pdn: [1-9][0-9]* kolm_dbl rows set aside$} $text] \
+        [regexp -all {PSM-0040\] All shapes on net V(DD|SS) are connected} $text] \
+        [regexp -all -line {^\s*kolm__and3_(static|domino_keeper)_1 \S+ } $netlist] \
+        [expr {[file exists $drc] && [file size $drc] == 0}] \
+        [file exists $results/6_final.gds]
+} -result {0 2 1 4 3 1 1}
+
+remove_scratch
+cleanupTests
