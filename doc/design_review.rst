@@ -34,7 +34,9 @@ drawn cells, its last column gives our figures and names the run.
      - ``PRE_PDN_TCL`` removes the ``kolm_dbl`` rows before pdngen and
        ``POST_PDN_TCL`` restores them. The flow runs ``check_power_grid`` on
        VSS and VDD.
-     - ``block/pre_pdn.tcl`` and ``block/post_pdn.tcl`` in ``make block``.
+     - ``flow/pre_pdn.tcl`` and ``flow/post_pdn.tcl``, the hooks of the
+       fragment ``flow/kolm.mk``, in ``make block``, and in the user design
+       that ``tests/flow.test`` routes through the fragment.
        In the run of 2026-12-20, 12 ``kolm_dbl`` rows were set aside and
        restored, ``check_power_grid`` found every shape on VSS and VDD
        connected, and signoff's routed check passed DRC (Magic and KLayout)
@@ -125,9 +127,13 @@ drawn cells, its last column gives our figures and names the run.
        tree quietly stopped using our cells.
      - Every kolm instance gets ``set_dont_touch`` before floorplan, and each
        tree's instances are counted after routing.
-     - ``block/dont_touch.tcl`` marks the 56 kolm instances before
-       floorplan. The mark comes off for CTS alone, which must reconnect the
-       domino CLK pins, and the repair after CTS is skipped.
+     - ``flow/dont_touch.tcl`` marks the 56 kolm instances before
+       floorplan. The mark comes off while the PDN script connects the
+       supplies and while CTS reconnects the domino CLK pins, and
+       ``flow/pre_cts.tcl`` puts it back before the flow's repair after CTS,
+       which runs (``make block`` through ``flow/kolm.mk`` on 2026-12-20:
+       "dont_touch before repair: 56 kolm instances", no setup or hold
+       violation to repair).
        ``scripts/block/check_trees.tcl`` then finds every tree's 13 cells,
        and the replicas, in the routed netlist, and signoff's routed check
        finds every row cell used (run of 2026-12-20).

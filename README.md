@@ -235,13 +235,9 @@ Each footless level runs on a precharge clock made of two replica keeper
 cells, as in the footless chain bench.
 
 `make block` runs OpenROAD-flow-scripts on sky130hd with `block/config.mk`,
-which adds our LEF, GDS, Liberty and the `kolm_dbl` site. Our cells are
-don't-use, and `block/dont_touch.tcl` marks every kolm instance before
-floorplan. The mark comes off while CTS reconnects the domino CLK pins to
-its leaves (`block/pre_cts.tcl`, `block/post_cts.tcl`), and the repair after
-CTS is skipped. `block/pre_pdn.tcl` takes the `kolm_dbl` rows out while
-pdngen draws the follow-pin rails, and `block/post_pdn.tcl` puts them back as
-R0 and runs `check_power_grid` on VSS and VDD. After routing,
+which takes the cells through the library's ORFS fragment `flow/kolm.mk`
+(see "Using the cells in another ORFS design") and adds only the block's own
+Verilog, constraints and core utilisation. After routing,
 `scripts/block/check_trees.tcl` checks that each tree still holds its own
 cells, and `scripts/block/sta_report.tcl` times the block at tt and ss with
 OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`, and
@@ -325,29 +321,68 @@ compares the keeper cell's CLK capacitance with the oxide and overlaps of
 its precharge PMOS and foot from their sizes
 (`scripts/char/clock_capacitance.tcl`).
 
-## Tools
+## Set-up
 
-The flow uses Magic (views and extraction), Netgen, KLayout, ngspice 45 with
-the kit's `libs.tech/combined/sky130.lib.spice`, Icarus Verilog for the model
-tests, tclsh 8.6 with tcltest and tcllib, and OpenROAD with OpenROAD-flow-scripts
-for the block. The kit is sky130A under `$PDK_ROOT`.
+The project runs on a Linux machine with the open-source flow installed.
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | GDS and LEF, and through signoff extraction and DRC |
+| Netgen | LVS through signoff, and the CDL test |
+| KLayout | DRC through signoff |
+| ngspice 45 | benches and characterisation, with the kit's `libs.tech/combined/sky130.lib.spice` |
+| OpenROAD, OpenSTA, Yosys and OpenROAD-flow-scripts | the block and the fragment's test |
+| Icarus Verilog | the Verilog model tests |
+| tclsh 8.6 with tcltest and tcllib | our scripts and tests |
+| `signoff` | sign-off, see below |
+
+Two variables tell the Makefile where the kit and the flow are. Both have
+defaults, and the Makefile exports them to every tool it runs.
+
+| variable | default | what must be there |
+|---|---|---|
+| `PDK_ROOT` | `/opt/pdk` | the sky130A kit in `$PDK_ROOT/sky130A` |
+| `FLOW_HOME` | `/opt/orfs/flow` | the `flow` folder of OpenROAD-flow-scripts, with its Makefile |
+
+If either is missing, `make` stops before the first step and names the
+variable and the path it tried, for example `PDK_ROOT: no sky130A kit at
+/opt/pdk, /opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc is missing`.
+Magic without its kit loads no technology and still exits 0, so the views
+step checks that Magic wrote each GDS and LEF, and the views script refuses
+any technology but sky130A.
+
+`.ci/run` is the install path. It installs the Debian packages that the two
+commands need when one is missing (make, tcl, tcllib, iverilog and patch),
+which needs root for apt, checks that the tools above are on PATH, and runs
+both commands. Nothing is read from HOME, so
+`env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` works on a fresh clone.
+
+GDS is built, not committed. `make views` writes `build/gds/CELL.gds`
+together with the LEF and the CDL, which are committed and held equal to the
+rebuilt ones by signoff's rebuilt check.
 
 Sign-off is the command `signoff`, which this project needs but does not
 contain. It judges the drawn layouts, the views and the benches against
 `signoff/kolm.toml` and the locked specification `signoff/kolm.limits.toml`.
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Items not
-met yet, and every part of the plan not built yet, are listed in
-`signoff/pending`.
+Its verdict is the last line that `make` prints, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which also lists every part of the plan not built yet,
+and `make` still exits 0. The lock check compares the limits file with the
+locked copy of the specification in `../shared/lock`, beside the working
+checkout. A clone without that folder beside it, such as CI's clean clone,
+shows the lock as not applicable, while every other check still reads the
+limits file.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS and LEF), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, then writes the study report (`make study`) |
-| `make test` | runs our own tests (`tests/all.tcl`) |
+| `make` | builds every view from source (GDS, LEF and CDL), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, writes the study report (`make study`), and prints signoff's verdict last |
+| `make test` | builds the GDS if needed and runs our own tests (`tests/all.tcl`), which include a small design routed through `flow/kolm.mk` |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change,
-and `make lib` copies the rebuilt Liberty and Verilog models over theirs.
+`make cdl` the rebuilt CDL after a schematic change, and `make lib` the
+rebuilt Liberty and Verilog models.
 Layouts are saved from Magic with its DRC turned off (`drc off` before
 `save`). Otherwise Magic can store the errors its DRC found as `error_p`
 rectangles in the file, and no kit layout carries them. The views script
@@ -355,8 +390,68 @@ refuses a layout that holds them.
 `make review` runs the short decks in `benches/review/` that test cases of the
 design review, each in its own folder under `build/review/`, and prints their
 figures. They gate nothing.
-The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
-`.ci/run` installs what the two commands use and runs both.
+
+## Using the cells in another ORFS design
+
+A design on the sky130hd platform takes the cells by including the
+library's fragment in its ORFS `config.mk`, after `PLATFORM`:
+
+```make
+export DESIGN_NAME = my_design
+export PLATFORM    = sky130hd
+include /path/to/kolm/flow/kolm.mk
+
+export VERILOG_FILES = $(DESIGN_HOME)/src/my_design/my_design.v
+export SDC_FILE      = $(DESIGN_HOME)/src/my_design/my_design.sdc
+```
+
+Run `make views` in the kolm checkout first, because the fragment needs the
+built GDS and stops with the missing file's name otherwise. The design's
+Verilog instantiates the cells by name, as `block/wide_and.v` does.
+
+| item | what the fragment sets |
+|---|---|
+| LEF and site | `ADDITIONAL_LEFS` gets `lef/kolm_site.lef` and each cell's LEF, `ADDITIONAL_SITES` gets `kolm_dbl` |
+| GDS | `ADDITIONAL_GDS` gets `build/gds/CELL.gds` |
+| Liberty | `ADDITIONAL_LIBS` gets the tt file, the platform's own corner. `KOLM_TT_LIB` and `KOLM_SS_LIB` name both corners for a design that sets `CORNERS` |
+| don't-use | `DONT_USE_CELLS` gets our cells, after the design's own list |
+| don't-touch | `PRE_FLOORPLAN_TCL` marks every kolm instance, so that no step resizes or replaces one |
+| power grid | `PRE_PDN_TCL` takes the `kolm_dbl` rows out while pdngen draws the follow-pin rails, and `POST_PDN_TCL` puts them back as R0 and runs `check_power_grid` on every supply net |
+| clock tree | `PRE_CTS_TCL` lifts the mark while CTS connects the domino CLK pins to its leaves, and `POST_CTS_TCL` sets it again |
+
+Nothing else is set, so the flow treats the design's own cells as it would
+without the library. The timing repair after CTS still runs. It comes later
+in the same step as the clock tree, so `flow/pre_cts.tcl` wraps the flow's
+`repair_timing_helper` to put the mark back on our instances first, and the
+repair sizes and buffers only the design's own cells. If a later ORFS drops
+that procedure, the hook stops the flow with an error. The mark also comes
+off while the PDN script connects the supplies, because `global_connect`
+skips instances marked don't-touch (ODB-0383). Without the power grid hooks
+a design routes and then fails `PSM-0069 Check connectivity failed on VSS`.
+
+A design with its own script for one of these five hooks sets the variable
+after the include and sources our script from its own. The fragment stops
+if the variable is already set when it is read. The core's bottom edge must
+stay on a VGND rail, as ORFS places it, because the `kolm_dbl` rows start
+there and the detailed placer does not check rails.
+
+The domino cells set rules that the design must keep. The Liberty has no
+setup or hold arcs yet (listed in `signoff/pending`), so STA does not check
+them.
+
+- An input of a footed domino cell (keeper or inner precharge) must not fall
+  while CLK is high. Launch it from a flop on the falling edge, or from an
+  earlier domino stage on the same clock.
+- A footless cell's inputs must be low while its CLK is low. They come from
+  an earlier domino stage, and its CLK from a delayed precharge clock that
+  falls only after that stage's X has fallen (the block builds one from two
+  replica keeper cells).
+- Domino outputs are captured by latches that close before the earliest X
+  falls, with their gates on the same clock leaves as the domino CLK pins.
+
+`tests/cases/flow/user_and/` is a small design of this kind (six flops, two
+static cells, a keeper cell and a latch), and `make test` routes it through
+the fragment.
 
 ## Folders
 
@@ -364,7 +459,8 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 |---|---|
 | `cells/CELL/` | layout (`.mag`), schematic (`.spice`) and Verilog model (`.v`) |
 | `lef/` | the site and each cell's generated LEF |
-| `scripts/magic/` | Magic batch scripts that write the views |
+| `cdl/` | the cells' schematics in the kit's CDL form, generated by `scripts/magic/write_cdl.tcl` |
+| `scripts/magic/` | the scripts that write the views: Magic's for GDS and LEF, and the CDL writer |
 | `scripts/bench/` | the deck runner, the figure reader and the charge-division and contention cross-checks |
 | `scripts/char/` | the characteriser, its Liberty and Verilog writer, and its cross-checks |
 | `lib/` | the generated Liberty of each corner |
@@ -374,7 +470,8 @@ The committed LEF is held equal to the rebuilt one by signoff's rebuilt check.
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
-| `block/` | the block wide_and: Verilog, constraints and the ORFS configuration with its hooks |
+| `flow/` | the ORFS fragment `kolm.mk` and its hooks, for the block and any other design |
+| `block/` | the block wide_and: Verilog, constraints and its ORFS configuration |
 | `scripts/block/` | the post-route tree check and the OpenSTA report |
 | `scripts/study/` | the study report and its cross-checks |
 | `reports/` | generated reports, each naming the run that made it |
