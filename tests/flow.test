@@ -116,5 +116,63 @@ test flow-user-design {a user's design routes with the fragment alone} -body {
         [file exists $results/6_final.gds]
 } -result {0 2 1 4 3 1 1}
 
+# The hooks alone in OpenROAD, on databases of that run: before the PDN
+# step (supplies not connected yet) and after it
+proc hook_run {odb lines} {
+    global project_root
+    set folder [make_scratch openroad]
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel "read_db $odb"
+    puts $channel "source [file join $project_root flow kolm_instances.tcl]"
+    puts $channel [join $lines \n]
+    close $channel
+    set status [catch {exec openroad -no_init -exit $script < /dev/null 2>@1} output]
+    return [list [expr {$status ? "failure" : "success"}] $output]
+}
+
+proc user_odb {stage} {
+    file join $::work results sky130hd user_and base $stage.odb
+}
+
+test flow-post-pdn-open-supply {post_pdn.tcl refuses a kolm instance that no supply net reaches} -body {
+    lassign [hook_run [user_odb 2_3_floorplan_tapcell] [list \
+        {set ::kolm_rows {}} "source [file join $project_root flow post_pdn.tcl]"]] status output
+    list $status [regexp {is on no supply net} $output]
+} -result {failure 1}
+
+test flow-post-pdn-connected {post_pdn.tcl passes the grid that the PDN step built} -body {
+    lassign [hook_run [user_odb 2_4_floorplan_pdn] [list \
+        {set ::kolm_rows {}} "source [file join $project_root flow post_pdn.tcl]"]] status output
+    list $status [regexp -line {^dont_touch after PDN: 3 kolm instances$} $output] \
+        [regexp -all {PSM-0040} $output]
+} -result {success 1 2}
+
+test flow-pre-pdn-no-rows {pre_pdn.tcl refuses a floorplan without kolm_dbl rows} -body {
+    lassign [hook_run [user_odb 2_4_floorplan_pdn] [list \
+        {foreach row [[ord::get_db_block] getRows] {if {[[$row getSite] getName] eq "kolm_dbl"} {odb::dbRow_destroy $row}}} \
+        "source [file join $project_root flow pre_pdn.tcl]"]] status output
+    list $status [regexp {no kolm_dbl row in the floorplan} $output]
+} -result {failure 1}
+
+test flow-pre-cts-repair {repair after CTS finds every kolm instance marked} -body {
+    lassign [hook_run [user_odb 2_4_floorplan_pdn] [list \
+        {proc repair_timing_helper {args} {
+            set marked [llength [lmap inst [kolm_instances] {if {[$inst isDoNotTouch]} {set inst} else continue}]]
+            puts "repair with $args: $marked marked"
+        }} \
+        "source [file join $project_root flow pre_cts.tcl]" \
+        {puts "marked before repair: [llength [lmap inst [kolm_instances] {if {[$inst isDoNotTouch]} {set inst} else continue}]]"} \
+        {repair_timing_helper -setup}]] status output
+    list $status [regexp -line {^marked before repair: 0$} $output] \
+        [regexp -line {^repair with -setup: 3 marked$} $output]
+} -result {success 1 1}
+
+test flow-pre-cts-no-helper {pre_cts.tcl stops where the flow has no repair helper to wrap} -body {
+    lassign [hook_run [user_odb 2_4_floorplan_pdn] [list \
+        "source [file join $project_root flow pre_cts.tcl]"]] status output
+    list $status [regexp {repair_timing_helper} $output]
+} -result {failure 1}
+
 remove_scratch
 cleanupTests
