@@ -63,7 +63,16 @@ test bench-drop-below-ground {inner nodes below ground take more charge} -body {
     expr {[dict get $below drop_v] > [dict get $ground drop_v]}
 } -result 1
 
+test bench-comment-between {a comment line between a statement and its continuation} -body {
+    set device [lindex [dict get [stack_netlist comment_between.spice] transistors] 0]
+    list [dict get $device name] [dict get $device as] [dict get $device w]
+} -result {X0 0.2 1.0}
+
 # damaged netlists
+test bench-netlist-leading-continuation {a continuation line before any statement} -body {
+    stack_netlist leading_continuation.spice
+} -returnCodes error -match glob -result "*line 1: a continuation line with no statement before it"
+
 test bench-netlist-missing {a missing netlist} -body {
     charge_division::read_netlist [file join $bench_cases nosuch.spice]
 } -returnCodes error -match glob -result "no netlist *"

@@ -156,7 +156,7 @@ test cdl-usage {no cell given} -body {
 
 test cdl-missing-schematic {a cell without a schematic} -body {
     rejects ""
-} -match glob -result {failure {write_cdl: no file cells/kolm__and3_static_1/*}}
+} -match glob -result {failure {write_cdl: no schematic cells/kolm__and3_static_1/*}}
 
 test cdl-resistor {an element that is not a MOS device} -body {
     rejects resistor.spice

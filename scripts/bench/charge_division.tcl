@@ -33,30 +33,11 @@ namespace eval charge_division {
 
 proc charge_division::read_netlist {path} {
     variable devices
-    set text [figures::read_input $path netlist]
-
-    # join continuation lines, keeping each statement's first line number
-    set lines {}
-    set numbers {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-            lappend numbers $number
-        }
-    }
-
     set state before
     set transistors {}
     set capacitors {}
-    foreach line $lines number $numbers {
-        if {$line eq "" || [string match "\\**" $line]} {
-            continue
-        }
+    foreach statement [figures::spice_statements $path netlist] {
+        lassign $statement number line
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
         switch -glob -- $state,$keyword {

@@ -26,6 +26,30 @@ proc figures::read_input {path description} {
     return $text
 }
 
+# Statements of a SPICE file as pairs of line number and text: continuation
+# lines joined to their statement, blank and comment lines dropped
+proc figures::spice_statements {path description} {
+    set text [read_input $path $description]
+    set statements {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $statements] == 0} {
+                error "$path line $number: a continuation line with no statement before it"
+            }
+            lset statements end 1 "[lindex $statements end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend statements [list $number $line]
+    }
+    return $statements
+}
+
 # Each named figure must be in the log once, as a number. Other lines are
 # passed over.
 proc figures::read_log {path names} {
