@@ -354,8 +354,8 @@ any technology but sky130A.
 `.ci/run` is the install path. It installs the Debian packages that the two
 commands need when one is missing (make, tcl, tcllib, iverilog and patch),
 which needs root for apt, checks that the tools above are on PATH, and runs
-both commands. Nothing is read from HOME, so
-`env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` works on a fresh clone.
+both commands. They need nothing from the environment but PATH, so
+`env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` runs on a fresh clone.
 
 GDS is built, not committed. `make views` writes `build/gds/CELL.gds`
 together with the LEF and the CDL, which are committed and held equal to the
