@@ -130,6 +130,12 @@ test bench-figures-no-log {a missing log} -body {
     charge_division::read_figures [file join $bench_cases nosuch.out]
 } -returnCodes error -match glob -result "no bench output *"
 
+test bench-spice-suffixes {each SPICE scale suffix, in either case, and a bare number} -body {
+    lmap text {2t 2g 2meg 2MEG 2k 2m 2M 2u 2n 2p 2f 2a 2 .5e-3u} {
+        format %.6g [figures::spice_number $text]
+    }
+} -result {2e+12 2e+09 2e+06 2e+06 2000 0.002 0.002 2e-06 2e-09 2e-12 2e-15 2e-18 2 5e-10}
+
 # limits of the comparison
 test bench-judge-high-inside {1.49 times the calculation passes} -body {
     dict get [charge_division::judge 1.49 1.0] pass
@@ -267,6 +273,22 @@ test bench-run-missing-include {an include that is not there is an error} -body 
     run_deck::write tt [file join $bench_cases divider.spice] [file join $bench_cases missing_include.sp] $folder $project_root
     run_deck::run $folder
 } -returnCodes error -match glob -result "ngspice *"
+
+# The stand-in leaves a log with no error line, so only its exit status
+# tells that the run failed.
+test bench-run-exit-status {ngspice exiting non-zero is an error} -setup {
+    set bin [make_scratch fake_ngspice]
+    file copy [file join $bench_cases ngspice_exit_3.sh] [file join $bin ngspice]
+    file attributes [file join $bin ngspice] -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) $bin:$saved_path
+} -body {
+    set folder [make_scratch run_deck]
+    run_deck::write tt [file join $bench_cases divider.spice] [file join $bench_cases divider.sp] $folder
+    run_deck::run $folder
+} -cleanup {
+    set ::env(PATH) $saved_path
+} -returnCodes error -match glob -result "ngspice failed in *"
 
 test bench-run-unknown-corner {an unknown corner} -body {
     run_deck::write ff [file join $bench_cases divider.spice] [file join $bench_cases divider.sp] [make_scratch run_deck]

@@ -101,6 +101,32 @@ proc with_grid {slews loads script} {
     }
 }
 
+# Exit status and output of a char script run as a command
+proc char_command {name args} {
+    global project_root
+    set script [file join $project_root scripts char $name.tcl]
+    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
+# corners
+test char-corner-names {each corner runs at the process, temperature and supply that its Liberty name states} -body {
+    lmap {corner name} $char::corner_names {
+        regexp {^kolm__([a-z]+)_([0-9]+)C_([0-9])v([0-9]+)$} $name -> section temp volts hundredths
+        set settings [char::corner $corner]
+        list $corner [expr {$section eq [dict get $settings section]}] \
+            [expr {[scan $temp %d] == [dict get $settings temp]}] \
+            [expr {abs($volts + [scan $hundredths %d] / 100.0 - [dict get $settings vdd]) < 1e-9}]
+    }
+} -result {{tt 1 1 1} {ss 1 1 1}}
+
 # arc points
 test char-points {a whole grid is read in ns and pJ} -body {
     set points [char::read_points [arc_log]]
@@ -163,6 +189,23 @@ test char-pins-missing {a pin without lines is an error} -body {
 test char-pins-zero-capacitance {a pin of no capacitance is an error} -body {
     char::read_pins [join [lmap slew $grid_slews {format "pin A %.7ge-9 1e-15 1e-15 0 1e-15" $slew}] \n] {A}
 } -returnCodes error -match glob -result {pin A at 0.01 ns: capacitance must be positive}
+
+test char-side-state {the other inputs sit low, except a footless cell's CLK, which sits high} -body {
+    list [char::side_state kolm__and3_domino_keeper_1 A] [char::side_state kolm__and3_domino_footless_1 B] \
+        [char::side_state kolm__and3_domino_footless_1 CLK] [char::side_state kolm__and3_static_1 C]
+} -result {{B 0 C 0 CLK 0} {A 0 C 0 CLK 1} {A 0 B 0 C 0} {A 0 B 0}}
+
+# The deck is only written, not run, so an empty file stands in for the netlist.
+test char-pins-deck-side-state {the footless pins deck holds CLK high while A toggles} -body {
+    set root [make_scratch char_root]
+    file mkdir [file join $root build extracted]
+    close [open [file join $root build extracted kolm__and3_domino_footless_1.spice] w]
+    with_root $root {
+        set deck [split [char::pins_deck tt kolm__and3_domino_footless_1] \n]
+    }
+    set start [lsearch -exact $deck "alterparam low_a=0"]
+    lrange $deck $start [expr {$start + 7}]
+} -result {{alterparam low_a=0} {alterparam high_a=1.8} {alterparam low_b=0.0} {alterparam high_b=0.0} {alterparam low_c=0.0} {alterparam high_c=0.0} {alterparam low_clk=1.8} {alterparam high_clk=1.8}}
 
 test char-leakage-states {each kind allows its own states} -body {
     lmap cell {kolm__and3_domino_keeper_1 kolm__and3_domino_footless_1 kolm__and3_static_1} {
@@ -274,6 +317,23 @@ test char-liberty-wrong-result {a result of another run is an error} -body {
     char::write_liberty tt $folder [file join $folder out.lib]
 } -returnCodes error -match glob -result {*b_rise/result.tcl holds tt kolm__and3_static_1 a_rise}
 
+test char-liberty-clock-pin {CLK is the only pin marked as a clock} -body {
+    set text [fake_library]
+    lmap cell [dict keys $char::cells] {
+        set found [regexp -all -inline {pin \("(\w+)"\) \{[^\}]*?clock : "true";} [char::cell_body $text $cell]]
+        lmap {match pin} $found {set pin}
+    }
+} -result {CLK CLK CLK {}}
+
+test char-liberty-no-size {a LEF without SIZE is an error that names it} -body {
+    set root [make_scratch char_root]
+    file mkdir [file join $root lef]
+    file copy [file join $char_cases no_size.lef] [file join $root lef kolm__and3_static_1.lef]
+    with_root $root {
+        char::cell_size kolm__and3_static_1
+    }
+} -returnCodes error -result {lef/kolm__and3_static_1.lef has no SIZE}
+
 # Verilog
 test char-verilog-insert-and-replace {the specify block goes in once and is replaced after} -body {
     set folder [make_scratch char_results]
@@ -346,6 +406,15 @@ test char-step-zero-energy {a rerun energy of zero is an error} -body {
     step_pair 0.05 0.05 0.01 0
 } -returnCodes error -result {point 1: the rerun's energy is zero}
 
+# The two results differ by 1.5 ps in delay at point 1 and by 0.0002 pJ in
+# energy, which is 2 % of the rerun's 0.01 pJ but 1.96 % of 0.0102 pJ.
+test char-step-command-both-orders {the command reads the table first and the rerun second} -body {
+    lmap order {{step_table.tcl step_rerun.tcl} {step_rerun.tcl step_table.tcl}} {
+        lassign [char_command step_check {*}[lmap name $order {file join $char_cases $name}]] status output
+        list $status {*}[regexp -all -inline -line {^largest_\w+\s+= \S+$} $output]
+    }
+} -result {{1 {largest_delay_ps   = 1.5} {largest_transition_ps = 0.5} {largest_energy_pct = 2}} {1 {largest_delay_ps   = 1.5} {largest_transition_ps = 0.5} {largest_energy_pct = 1.96}}}
+
 # clock capacitance: 0.5 x 0.2 um nfet and 1 x 0.15 um pfet on CLK
 set hand_clock [expr {0.5 * 0.2 * 8.325 + 2 * 0.5 * 0.2463 + 1 * 0.15 * 8.163 + 2 * 1 * 0.0713}]
 
@@ -377,6 +446,16 @@ foreach {liberty pass} [list \
         dict get [figures::ratio_within $liberty $hand_clock $clock_capacitance::ratio_limit] pass
     } -result $pass
 }
+
+# clock.lib gives CLK 2.1 fF and clock_high.lib 3 fF, below and above the
+# 2.446 fF of the gates
+test char-clock-command {the command prints both capacitances in fF and the Liberty's over the gates} -body {
+    lmap liberty {clock.lib clock_high.lib} {
+        lassign [char_command clock_capacitance [file join $char_cases clock.spice] [file join $char_cases $liberty] gates] \
+            status output
+        list $status {*}[regexp -all -inline -line {^\w+\s+= \S+$} $output]
+    }
+} -result {{0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 2.1} {ratio              = 0.8586}} {0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 3} {ratio              = 1.227}}}
 
 remove_scratch
 cleanupTests
