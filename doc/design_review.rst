@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan has had three reviews. The first two came before any cell existed.
+The plan has had four reviews. The first two came before any cell existed.
 The first (DR-1 to DR-11) used schematic netlists with assumed parasitics and
 short OpenROAD runs, and the second (R2-1 to R2-4) read the plan and the
 specification only. The third (R3-1 to R3-5) read the plan's changes after the
-first cell, with a short OpenSTA run on a two-cell library beside it. These
+first cell, with a short OpenSTA run on a two-cell library beside it. The
+fourth (R4-1 to R4-7) read the plan's changes after the four central cells. These
 tables keep each finding, what we changed because of it, and the test or run
 that covers it now. A row marked *not built yet* waits for the part it
 concerns, and that part is listed in ``signoff/pending``.
@@ -346,6 +347,32 @@ after them.
        10 % of its rail. The margin of ``dyn`` stays our own bench row.
      - Signoff's arcs check on each constraint. *Not built yet*
        (``review:constraint_judged_on_x``).
+
+Fourth review
+-------------
+
+This review read the plan's changes after the four central cells, with a
+schematic probe of the footless chain and an OpenSTA probe beside it. Its
+rows join this table as the parts they concern are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R4-5
+     - low
+     - The lesson's keeper "climbs back to 1.581 V", but its own 4 ns row
+       reads 1.619 V, so a faithful rerun read at 4 ns differs by 2.4 % and
+       the difference would be blamed on a setting.
+     - The lesson's gates are read at the times of its table, and the 4 ns
+       row (0.822 V and 1.619 V) is the lesson's figure. 1.581 V is printed
+       beside it as the lesson's own inconsistency.
+     - The lesson table of ``reports/and3_study.md``.
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

@@ -20,6 +20,13 @@ proc study_values {{changes {}}} {
                 dict set values "[study::row_name $bench $figure] $corner" 10.0
             }
             dict set values "[study::row_name $bench clk_cap_ff] $corner" 2.0
+            foreach pin {a b c} {
+                dict set values "[study::row_name $bench ${pin}_cap_ff] $corner" 1.0
+            }
+            if {[string match kolm__* $cell]} {
+                dict set values "[study::row_name $bench a_cap_lib_ff] $corner" \
+                    [study::liberty_capacitance [dict get $liberties $corner] $cell A]
+            }
             dict set values "[study::row_name $bench clock_energy_idle_fj] $corner" [expr {2.0 * $vdd * $vdd}]
             if {[string match kolm__* $cell]} {
                 set arcs {data_ps {A cell_rise}}
@@ -132,13 +139,109 @@ test study-report-no-verdict {a report without its verdict is an error} -body {
     study::read_report [file join $study_cases no_verdict.json]
 } -returnCodes error -match glob -result {*has no verdict}
 
-test study-lesson-missing-figure {a lesson log without a figure is an error} -body {
-    study::lesson_lines [file join $study_cases lesson_short.out]
-} -returnCodes error -match glob -result {*has no figure share_dyn_end_k}
+test study-lesson-missing-figure {a lesson log without a figure at one of its settings is an error} -body {
+    study::lesson_figures [file join $study_cases lesson_short.out]
+} -returnCodes error -match glob -result {*has no figure share_out_max_k_hvt}
+
+set lesson_measured [study::lesson_figures [file join $study_cases lesson.out]]
 
 test study-lesson-difference {each figure is set beside the lesson's with the difference} -body {
-    lindex [study::lesson_lines [file join $study_cases lesson.out]] 2
+    lindex [study::lesson_lines $lesson_measured] 2
 } -result {| AND2 evaluate, no keeper | 60.8 ps | 60.8 ps | +0.0 % |}
+
+test study-lesson-text {the keeper's level at 4 ns also stands beside the lesson's 1.581 V} -body {
+    lindex [study::lesson_lines $lesson_measured] end
+} -result {| AND3 dyn at 4 ns, keeper | 1.619 V | 1.619 V (its text: 1.581 V) | +0.0 % (+2.4 % from 1.581 V) |}
+
+test study-lesson-settings-row {each setting's other choice is printed with its difference} -body {
+    lsearch -inline [study::setting_lines $lesson_measured] {| AND2 precharge, keeper |*}
+} -result {| AND2 precharge, keeper | 123.5 ps | 123.5 ps (+0.0 %) | 129.7 ps (+5.0 %) | - | 111.2 ps (-10.0 %) |}
+
+test study-lesson-all-close {no figure over the limit gives no traced line} -body {
+    lindex [study::setting_lines $lesson_measured] end
+} -result {No figure differs from the lesson's by more than 2.0 %.}
+
+# the 2 % limit on the keeper's output peak, 0.145 V in the lesson
+foreach {value listed} {0.14791 1 0.14789 0 0.14209 1 0.14211 0} {
+    test study-lesson-limit-$value "an output peak of $value V is traced only past 2 %" -body {
+        set measured $lesson_measured
+        dict set measured share_out_max_k $value
+        llength [lsearch -all -inline [study::setting_lines $measured] {- AND3 highest output, keeper*}]
+    } -result $listed
+}
+
+# the closest of the other choices, in both orders
+foreach {edge early setting} {0.150 0.160 edge 0.160 0.150 c_early} {
+    test study-lesson-closest-$setting "the closest other choice is $setting" -body {
+        set measured $lesson_measured
+        dict set measured share_out_max_k 0.170
+        dict set measured share_out_max_k_edge $edge
+        dict set measured share_out_max_k_c_early $early
+        dict set measured share_out_max_k_hvt 0.190
+        study::closest_setting $measured share_out_max_k 0.145 {edge c_early hvt}
+    } -result $setting
+}
+
+test study-lesson-none-closer {no other choice closer than ours is said so} -body {
+    set measured $lesson_measured
+    foreach name {share_out_max_k share_out_max_k_edge share_out_max_k_c_early share_out_max_k_hvt} value {0.160 0.170 0.161 0.120} {
+        dict set measured $name $value
+    }
+    lindex [study::setting_lines $measured] end
+} -result {- AND3 highest output, keeper differs by +10.3 %. No setting run brings it closer to the lesson's.}
+
+test study-lesson-between {an other choice across the lesson's figure is said to bracket it} -body {
+    set measured $lesson_measured
+    foreach name {share_out_max_k share_out_max_k_edge share_out_max_k_c_early} value {0.159 0.134 0.139} {
+        dict set measured $name $value
+    }
+    lindex [study::setting_lines $measured] end
+} -result {- AND3 highest output, keeper differs by +9.7 %. It comes closest with c falling at 2.2 ns, at 0.139 V (-4.1 %), so the lesson's figure lies between our two choices of that setting.}
+
+test study-lesson-same-side {an other choice on the same side is not said to bracket it} -body {
+    set measured $lesson_measured
+    foreach name {share_out_max_k share_out_max_k_edge share_out_max_k_c_early} value {0.159 0.152 0.155} {
+        dict set measured $name $value
+    }
+    lindex [study::setting_lines $measured] end
+} -result {- AND3 highest output, keeper differs by +9.7 %. It comes closest with 83.3 ps edges, at 0.152 V (+4.8 %).}
+
+# data pin capacitance
+foreach {a b c pin} {1.0 2.0 1.5 B 2.0 1.0 1.5 A 1.0 1.5 2.0 C 2.0 1.5 1.0 A} {
+    test study-largest-pin-$a-$b-$c "the largest of A $a, B $b and C $c is $pin" -body {
+        lindex [study::largest_pin [dict create "study_keeper_a_cap tt" $a "study_keeper_b_cap tt" $b \
+            "study_keeper_c_cap tt" $c] study_keeper tt] 1
+    } -result $pin
+}
+
+test study-largest-pin-missing {a pin without its figure is an error} -body {
+    study::largest_pin [dict create "study_keeper_a_cap tt" 1.0 "study_keeper_c_cap tt" 1.0] study_keeper tt
+} -returnCodes error -result {no value of study_keeper_b_cap at tt}
+
+test study-pin-columns {the table gives A and the largest pin with its name} -body {
+    set text [study_report [dict create "study_static_c_cap ss" 1.79]]
+    regexp -line {^\| static \| 10.010 \| - \| 1.00 \| 1.79 \(C\) \|} $text
+} -result 1
+
+foreach {factor pass} {1.09 1 1.11 0 0.915 1 0.905 0} {
+    test study-capacitance-limit-$factor "A's capacitance $factor times the Liberty's" -body {
+        set table [study::liberty_capacitance [dict get $liberties tt] kolm__and3_domino_footless_1 A]
+        set code [catch {study_report [dict create "study_footless_a_cap_lib tt" [expr {$factor * $table}]]} message]
+        expr {!$code}
+    } -result $pass
+}
+
+test study-capacitance-read {the Liberty's rise_capacitance of A, in fF} -body {
+    format %.4f [study::liberty_capacitance [dict get $liberties tt] kolm__and3_domino_keeper_1 A]
+} -result 0.7533
+
+test study-capacitance-no-pin {a Liberty without the pin's rise_capacitance is an error} -body {
+    study::liberty_capacitance "cell (\"kolm__x\") \{\n pin (\"A\") \{\n capacitance : 0.001;\n \}\n\}" kolm__x A
+} -returnCodes error -result {cell kolm__x has no rise_capacitance on pin A}
+
+test study-capacitance-garbled {a garbled rise_capacitance is an error, never a zero} -body {
+    study::liberty_capacitance "cell (\"kolm__x\") \{\n pin (\"A\") \{\n rise_capacitance : 0.0o1;\n \}\n\}" kolm__x A
+} -returnCodes error -result {cell kolm__x gives pin A a rise_capacitance of "0.0o1"}
 
 remove_scratch
 cleanupTests
