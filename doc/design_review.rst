@@ -372,7 +372,9 @@ rows join this table as the parts they concern are built.
      - The lesson's gates are read at the times of its table, and the 4 ns
        row (0.822 V and 1.619 V) is the lesson's figure. 1.581 V is printed
        beside it as the lesson's own inconsistency.
-     - The lesson table of ``reports/and3_study.md``.
+     - The lesson table of ``reports/and3_study.md``. In the make run of
+       2026-12-21 at commit 701badb the keeper's ``dyn`` read 1.611 V at
+       4 ns, 0.5 % below the 4 ns row and 1.9 % above 1.581 V.
 
 Cross-check of the charge-sharing bench
 ---------------------------------------
