@@ -428,15 +428,15 @@ test char-clock-no-gates {a netlist with nothing on CLK is an error} -body {
 } -returnCodes error -result {no device has its gate on CLK}
 
 test char-clock-liberty {the CLK capacitance of the named cell} -body {
-    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] gates CLK
+    char::pin_value [read_text [file join $char_cases clock.lib]] gates CLK capacitance
 } -result 0.0021
 
 test char-clock-liberty-missing-cell {a cell the Liberty does not hold is an error} -body {
-    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] nosuch CLK
+    char::pin_value [read_text [file join $char_cases clock.lib]] nosuch CLK capacitance
 } -returnCodes error -result {the Liberty has no cell nosuch}
 
 test char-clock-liberty-missing-pin {a pin the cell does not have is an error} -body {
-    clock_capacitance::liberty_pf [read_text [file join $char_cases clock.lib]] gates B
+    char::pin_value [read_text [file join $char_cases clock.lib]] gates B capacitance
 } -returnCodes error -result {cell gates has no capacitance for pin B}
 
 foreach {liberty pass} [list \

@@ -237,7 +237,7 @@ test study-capacitance-read {the Liberty's rise_capacitance of A, in fF} -body {
 
 test study-capacitance-no-pin {a Liberty without the pin's rise_capacitance is an error} -body {
     study::liberty_capacitance "cell (\"kolm__x\") \{\n pin (\"A\") \{\n capacitance : 0.001;\n \}\n\}" kolm__x A
-} -returnCodes error -result {cell kolm__x has no rise_capacitance on pin A}
+} -returnCodes error -result {cell kolm__x has no rise_capacitance for pin A}
 
 test study-capacitance-garbled {a garbled rise_capacitance is an error, never a zero} -body {
     study::liberty_capacitance "cell (\"kolm__x\") \{\n pin (\"A\") \{\n rise_capacitance : 0.0o1;\n \}\n\}" kolm__x A

@@ -37,16 +37,6 @@ proc clock_capacitance::gate_ff {netlist pin} {
     return $total
 }
 
-# Capacitance of one pin of one cell, in pF
-proc clock_capacitance::liberty_pf {text cell pin} {
-    set body [char::cell_body $text $cell]
-    set pattern [string map [list PIN $pin] {pin \("PIN"\) \{[^\}]*?\n\s*capacitance : ([^;]+);}]
-    if {![regexp $pattern $body -> value]} {
-        error "cell $cell has no capacitance for pin $pin"
-    }
-    figures::spice_number [string trim $value]
-}
-
 proc clock_capacitance::main {arguments} {
     variable ratio_limit
     if {[llength $arguments] != 3} {
@@ -56,7 +46,7 @@ proc clock_capacitance::main {arguments} {
     lassign $arguments netlist_path liberty_path cell
     if {[catch {
         set hand [gate_ff [charge_division::read_netlist $netlist_path] CLK]
-        set liberty [expr {1000.0 * [liberty_pf [figures::read_input $liberty_path Liberty] $cell CLK]}]
+        set liberty [expr {1000.0 * [char::pin_value [figures::read_input $liberty_path Liberty] $cell CLK capacitance]}]
         set verdict [figures::ratio_within $liberty $hand $ratio_limit]
     } message]} {
         puts stderr "clock_capacitance: $message"

@@ -52,6 +52,21 @@ proc char::cell_body {text cell} {
     string range $text $start $next
 }
 
+# One numeric attribute of an input pin, as the Liberty writes it (pF for
+# capacitance)
+proc char::pin_value {text cell pin attribute} {
+    set body [cell_body $text $cell]
+    set pattern [string map [list PIN $pin ATTRIBUTE $attribute] {pin \("PIN"\) \{[^\}]*?\n\s*ATTRIBUTE : ([^;]*);}]
+    if {![regexp $pattern $body -> value]} {
+        error "cell $cell has no $attribute for pin $pin"
+    }
+    set value [string trim $value]
+    if {[catch {figures::spice_number $value} number]} {
+        error "cell $cell gives pin $pin a $attribute of \"$value\""
+    }
+    return $number
+}
+
 proc char::cell_size {cell} {
     variable project_root
     set lef [figures::read_input [file join $project_root lef $cell.lef] LEF]

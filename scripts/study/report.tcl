@@ -333,14 +333,9 @@ proc study::liberty_delay {text cell pin table} {
 
 # A pin's rise capacitance in fF from a Liberty of kolm's layout
 proc study::liberty_capacitance {text cell pin} {
-    set body [char::cell_body $text $cell]
-    set pattern [string map [list PIN $pin] {pin \("PIN"\) \{[^\}]*?rise_capacitance : ([^;]*);}]
-    if {![regexp $pattern $body -> value]} {
-        error "cell $cell has no rise_capacitance on pin $pin"
-    }
-    set value [string trim $value]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "cell $cell gives pin $pin a rise_capacitance of \"$value\""
+    set value [char::pin_value $text $cell $pin rise_capacitance]
+    if {$value <= 0} {
+        error "cell $cell gives pin $pin a rise_capacitance of $value"
     }
     expr {1000.0 * $value}
 }
