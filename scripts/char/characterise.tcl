@@ -41,6 +41,25 @@ namespace eval char {
 
     variable corner_names {tt kolm__tt_025C_1v80 ss kolm__ss_100C_1v60}
 
+    # Timing checks of the domino data pins against CLK: the Liberty type and
+    # the constrained edge. A footed input falls before CLK rises and rises
+    # after CLK falls; a footless input rises after CLK rises and falls
+    # before CLK falls.
+    variable constraints {
+        footed   {setup {setup_rising fall} hold {hold_falling rise}}
+        footless {setup {setup_falling fall} hold {hold_rising rise}}
+    }
+
+    # Constraint grid (ns), the same for the input's and CLK's transition,
+    # the load on X (pF), and the bisection: first bracket half-width and
+    # the neighbouring point's (ns), resolution (ps) and most runs a point
+    variable constraint_slews {0.01 0.1224745 1.5}
+    variable constraint_load 0.0005
+    variable first_bracket_ns 0.5
+    variable next_bracket_ns 0.016
+    variable resolution_ps 1
+    variable most_tries 30
+
     variable cells {
         kolm__and3_domino_keeper_1          footed
         kolm__and3_domino_inner_precharge_1 footed
@@ -96,10 +115,36 @@ proc char::arc {cell name} {
     dict create pin $pin input_edge $input_edge output_edge $output_edge
 }
 
-# Every run of a corner and cell: its arcs, then pins and leakage
+# Constraint runs of a domino cell, one for each data pin and check
+proc char::constraint_runs {cell} {
+    if {[kind $cell] eq "static"} {
+        return {}
+    }
+    set names {}
+    foreach pin {A B C} {
+        foreach check {setup hold} {
+            lappend names "[string tolower $pin]_$check"
+        }
+    }
+    return $names
+}
+
+# The pin, Liberty type, constrained edge and check of a constraint run
+proc char::constraint {cell name} {
+    variable constraints
+    if {$name ni [constraint_runs $cell]} {
+        error "cell $cell has no constraint $name"
+    }
+    lassign [split $name _] pin check
+    lassign [dict get $constraints [kind $cell] $check] type edge
+    list [string toupper $pin] $type $edge $check
+}
+
+# Every run of a corner and cell: its arcs, its constraints, then pins and
+# leakage
 proc char::runs {cell} {
     variable arcs
-    concat [dict keys [dict get $arcs [kind $cell]]] {pins leakage}
+    concat [dict keys [dict get $arcs [kind $cell]]] [constraint_runs $cell] {pins leakage}
 }
 
 proc char::corner {name} {
@@ -343,11 +388,231 @@ proc char::leakage_deck {corner cell} {
     join $lines \n
 }
 
+# The grid points of a constraint table in the order they are run, each
+# next to the one before, so that each bisection starts from its neighbour
+proc char::constraint_order {} {
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    set order {}
+    for {set row 0} {$row < $count} {incr row} {
+        set columns {}
+        for {set column 0} {$column < $count} {incr column} {
+            lappend columns $column
+        }
+        if {$row % 2} {
+            set columns [lreverse $columns]
+        }
+        foreach column $columns {
+            lappend order $row $column
+        }
+    }
+    return $order
+}
+
+# Sources of a constraint deck. CLK's measured edge is at t0 (50 %), the
+# pin's at t0 less the value for a setup and t0 plus it for a hold. Set-up
+# edges are over by 0.6 ns.
+proc char::constraint_sources {cell name} {
+    lassign [constraint $cell $name] pin type edge check
+    set kind [kind $cell]
+    set centre [expr {$check eq "setup" ? "t0-offset" : "t0+offset"}]
+    set pin_start "\{$centre-ramp/2\}"
+    set pin_end "\{$centre+ramp/2\}"
+    set clock_start "\{t0-cramp/2\}"
+    set clock_end "\{t0+cramp/2\}"
+    set early_up "0.2n 0 0.2833n \{vdd\}"
+
+    switch -- $kind/$check {
+        footed/setup {
+            set clock "pwl(0 0 $clock_start 0 $clock_end \{vdd\})"
+            set wave "pwl(0 \{vdd\} $pin_start \{vdd\} $pin_end 0)"
+            set side "dc \{vdd\}"
+        }
+        footed/hold {
+            set clock "pwl(0 0 $early_up $clock_start \{vdd\} $clock_end 0)"
+            set wave "pwl(0 0 $pin_start 0 $pin_end \{vdd\})"
+            set side "dc \{vdd\}"
+        }
+        footless/hold {
+            set clock "pwl(0 0 $clock_start 0 $clock_end \{vdd\})"
+            set wave "pwl(0 0 $pin_start 0 $pin_end \{vdd\})"
+            set side "dc \{vdd\}"
+        }
+        footless/setup {
+            set clock "pwl(0 0 $early_up $clock_start \{vdd\} $clock_end 0)"
+            set wave "pwl(0 0 0.4n 0 0.4833n \{vdd\} $pin_start \{vdd\} $pin_end 0)"
+            set side "pwl(0 0 0.4n 0 0.4833n \{vdd\})"
+        }
+    }
+    set sources {}
+    foreach input [inputs $cell] {
+        if {$input eq $pin} {
+            set source $wave
+        } elseif {$input eq "CLK"} {
+            set source $clock
+        } else {
+            set source $side
+        }
+        lappend sources "V[string tolower $input] [string tolower $input] 0 $source"
+    }
+    return $sources
+}
+
+# Control lines that run the cell at value c and set ok to 1 when X is
+# right. A footed cell's X must stay within 10 % of ground throughout, a
+# footless cell's until CLK is half way up after an early rise. After a late
+# fall a footless X must be down to 10 % of its swing within 10 % more
+# time after CLK than with the input long low (tref).
+proc char::constraint_try {cell check vdd} {
+    variable step_ps
+    set low [expr {0.1 * $vdd}]
+    set start [expr {$check eq "setup" ? "+ offset" : "- offset"}]
+    set centre [expr {$check eq "setup" ? "- offset" : "+ offset"}]
+    set lines [list \
+        "let t0 = 0.8e-9 + cramp_v / 2" \
+        "if t0 lt 0.8e-9 $start + ramp_v / 2" \
+        "  let t0 = 0.8e-9 $start + ramp_v / 2" \
+        "end" \
+        "alterparam offset=\$&offset" \
+        "alterparam t0=\$&t0" \
+        "reset"]
+    switch -- [kind $cell]/$check {
+        footless/hold {
+            lappend lines \
+                "tran 1p \$&t0 0 ${step_ps}p" \
+                "meas tran xmax max v(x) from=0 to=\$&t0" \
+                "let ok = xmax lt $low"
+        }
+        footless/setup {
+            lappend lines \
+                "let tjudge = t0 + 1.1 * (tref_v - tref_t0)" \
+                "let tend = tjudge + 10e-12" \
+                "tran 1p \$&tend 0 ${step_ps}p" \
+                "meas tran xjudge find v(x) at=\$&tjudge" \
+                "let ok = xjudge lt $low"
+        }
+        default {
+            lappend lines \
+                "let tend = t0 + cramp_v / 2 + 1e-9" \
+                "if tend lt t0 $centre + ramp_v / 2 + 1e-9" \
+                "  let tend = t0 $centre + ramp_v / 2 + 1e-9" \
+                "end" \
+                "tran 1p \$&tend 0 ${step_ps}p" \
+                "meas tran xmax max v(x) from=0 to=\$&tend" \
+                "let ok = xmax lt $low"
+        }
+    }
+    return $lines
+}
+
+# One deck bisects the value at every grid point, in the order of
+# constraint_order, from a bracket around the neighbouring point's value
+# that widens until X is right at its top and wrong at its bottom. Each
+# point prints "constraint SLEW CLOCK_SLEW VALUE BELOW TRIES", VALUE being
+# the least value tried at which X was right and BELOW the greatest at
+# which it was wrong.
+proc char::constraint_deck {corner cell name} {
+    variable constraint_slews
+    variable constraint_load
+    variable first_bracket_ns
+    variable next_bracket_ns
+    variable resolution_ps
+    variable most_tries
+    lassign [constraint $cell $name] pin type edge check
+    set vdd [dict get [corner $corner] vdd]
+    set low [expr {0.1 * $vdd}]
+
+    set lines [list [header $corner $cell $name]]
+    lappend lines ".param cslew=1e-11 offset=0 t0=1e-9" ".param cramp=\{cslew/0.6\}"
+    lappend lines {*}[constraint_sources $cell $name]
+    lappend lines "Cload x 0 [format %.7ge-12 $constraint_load]" "" ".control" "set num_threads=1"
+    # vectors made before the first run live on through every later one
+    foreach vector {offset t0 tend tjudge tref_v tref_t0 high low step high_known low_known tries
+            slew_v cslew_v ramp_v cramp_v} {
+        lappend lines "let $vector = 0"
+    }
+    lappend lines "let seed = 0" "let width = [format %g [expr {$first_bracket_ns * 1e-9}]]"
+    foreach {row column} [constraint_order] {
+        set slew [format %.7ge-9 [lindex $constraint_slews $row]]
+        set clock_slew [format %.7ge-9 [lindex $constraint_slews $column]]
+        lappend lines "" "* point $row $column" \
+            "let slew_v = $slew" "let cslew_v = $clock_slew" \
+            "let ramp_v = slew_v / 0.6" "let cramp_v = cslew_v / 0.6" \
+            "alterparam slew=$slew" "alterparam cslew=$clock_slew"
+        if {[kind $cell] eq "footless" && $check eq "setup"} {
+            # the input long low before CLK falls
+            lappend lines \
+                "let offset = cramp_v / 2 + ramp_v / 2 + 0.2e-9" \
+                "let t0 = 0.8e-9 + offset + ramp_v / 2" \
+                "alterparam offset=\$&offset" "alterparam t0=\$&t0" "reset" \
+                "let tend = t0 + cramp_v / 2 + 2e-9" \
+                "tran 1p \$&tend 0 ${::char::step_ps}p" \
+                "meas tran tref when v(x)=$low fall=1 td=\$&t0" \
+                "let tref_v = tref" "let tref_t0 = t0"
+        }
+        lappend lines \
+            "let high = seed + width" "let low = seed - width" "let step = width" \
+            "let high_known = 0" "let low_known = 0" "let tries = 0" \
+            "while tries lt $most_tries" \
+            "  if high_known eq 0" \
+            "    let offset = high" \
+            "  else" \
+            "    if low_known eq 0" \
+            "      let offset = low" \
+            "    else" \
+            "      let offset = (high + low) / 2" \
+            "    end" \
+            "  end"
+        foreach line [constraint_try $cell $check $vdd] {
+            lappend lines "  $line"
+        }
+        lappend lines \
+            "  let tries = tries + 1" \
+            "  echo try \$&offset \$&ok" \
+            "  if high_known eq 0" \
+            "    if ok eq 1" \
+            "      let high_known = 1" \
+            "    else" \
+            "      let low = high" "      let low_known = 1" \
+            "      let step = 2 * step" "      let high = high + step" \
+            "    end" \
+            "  else" \
+            "    if low_known eq 0" \
+            "      if ok eq 1" \
+            "        let high = low" \
+            "        let step = 2 * step" "        let low = low - step" \
+            "      else" \
+            "        let low_known = 1" \
+            "      end" \
+            "    else" \
+            "      if ok eq 1" \
+            "        let high = offset" \
+            "      else" \
+            "        let low = offset" \
+            "      end" \
+            "    end" \
+            "  end" \
+            "  if (high_known eq 1) and (low_known eq 1) and (high - low le [format %g [expr {$resolution_ps * 1.001e-12}]])" \
+            "    break" \
+            "  end" \
+            "end" \
+            "echo constraint $slew $clock_slew \$&high \$&low \$&tries" \
+            "let seed = high" "let width = [format %g [expr {$next_bracket_ns * 1e-9}]]"
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
 proc char::deck {corner cell name} {
     switch -- $name {
         pins {return [pins_deck $corner $cell]}
         leakage {return [leakage_deck $corner $cell]}
-        default {return [arc_deck $corner $cell $name]}
+        default {
+            if {$name in [constraint_runs $cell]} {
+                return [constraint_deck $corner $cell $name]
+            }
+            return [arc_deck $corner $cell $name]
+        }
     }
 }
 
@@ -476,11 +741,57 @@ proc char::read_leakage {log states} {
     return $found
 }
 
+# Constraint lines "constraint SLEW CLOCK_SLEW VALUE BELOW TRIES", one for
+# each grid point in the order of constraint_order. Returns the values in
+# ns, a row for each input transition, with every point bracketed to the
+# resolution.
+proc char::read_constraint {log} {
+    variable constraint_slews
+    variable resolution_ps
+    variable most_tries
+    set lines [log_lines $log constraint 6]
+    set order [constraint_order]
+    if {[llength $lines] != [llength $order] / 2} {
+        error "[llength $lines] constraint points where the grid has [expr {[llength $order] / 2}]"
+    }
+    set values {}
+    foreach words $lines {row column} $order {
+        lassign $words run_slew run_clock_slew value below tries
+        set slew [lindex $constraint_slews $row]
+        set clock_slew [lindex $constraint_slews $column]
+        set where "constraint point at $slew ns and CLK $clock_slew ns"
+        if {![same [number $run_slew $where] [expr {$slew * 1e-9}]]
+                || ![same [number $run_clock_slew $where] [expr {$clock_slew * 1e-9}]]} {
+            error "$where was run at $run_slew and $run_clock_slew"
+        }
+        set value [expr {[number $value $where] * 1e9}]
+        set below [expr {[number $below $where] * 1e9}]
+        set tries [number $tries $where]
+        set gap [expr {($value - $below) * 1e3}]
+        if {$gap <= 0 || $gap > 1.001 * $resolution_ps || $tries >= $most_tries} {
+            error "$where is not bracketed: X right at $value ns, wrong at $below ns after $tries runs"
+        }
+        dict set values $row,$column $value
+    }
+    set table {}
+    for {set row 0} {$row < [llength $constraint_slews]} {incr row} {
+        for {set column 0} {$column < [llength $constraint_slews]} {incr column} {
+            lappend table [dict get $values $row,$column]
+        }
+    }
+    return $table
+}
+
 proc char::read_result {cell name log} {
     switch -- $name {
         pins {return [read_pins $log [inputs $cell]]}
         leakage {return [read_leakage $log [leakage_states $cell]]}
-        default {return [read_points $log]}
+        default {
+            if {$name in [constraint_runs $cell]} {
+                return [read_constraint $log]
+            }
+            return [read_points $log]
+        }
     }
 }
 

@@ -106,7 +106,7 @@ proc char::pg_pins {} {
         }}
 }
 
-proc char::input_pin {cell pin rows} {
+proc char::input_pin {cell pin rows {constraints {}}} {
     variable slews
     variable capacitance_slew
     set index [lsearch -real $slews $capacitance_slew]
@@ -122,6 +122,9 @@ proc char::input_pin {cell pin rows} {
     if {$pin eq "CLK"} {
         lappend lines "            clock : \"true\";"
     }
+    foreach group $constraints {
+        lappend lines $group
+    }
     lappend lines "            internal_power () \{"
     foreach {group column} {rise_power 0 fall_power 1} {
         lappend lines "                $group (\"kolm_input_power\") \{" \
@@ -133,27 +136,64 @@ proc char::input_pin {cell pin rows} {
     join $lines \n
 }
 
-# Timing and internal power of X for one related pin, from its rise and fall
-# arcs (either may be missing)
-proc char::output_arcs {pin rise fall} {
-    if {$rise ne "" && $fall ne ""} {
-        set type combinational
-    } elseif {$rise ne ""} {
-        set type combinational_rise
-    } else {
-        set type combinational_fall
+# A setup or hold check of an input against CLK, on the 3 x 3 template of
+# the input's transition by CLK's, from one constraint run's values (ns)
+proc char::constraint_group {type edge values} {
+    variable constraint_slews
+    set count [llength $constraint_slews]
+    set rows {}
+    for {set row 0} {$row < $count} {incr row} {
+        lappend rows [liberty_list [lrange $values [expr {$row * $count}] [expr {$row * $count + $count - 1}]]]
     }
+    set pad [string repeat " " 16]
     set lines [list "            timing () \{" \
-        "                related_pin : \"$pin\";" \
-        "                timing_sense : \"positive_unate\";" \
-        "                timing_type : \"$type\";"]
+        "                related_pin : \"CLK\";" \
+        "                timing_type : \"$type\";" \
+        "$pad${edge}_constraint (\"kolm_constraint\") \{" \
+        "$pad    index_1([liberty_list $constraint_slews]);" \
+        "$pad    index_2([liberty_list $constraint_slews]);" \
+        "$pad    values([join $rows ", \\\n$pad        "]);" \
+        "$pad\}" \
+        "            \}"]
+    join $lines \n
+}
+
+proc char::timing_group {pin type rise fall} {
+    set lines [list "            timing () \{" "                related_pin : \"$pin\";"]
+    if {![string match *_edge $type]} {
+        lappend lines "                timing_sense : \"positive_unate\";"
+    }
+    lappend lines "                timing_type : \"$type\";"
     if {$rise ne ""} {
         lappend lines [table 16 cell_rise kolm_delay $rise 0] [table 16 rise_transition kolm_delay $rise 1]
     }
     if {$fall ne ""} {
         lappend lines [table 16 cell_fall kolm_delay $fall 0] [table 16 fall_transition kolm_delay $fall 1]
     }
-    lappend lines "            \}" "            internal_power () \{" "                related_pin : \"$pin\";"
+    lappend lines "            \}"
+    join $lines \n
+}
+
+# Timing and internal power of X for one related pin, from its rise and fall
+# arcs (either may be missing). A domino CLK gives edge arcs, as a flop's
+# clock does, so that the clock stops at the cell and X is data.
+proc char::output_arcs {pin rise fall {edges 0}} {
+    set lines {}
+    if {$edges} {
+        if {$rise ne ""} {
+            lappend lines [timing_group $pin rising_edge $rise ""]
+        }
+        if {$fall ne ""} {
+            lappend lines [timing_group $pin falling_edge "" $fall]
+        }
+    } elseif {$rise ne "" && $fall ne ""} {
+        lappend lines [timing_group $pin combinational $rise $fall]
+    } elseif {$rise ne ""} {
+        lappend lines [timing_group $pin combinational_rise $rise ""]
+    } else {
+        lappend lines [timing_group $pin combinational_fall "" $fall]
+    }
+    lappend lines "            internal_power () \{" "                related_pin : \"$pin\";"
     if {$rise ne ""} {
         lappend lines [table 16 rise_power kolm_power $rise 2]
     }
@@ -176,6 +216,7 @@ proc char::cell_group {folder corner cell} {
     }
     set lines [list "    cell (\"$cell\") \{" \
         "        area : [format %.4f [expr {$width * $height}]];" \
+        "        dont_use : true;" \
         "        cell_leakage_power : [liberty_number [expr {$total / [dict size $leakage]}]];"]
     dict for {when value} $leakage {
         lappend lines "        leakage_power () \{" \
@@ -185,7 +226,14 @@ proc char::cell_group {folder corner cell} {
     }
     lappend lines [pg_pins]
     foreach pin [inputs $cell] {
-        lappend lines [input_pin $cell $pin [dict get $pins $pin]]
+        set groups {}
+        foreach name [constraint_runs $cell] {
+            lassign [constraint $cell $name] constrained type edge
+            if {$constrained eq $pin} {
+                lappend groups [constraint_group $type $edge [load_result $folder $corner $cell $name]]
+            }
+        }
+        lappend lines [input_pin $cell $pin [dict get $pins $pin] $groups]
     }
 
     lappend lines "        pin (\"X\") \{" \
@@ -207,7 +255,7 @@ proc char::cell_group {folder corner cell} {
             lappend edges $found
         }
         if {[lindex $edges 0] ne "" || [lindex $edges 1] ne ""} {
-            lappend lines [output_arcs $pin {*}$edges]
+            lappend lines [output_arcs $pin {*}$edges [expr {$pin eq "CLK"}]]
         }
     }
     lappend lines "        \}" "    \}"
@@ -215,6 +263,7 @@ proc char::cell_group {folder corner cell} {
 }
 
 proc char::write_liberty {corner folder output} {
+    variable constraint_slews
     variable corner_names
     variable cells
     variable slews
@@ -265,6 +314,12 @@ proc char::write_liberty {corner folder output} {
         "        variable_2 : total_output_net_capacitance;" \
         "        index_1([liberty_list $slews]);" \
         "        index_2([liberty_list $loads]);" \
+        "    \}" \
+        "    lu_table_template (\"kolm_constraint\") \{" \
+        "        variable_1 : constrained_pin_transition;" \
+        "        variable_2 : related_pin_transition;" \
+        "        index_1([liberty_list $constraint_slews]);" \
+        "        index_2([liberty_list $constraint_slews]);" \
         "    \}" \
         "    power_lut_template (\"kolm_power\") \{" \
         "        variable_1 : input_transition_time;" \
