@@ -143,7 +143,7 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
 crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
-	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt
+	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt build/crosscheck/constraints.txt
 
 $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
@@ -169,6 +169,18 @@ build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/e
 	mkdir -p $(@D)
 	$(TCLSH) scripts/char/clock_capacitance.tcl build/extracted/kolm__and3_domino_keeper_1.spice \
 		build/lib/kolm__tt_025C_1v80.lib kolm__and3_domino_keeper_1 > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# Each domino cell's setup and hold on A at tt, run again by our own benches
+# at the Liberty's values and 5 ps past them, because signoff's arcs check
+# simulates none of the domino constraints
+build/crosscheck/constraints.txt: build/lib/kolm__tt_025C_1v80.lib scripts/char/constraint_check.tcl \
+		$(wildcard benches/constraints/*.sp) $(EXTRACTED) $(CHAR_SCRIPTS)
+	rm -rf build/crosscheck/constraints
+	mkdir -p build/crosscheck/constraints
+	$(TCLSH) scripts/char/constraint_check.tcl tt build/lib/kolm__tt_025C_1v80.lib build/crosscheck/constraints > $@.part \
+		|| { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -5,6 +5,7 @@ source [file join $project_root scripts char characterise.tcl]
 source [file join $project_root scripts char liberty.tcl]
 source [file join $project_root scripts char step_check.tcl]
 source [file join $project_root scripts char clock_capacitance.tcl]
+source [file join $project_root scripts char constraint_check.tcl]
 
 set char_cases [file join $cases_dir char]
 set grid_slews $char::slews
@@ -30,6 +31,26 @@ proc arc_log {{skip -1} {extra ""}} {
     join $lines \n
 }
 
+# A constraint log in the order the points are run: each value is the
+# point's place in the table less 200 ps, bracketed by 1 ps and 7 runs
+proc constraint_log {{changes {}}} {
+    set lines {}
+    foreach {row column} [char::constraint_order] {
+        set slew [lindex $char::constraint_slews $row]
+        set clock_slew [lindex $char::constraint_slews $column]
+        set value [expr {(10 * ($row * 3 + $column) - 200) * 1e-12}]
+        set words [list constraint [format %.7ge-9 $slew] [format %.7ge-9 $clock_slew] \
+            [format %g $value] [format %g [expr {$value - 1e-12}]] 7]
+        if {[dict exists $changes $row,$column]} {
+            set words [dict get $changes $row,$column]
+        }
+        if {$words ne ""} {
+            lappend lines [join $words]
+        }
+    }
+    join $lines \n
+}
+
 # A result folder for every run of one corner, each arc with the grid's
 # delays, pins with the given capacitances and leakage in every state
 proc fake_results {folder corner {rise_cap 0.001} {fall_cap 0.002}} {
@@ -50,7 +71,11 @@ proc fake_results {folder corner {rise_cap 0.001} {fall_cap 0.002}} {
                     }
                 }
                 default {
-                    set result [char::read_points [arc_log]]
+                    if {$name in [char::constraint_runs $cell]} {
+                        set result [char::read_constraint [constraint_log]]
+                    } else {
+                        set result [char::read_points [arc_log]]
+                    }
                 }
             }
             file mkdir [file join $folder $corner $cell $name]
@@ -270,6 +295,108 @@ test char-run-step {a time step just above 5 ps is refused} -body {
     char::run tt kolm__and3_static_1 a_rise [make_scratch char_run] 5.001
 } -returnCodes error -result {a time step of 5.001 ps is outside 0 to 5 ps}
 
+# constraints
+test char-constraint-runs {each domino data pin has a setup and a hold run, the static cell none} -body {
+    list [char::constraint_runs kolm__and3_domino_keeper_1] [char::constraint_runs kolm__and3_static_1]
+} -result {{a_setup a_hold b_setup b_hold c_setup c_hold} {}}
+
+test char-constraint-forms {footed and footless pins check opposite edges} -body {
+    list [char::constraint kolm__and3_domino_inner_precharge_1 b_setup] [char::constraint kolm__and3_domino_inner_precharge_1 b_hold] \
+        [char::constraint kolm__and3_domino_footless_1 c_setup] [char::constraint kolm__and3_domino_footless_1 c_hold]
+} -result {{B setup_rising fall setup} {B hold_falling rise hold} {C setup_falling fall setup} {C hold_rising rise hold}}
+
+test char-constraint-unknown {a constraint run of the static cell is an error} -body {
+    char::constraint kolm__and3_static_1 a_setup
+} -returnCodes error -result {cell kolm__and3_static_1 has no constraint a_setup}
+
+test char-constraint-order {each grid point is run next to the one before} -body {
+    char::constraint_order
+} -result {0 0 0 1 0 2 1 2 1 1 1 0 2 0 2 1 2 2}
+
+test char-constraint-read {a snake-ordered log gives a table with a row for each input transition, each value 1 ps to the safe side} -body {
+    lmap value [char::read_constraint [constraint_log]] {format %.4f $value}
+} -result {-0.1990 -0.1890 -0.1790 -0.1690 -0.1590 -0.1490 -0.1390 -0.1290 -0.1190}
+
+test char-constraint-short {a log with a point missing is an error} -body {
+    char::read_constraint [constraint_log {1,1 {}}]
+} -returnCodes error -result {8 constraint points where the grid has 9}
+
+test char-constraint-long {a log with a point too many is an error} -body {
+    char::read_constraint "[constraint_log]\nconstraint 1.5e-9 1.5e-9 -1e-10 -1.01e-10 7"
+} -returnCodes error -result {10 constraint points where the grid has 9}
+
+test char-constraint-slew-echo {a point run at another input transition is an error} -body {
+    char::read_constraint [constraint_log {0,1 {constraint 0.02e-9 0.1224745e-9 -1e-10 -1.01e-10 7}}]
+} -returnCodes error -result {constraint point at 0.01 ns and CLK 0.1224745 ns was run at 0.02e-9 and 0.1224745e-9}
+
+test char-constraint-clock-slew-echo {a point run at another CLK transition is an error} -body {
+    char::read_constraint [constraint_log {0,1 {constraint 0.01e-9 1.5e-9 -1e-10 -1.01e-10 7}}]
+} -returnCodes error -result {constraint point at 0.01 ns and CLK 0.1224745 ns was run at 0.01e-9 and 1.5e-9}
+
+test char-constraint-bracket-at-resolution {a bracket of exactly 1 ps is kept} -body {
+    format %.4f [lindex [char::read_constraint [constraint_log {2,2 {constraint 1.5e-9 1.5e-9 -1e-10 -1.01e-10 12}}]] end]
+} -result -0.0990
+
+test char-constraint-bracket-wide {a bracket just over 1 ps is an error} -body {
+    char::read_constraint [constraint_log {2,2 {constraint 1.5e-9 1.5e-9 -1e-10 -1.012e-10 12}}]
+} -returnCodes error -match glob -result {constraint point at 1.5 ns and CLK 1.5 ns is not bracketed: *}
+
+test char-constraint-bracket-reversed {a bracket whose wrong side lies above its right side is an error} -body {
+    char::read_constraint [constraint_log {1,0 {constraint 0.1224745e-9 0.01e-9 -1.01e-10 -1e-10 12}}]
+} -returnCodes error -match glob -result {constraint point at 0.1224745 ns and CLK 0.01 ns is not bracketed: *}
+
+test char-constraint-tries {a point that used every run is an error, one run fewer is kept} -body {
+    set most $char::most_tries
+    list [catch {char::read_constraint [constraint_log [list 0,0 "constraint 0.01e-9 0.01e-9 -1e-10 -1.01e-10 $most"]]}] \
+        [catch {char::read_constraint [constraint_log [list 0,0 "constraint 0.01e-9 0.01e-9 -1e-10 -1.01e-10 [expr {$most - 1}]"]]}]
+} -result {1 0}
+
+test char-constraint-garbled {a value that is no number is an error} -body {
+    char::read_constraint [constraint_log {0,2 {constraint 0.01e-9 1.5e-9 -1e-10x -1.01e-10 7}}]
+} -returnCodes error -match glob -result {constraint point at 0.01 ns and CLK 1.5 ns: "-1e-10x" is not a number}
+
+test char-constraint-error {an ngspice error stops the run} -body {
+    char::read_constraint "Error: TSTOP is invalid, must be greater than zero.\n[constraint_log]"
+} -returnCodes error -result {ngspice: Error: TSTOP is invalid, must be greater than zero.}
+
+# The keeper cell's schematic at one grid point, bisected once from a bracket
+# wholly above the value and once from one wholly below, must give the same
+# value
+proc keeper_root {} {
+    global project_root
+    set root [make_scratch char_root]
+    file mkdir [file join $root build extracted]
+    set text [read_text [file join $project_root cells kolm__and3_domino_keeper_1 kolm__and3_domino_keeper_1.spice]]
+    set channel [open [file join $root build extracted kolm__and3_domino_keeper_1.spice] w]
+    puts $channel [regsub -all -line {^M} $text X]
+    close $channel
+    return $root
+}
+
+test char-run-constraint-both-sides {a bisection from above and from below finds the same value} -body {
+    set root [keeper_root]
+    set saved [list $char::constraint_slews $char::first_seed_ns $char::first_bracket_ns]
+    set values {}
+    try {
+        set char::constraint_slews {0.1224745}
+        set char::first_bracket_ns 0.02
+        foreach seed {0.2 -0.6} {
+            set char::first_seed_ns $seed
+            with_root $root {
+                lappend values [char::run tt kolm__and3_domino_keeper_1 a_setup [file join $root run$seed]]
+            }
+        }
+    } finally {
+        lassign $saved char::constraint_slews char::first_seed_ns char::first_bracket_ns
+    }
+    set tries [lmap seed {0.2 -0.6} {
+        regexp -line {^constraint \S+ \S+ \S+ \S+ (\d+)} [read_text [file join $root run$seed run.log]] -> count
+        set count
+    }]
+    list [expr {abs([lindex $values 0] - [lindex $values 1]) <= 0.001}] [expr {[lindex $values 0] < 0}] \
+        [expr {[lindex $tries 0] > 7 && [lindex $tries 1] > 7}]
+} -result {1 1 1}
+
 # Liberty
 proc fake_library {{rise_cap 0.001} {fall_cap 0.002}} {
     global project_root
@@ -283,8 +410,40 @@ proc fake_library {{rise_cap 0.001} {fall_cap 0.002}} {
 test char-liberty-cells {every cell is written with its arcs} -body {
     set text [fake_library]
     list [regexp -all {\n    cell \("} $text] [regexp -all {timing \(\)} $text] \
-        [regexp -all {combinational_rise} $text] [regexp -all {combinational_fall} $text]
-} -result {4 15 9 1}
+        [regexp -all {combinational_rise} $text] [regexp -all {combinational_fall} $text] \
+        [regexp -all {"rising_edge"} $text] [regexp -all {"falling_edge"} $text] \
+        [regexp -all {dont_use : true;} $text]
+} -result {4 35 9 0 2 3 4}
+
+test char-liberty-clock-edges {a domino CLK gives X edge arcs with the evaluate's rise and the precharge's fall} -body {
+    set body [char::cell_body [fake_library] kolm__and3_domino_keeper_1]
+    lmap type {rising_edge falling_edge} {
+        regexp "related_pin : \"CLK\";\\s*timing_type : \"$type\";\\s*(\\w+) \\(\"kolm_delay\"\\)" $body -> table
+        set table
+    }
+} -result {cell_rise cell_fall}
+
+test char-liberty-constraint-forms {each domino data pin has its two checks against CLK, with the constrained edge} -body {
+    set text [fake_library]
+    lmap cell {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_domino_footless_1 kolm__and3_static_1} {
+        set body [char::cell_body $text $cell]
+        lsort -unique [lmap pin {A B C} {
+            set start [string first "pin (\"$pin\")" $body]
+            set group [string range $body $start [string first "internal_power" $body $start]]
+            set forms {}
+            foreach {match related type edge} [regexp -all -inline {related_pin : "(\w+)";\s*timing_type : "(\w+)";\s*(\w+)_constraint} $group] {
+                lappend forms $related/$type/$edge
+            }
+            set forms
+        }]
+    }
+} -result {{{CLK/setup_rising/fall CLK/hold_falling/rise}} {{CLK/setup_rising/fall CLK/hold_falling/rise}} {{CLK/setup_falling/fall CLK/hold_rising/rise}} {{}}}
+
+test char-liberty-constraint-table {a constraint table has a row for each input transition} -body {
+    set body [char::cell_body [fake_library] kolm__and3_domino_keeper_1]
+    regexp {timing_type : "setup_rising";\s*fall_constraint \("kolm_constraint"\) \{\s*index_1\(([^)]*)\);\s*index_2\(([^)]*)\);\s*values\(([^)]*)\);} $body -> first second values
+    list $first $second [string map {"\\" "" "\n" "" " " ""} $values]
+} -result {{"0.0100000, 0.1224745, 1.5000000"} {"0.0100000, 0.1224745, 1.5000000"} {"-0.1990000,-0.1890000,-0.1790000","-0.1690000,-0.1590000,-0.1490000","-0.1390000,-0.1290000,-0.1190000"}}
 
 test char-liberty-capacitance-both-orders {pin capacitance is the mean of rise and fall, either way round} -body {
     lmap pair {{0.001 0.003} {0.003 0.001}} {
@@ -351,6 +510,15 @@ test char-verilog-insert-and-replace {the specify block goes in once and is repl
     list [regexp -all {\n    specify\n} $text] [regexp -all {\(A => X\) = \(0\.2700, 0\.2700\);} $text] \
         [string equal $text [read_text $first]]
 } -result {1 1 1}
+
+test char-verilog-checks {a domino model checks each data pin against the CLK edges of its Liberty checks} -body {
+    set folder [make_scratch char_results]
+    fake_results $folder tt
+    lmap cell {kolm__and3_domino_keeper_1 kolm__and3_domino_footless_1} {
+        char::write_verilog $folder $cell [file join $folder $cell.v]
+        regexp -all -inline -line {^\s*\$(?:setup|hold)\(.*B.*$} [read_text [file join $folder $cell.v]]
+    }
+} -result {{{        $setup(negedge B, posedge CLK, -0.1590);} {        $hold(negedge CLK, posedge B, -0.1590);}} {{        $setup(negedge B, negedge CLK, -0.1590);} {        $hold(posedge CLK, posedge B, -0.1590);}}}
 
 test char-verilog-no-endmodule {a model without endmodule is an error} -body {
     set folder [make_scratch char_results]
@@ -456,6 +624,68 @@ test char-clock-command {the command prints both capacitances in fF and the Libe
         list $status {*}[regexp -all -inline -line {^\w+\s+= \S+$} $output]
     }
 } -result {{0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 2.1} {ratio              = 0.8586}} {0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 3} {ratio              = 1.227}}}
+
+# the second simulation of the constraints
+test char-constraint-check-values {the middle point of A's setup and hold tables} -body {
+    lmap value [dict values [constraint_check::values [fake_library] kolm__and3_domino_footless_1]] {format %.4f $value}
+} -result {-0.1590 -0.1590}
+
+test char-constraint-check-values-missing {a Liberty without A's hold check is an error} -body {
+    set text [string map {hold_rising other_check} [fake_library]]
+    constraint_check::values $text kolm__and3_domino_footless_1
+} -returnCodes error -result {cell kolm__and3_domino_footless_1 has no hold_rising check on pin A}
+
+test char-constraint-check-values-garbled {a constraint value that is no number is an error} -body {
+    set text [fake_library]
+    regsub {(hold_rising";\s*rise_constraint[^v]*values\(")-0.1990000} $text {\1-0.19x} text
+    constraint_check::values $text kolm__and3_domino_footless_1
+} -returnCodes error -result {cell kolm__and3_domino_footless_1 gives pin A a hold_rising value of "-0.19x"}
+
+test char-constraint-check-deck {the bench gets the cell and both values in ns} -body {
+    set deck [constraint_check::deck kolm__and3_domino_keeper_1 {setup -0.1648 hold -0.1054}]
+    list [regexp -line {^\.param setup=-0\.1648n hold=-0\.1054n past=0$} $deck] \
+        [regexp -all {kolm__and3_domino_keeper_1} $deck] [regexp {\$(CELL|SETUP|HOLD)} $deck]
+} -result {1 3 0}
+
+test char-constraint-check-read {a log with both runs gives X at the value and past it} -body {
+    constraint_check::read_checks "check 0 0.173 0.171\ncheck 5e-12 0.45 0.256 3.2e-09"
+} -result {0 {setup 0.173 hold 0.171} 5 {setup 0.45 hold 0.256}}
+
+test char-constraint-check-read-missing {a log without the run past the values is an error} -body {
+    constraint_check::read_checks "check 0 0.173 0.171"
+} -returnCodes error -result {no check line at 5 ps past the values}
+
+test char-constraint-check-read-short {a check line without the hold figure is an error} -body {
+    constraint_check::read_checks "check 0 0.173\ncheck 5e-12 0.45 0.256"
+} -returnCodes error -result {unparsed line: check 0 0.173}
+
+test char-constraint-check-read-garbled {a figure that is no number is an error} -body {
+    constraint_check::read_checks "check 0 0.173 0.17q\ncheck 5e-12 0.45 0.256"
+} -returnCodes error -result {hold X at 0 ps past: "0.17q" is not a number}
+
+test char-constraint-check-read-failed {a failed measure stops the check} -body {
+    constraint_check::read_checks "meas tran setup_x failed!\ncheck 0 0.173 0.171\ncheck 5e-12 0.45 0.256"
+} -returnCodes error -result {ngspice: meas tran setup_x failed!}
+
+test char-constraint-check-limits {X just under 10 % at the value and just over it past the value holds} -body {
+    constraint_check::problems {0 {setup 0.1799 hold 0.1799} 5 {setup 0.1801 hold 0.1801}} 1.8
+} -result {}
+
+test char-constraint-check-works-past {X still right past the value means a padded value} -body {
+    constraint_check::problems {0 {setup 0.17 hold 0.17} 5 {setup 0.5 hold 0.1799}} 1.8
+} -result {{hold: X is at 0.180 V 5 ps past the value, so the value is padded}}
+
+test char-constraint-check-fails-at-value {X just over 10 % at the value fails} -body {
+    constraint_check::problems {0 {setup 0.1801 hold 0.17} 5 {setup 0.5 hold 0.5}} 1.8
+} -result {{setup: X is at 0.180 V at the value, where 0.180 V is the most}}
+
+test char-constraint-check-missing-liberty {a missing Liberty fails the command} -body {
+    char_command constraint_check tt [file join [make_scratch char] nosuch.lib] [make_scratch char]
+} -match glob -result {1 {constraint_check: *nosuch.lib*}}
+
+test char-constraint-check-usage {a command without its folder is a usage error} -body {
+    char_command constraint_check tt lib/kolm__tt_025C_1v80.lib
+} -match glob -result {2 {usage: tclsh constraint_check.tcl CORNER LIBERTY FOLDER*}}
 
 remove_scratch
 cleanupTests

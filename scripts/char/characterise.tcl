@@ -55,6 +55,7 @@ namespace eval char {
     # the neighbouring point's (ns), resolution (ps) and most runs a point
     variable constraint_slews {0.01 0.1224745 1.5}
     variable constraint_load 0.0005
+    variable first_seed_ns 0
     variable first_bracket_ns 0.5
     variable next_bracket_ns 0.016
     variable resolution_ps 1
@@ -514,6 +515,7 @@ proc char::constraint_try {cell check vdd} {
 proc char::constraint_deck {corner cell name} {
     variable constraint_slews
     variable constraint_load
+    variable first_seed_ns
     variable first_bracket_ns
     variable next_bracket_ns
     variable resolution_ps
@@ -531,7 +533,7 @@ proc char::constraint_deck {corner cell name} {
             slew_v cslew_v ramp_v cramp_v} {
         lappend lines "let $vector = 0"
     }
-    lappend lines "let seed = 0" "let width = [format %g [expr {$first_bracket_ns * 1e-9}]]"
+    lappend lines "let seed = [format %g [expr {$first_seed_ns * 1e-9}]]" "let width = [format %g [expr {$first_bracket_ns * 1e-9}]]"
     foreach {row column} [constraint_order] {
         set slew [format %.7ge-9 [lindex $constraint_slews $row]]
         set clock_slew [format %.7ge-9 [lindex $constraint_slews $column]]
@@ -744,7 +746,9 @@ proc char::read_leakage {log states} {
 # Constraint lines "constraint SLEW CLOCK_SLEW VALUE BELOW TRIES", one for
 # each grid point in the order of constraint_order. Returns the values in
 # ns, a row for each input transition, with every point bracketed to the
-# resolution.
+# resolution. Each value is moved one resolution step to the safe side,
+# because another deck's time points can move the edge of a working X by
+# most of a picosecond.
 proc char::read_constraint {log} {
     variable constraint_slews
     variable resolution_ps
@@ -771,7 +775,7 @@ proc char::read_constraint {log} {
         if {$gap <= 0 || $gap > 1.001 * $resolution_ps || $tries >= $most_tries} {
             error "$where is not bracketed: X right at $value ns, wrong at $below ns after $tries runs"
         }
-        dict set values $row,$column $value
+        dict set values $row,$column [expr {$value + $resolution_ps * 1e-3}]
     }
     set table {}
     for {set row 0} {$row < [llength $constraint_slews]} {incr row} {

@@ -67,6 +67,34 @@ proc char::pin_value {text cell pin attribute} {
     return $number
 }
 
+# The values of one constraint table of an input pin, as the Liberty
+# writes them (ns), a row for each input transition
+proc char::constraint_values {text cell pin type} {
+    set body [cell_body $text $cell]
+    set start [string first "pin (\"$pin\")" $body]
+    if {$start < 0} {
+        error "cell $cell has no pin $pin"
+    }
+    set next [string first "\n        pin (" $body [expr {$start + 1}]]
+    if {$next < 0} {
+        set next [string length $body]
+    }
+    set group [string range $body $start $next]
+    set pattern [string map [list TYPE $type] {timing_type : "TYPE";\s*\w+_constraint \("\w+"\) \{[^\}]*?values\(([^)]*)\);}]
+    if {![regexp $pattern $group -> text]} {
+        error "cell $cell has no $type check on pin $pin"
+    }
+    set values {}
+    foreach value [split [string map {\" "" \\ "" \n ""} $text] ,] {
+        set value [string trim $value]
+        if {![string is double -strict $value]} {
+            error "cell $cell gives pin $pin a $type value of \"$value\""
+        }
+        lappend values $value
+    }
+    return $values
+}
+
 proc char::cell_size {cell} {
     variable project_root
     set lef [figures::read_input [file join $project_root lef $cell.lef] LEF]
@@ -374,7 +402,37 @@ proc char::specify_block {folder cell} {
             lappend lines "        ($pin => X) = [lindex $delays 1];"
         }
     }
+    set checks [timing_checks $folder $cell]
+    if {$checks ne ""} {
+        lappend lines $checks
+    }
     lappend lines "    endspecify"
+    join $lines \n
+}
+
+# Setup and hold checks of the data pins against CLK, from the middle point
+# of the tt constraint tables
+proc char::timing_checks {folder cell} {
+    variable constraint_slews
+    set names [constraint_runs $cell]
+    if {[llength $names] == 0} {
+        return ""
+    }
+    set middle [expr {[llength $constraint_slews] / 2}]
+    set point [expr {$middle * [llength $constraint_slews] + $middle}]
+    set slew [format %.1f [expr {[lindex $constraint_slews $middle] * 1000}]]
+    set lines [list "        // Checks at tt from the constraint tables at $slew ps on the input and on CLK"]
+    foreach name $names {
+        lassign [constraint $cell $name] pin type edge check
+        set value [format %.4f [lindex [load_result $folder tt $cell $name] $point]]
+        set data "[expr {$edge eq "rise" ? "posedge" : "negedge"}] $pin"
+        set clock "[expr {[string match *_rising $type] ? "posedge" : "negedge"}] CLK"
+        if {$check eq "setup"} {
+            lappend lines "        \$setup($data, $clock, $value);"
+        } else {
+            lappend lines "        \$hold($clock, $data, $value);"
+        }
+    }
     join $lines \n
 }
 
