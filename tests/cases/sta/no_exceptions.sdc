@@ -1,0 +1,1 @@
+# Stand-in for flow/kolm.sdc: no exceptions
