@@ -58,6 +58,13 @@ module kolm__and3_domino_footless_1 (
         (B => X) = 0.1761;
         (C => X) = 0.1781;
         (CLK => X) = 0.1849;
+        // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
+        $setup(negedge A, negedge CLK, -0.1041);
+        $hold(posedge CLK, posedge A, -0.1377);
+        $setup(negedge B, negedge CLK, -0.1119);
+        $hold(posedge CLK, posedge B, -0.1395);
+        $setup(negedge C, negedge CLK, -0.1168);
+        $hold(posedge CLK, posedge C, -0.1354);
     endspecify
 endmodule
 `endcelldefine

@@ -53,6 +53,13 @@ module kolm__and3_domino_inner_precharge_1 (
         (B => X) = 0.2058;
         (C => X) = 0.2256;
         (CLK => X) = (0.2324, 0.1810);
+        // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
+        $setup(negedge A, posedge CLK, -0.1912);
+        $hold(negedge CLK, posedge A, -0.0925);
+        $setup(negedge B, posedge CLK, -0.1724);
+        $hold(negedge CLK, posedge B, -0.1269);
+        $setup(negedge C, posedge CLK, -0.1537);
+        $hold(negedge CLK, posedge C, -0.1474);
     endspecify
 endmodule
 `endcelldefine

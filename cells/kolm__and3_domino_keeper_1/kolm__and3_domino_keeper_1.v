@@ -53,6 +53,13 @@ module kolm__and3_domino_keeper_1 (
         (B => X) = 0.2053;
         (C => X) = 0.2132;
         (CLK => X) = (0.2205, 0.2241);
+        // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
+        $setup(negedge A, posedge CLK, -0.1638);
+        $hold(negedge CLK, posedge A, -0.1044);
+        $setup(negedge B, posedge CLK, -0.1499);
+        $hold(negedge CLK, posedge B, -0.1181);
+        $setup(negedge C, posedge CLK, -0.1351);
+        $hold(negedge CLK, posedge C, -0.1249);
     endspecify
 endmodule
 `endcelldefine

@@ -319,15 +319,61 @@ The domino arcs are CLK rise to X rise (A = B = C = 1), CLK fall to X fall,
 and A, B, C rise to X rise with CLK and the other inputs high. A footless
 cell has no CLK rise arc, because its inputs must be low while CLK is low,
 and its inputs fall before CLK falls in its CLK fall arc. The static cell has
-both edges from each input. Timing checks (setup and hold on the data pins)
-are not characterised yet. The Verilog models carry specify delays from the
-tt tables at 53 ps and 7.07 fF, written by the same script, and signoff's
-rebuilt check holds the committed Liberty and models equal to the rebuilt
-ones.
+both edges from each input. In the Liberty a domino cell's CLK to X is a
+`rising_edge` arc with the evaluate's tables and a `falling_edge` arc with
+the precharge's, as a flop's clock to Q would be. STA then stops the clock at
+the cell and times X as data launched by CLK, and A, B, C to X stay
+`combinational_rise`. Every kolm cell is `dont_use`, so synthesis and the
+resizer never pick one.
+
+Each domino data pin has two timing checks against CLK.
+
+| cell | check | Liberty form | rule |
+|---|---|---|---|
+| keeper, inner precharge | setup | `setup_rising`, `fall_constraint` | the input falls before CLK rises |
+| keeper, inner precharge | hold | `hold_falling`, `rise_constraint` | the input rises only after CLK has fallen, so the earlier evaluate is over |
+| footless | hold | `hold_rising`, `rise_constraint` | the input rises only after CLK rises |
+| footless | setup | `setup_falling`, `fall_constraint` | the input falls before CLK falls, in the same cycle |
+
+OpenSTA pairs `setup_falling` with the next CLK fall, a period later, so a
+design that uses the footless cell must source `flow/kolm.sdc`, which moves
+that check back one cycle (see the rules below). `tests/sta.test` proves
+every form on a small chain (flops, keeper cells, a footless cell on two
+replica clocks and a latch): with the related CLK edge moved 50 ps the wrong
+way the slack turns negative, and the right way positive.
+
+Each value is bisected on the input's edge with X as the judge, on a 3 x 3
+table of input transition by CLK transition (0.01, 0.122 and 1.5 ns) with
+0.5 fF on X. X is right when it stays within 10 % of ground (for a footless
+hold, until CLK is half way up), and after a late fall on a footless input X
+must be down to 10 % within 10 % more time after CLK falls than with the
+input long low. One ngspice deck runs the whole table. The first point
+starts from a 1 ns bracket, and every later point starts 16 ps either side
+of its neighbour's value, widening the bracket until X is right at its top
+and wrong at its bottom, then halving it to 1 ps. The value is the side
+where X was right, moved one more picosecond to the safe side, because
+another deck's time points can shift the edge by most of a picosecond. All
+values are negative: a footed input can fall well after CLK rises before the
+stack discharges `dyn` past the inverter's threshold. The `dyn` margin
+itself stays with the charge-sharing benches.
+
+The Verilog models carry specify delays from the tt tables at 53 ps and
+7.07 fF, and `$setup` and `$hold` checks from the middle of the tt
+constraint tables (122.5 ps on both pins), written by the same script.
+Signoff's rebuilt check holds the committed Liberty and models equal to the
+rebuilt ones.
 
 Signoff's logic, liberty and arcs checks pass for all four cells at both
 corners. Its arcs check cannot simulate the footless cell's CLK fall arc, so
-`make crosscheck` reruns that arc at a 1 ps step against its table. It also
+`make crosscheck` reruns that arc at a 1 ps step against its table. Nor
+does it simulate any domino constraint. It leaves the footed cells' checks
+out because `precharge = "!CLK"` allows no input edge while CLK is high,
+where those checks lie, and the footless cell's because it is judged by its
+own vectors. `make crosscheck` therefore runs
+`scripts/char/constraint_check.tcl`, which takes each domino cell's setup
+and hold on A from the tt Liberty at 122.5 ps and runs them in the benches
+of `benches/constraints/`, written apart from the characteriser's decks. X
+must be right at each value and wrong 5 ps past it. It also
 compares the keeper cell's CLK capacitance with the oxide and overlaps of
 its precharge PMOS and foot from their sizes
 (`scripts/char/clock_capacitance.tcl`).
