@@ -93,9 +93,10 @@ build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
 # Liberty and the GDS just built. Every run starts from an empty folder, and
 # ORFS runs one job at a time, because its stages are not safe in parallel.
 BLOCK_RESULTS := build/block/results/sky130hd/wide_and/base
+BLOCK_LOGS    := build/block/logs/sky130hd/wide_and/base
 RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-block: build/block/trees.txt build/block/wide_and_sta.md
+block: build/block/trees.txt build/block/wide_and_sta.md build/block/cts.txt
 
 $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
 	rm -rf build/block
@@ -104,13 +105,28 @@ $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*
 		> build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
 	grep -E '^(dont_touch|pre_pdn|post_pdn)|PSM-0040|PSM-0069' build/block/flow.log
 
-build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tcl
+build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tcl scripts/block/netlist.tcl
 	$(TCLSH) scripts/block/check_trees.tcl $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 
-build/block/wide_and_sta.md: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_report.tcl lib/kolm__tt_025C_1v80.lib lib/kolm__ss_100C_1v60.lib
-	RESULTS=$(BLOCK_RESULTS) REPORT=$@.part RUN_NAME="$(RUN_NAME)" sta -no_init -exit scripts/block/sta_report.tcl \
+# CTS warns CTS-0041 on a clock net of fewer than two sinks, and a domino X
+# that carries a clock is one
+build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl scripts/block/netlist.tcl
+	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# OpenSTA times one corner to a process, because it gives a generated clock
+# the source latency of the first corner defined
+build/block/figures_%.tcl: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_corner.tcl scripts/block/sta_paths.tcl \
+		lib/kolm__tt_025C_1v80.lib lib/kolm__ss_100C_1v60.lib
+	CORNER=$* RESULTS=$(BLOCK_RESULTS) FIGURES=$@.part sta -no_init -exit scripts/block/sta_corner.tcl \
+		> build/block/sta_$*.log 2>&1 || { tail -20 build/block/sta_$*.log; exit 1; }
+	mv $@.part $@
+
+build/block/wide_and_sta.md: build/block/figures_tt.tcl build/block/figures_ss.tcl scripts/block/sta_report.tcl
+	$(TCLSH) scripts/block/sta_report.tcl $@.part "$(RUN_NAME)" build/block/figures_tt.tcl build/block/figures_ss.tcl \
 		> build/block/sta.log 2>&1 || { tail -20 build/block/sta.log; exit 1; }
 	mv $@.part $@
 	cat $@

@@ -3,3 +3,12 @@
 # pins (pre_pdn.tcl, pre_cts.tcl) and goes back right after.
 source [file join [file dirname [info script]] kolm_instances.tcl]
 puts "dont_touch: [mark_kolm_instances 1] kolm instances"
+
+# The nets between our cells keep their mark for the whole flow. Hold repair
+# would otherwise buffer a domino X before a footless input that rises ahead
+# of its precharge clock, which changes the tree and hides the violation.
+set tree_nets [kolm_tree_nets]
+foreach net $tree_nets {
+    $net setDoNotTouch 1
+}
+puts "dont_touch: [llength $tree_nets] nets from a kolm X to a kolm data pin"

@@ -19,3 +19,23 @@ proc mark_kolm_instances {value} {
     }
     return [llength $kolm]
 }
+
+# Nets from a kolm X to a kolm data pin (A, B or C), as database objects
+proc kolm_tree_nets {} {
+    set found {}
+    foreach inst [kolm_instances] {
+        set net [[$inst findITerm X] getNet]
+        if {$net eq "NULL" || $net in $found} {
+            continue
+        }
+        foreach iterm [$net getITerms] {
+            set load [$iterm getInst]
+            if {[string match kolm__* [[$load getMaster] getName]]
+                    && [[$iterm getMTerm] getName] in {A B C}} {
+                lappend found $net
+                break
+            }
+        }
+    }
+    return $found
+}

@@ -1,7 +1,12 @@
-# scripts/block: the check that each tree of the routed block holds its cells
+# scripts/block: the checks of the routed block and its timing report
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $project_root scripts block check_trees.tcl]
+source [file join $project_root scripts block check_cts.tcl]
+source [file join $project_root scripts block sta_paths.tcl]
+source [file join $project_root scripts block sta_report.tcl]
+
+set block_cases [file join $cases_dir block]
 
 # A netlist of the block's kolm instances in the routed Verilog's form
 proc tree_netlist {{changes {}}} {
@@ -51,6 +56,171 @@ test block-trees-missing-file {a missing netlist fails the command} -body {
     set script [file join $project_root scripts block check_trees.tcl]
     list [catch {exec tclsh $script [file join [make_scratch block] nosuch.v] 2>@1} output] $output
 } -match glob -result {1 {check_trees: no netlist *nosuch.v*}}
+
+# what drives the kolm data pins
+proc drivers_of {{changes {}}} {
+    set text [read_text [file join $::block_cases block.v]]
+    check_trees::data_drivers [netlist::parse [string map $changes $text]]
+}
+
+test block-drivers-whole {flops, kolm X, a tie cell and a literal constant pass} -body {
+    drivers_of
+} -result {}
+
+test block-drivers-buffer {a buffer between a domino X and a footless input fails} -body {
+    drivers_of {
+        ".A(\\tree.first\[0\] ),\n    .B" ".A(hold1),\n    .B"
+        " sky130_fd_sc_hd__dlxtp_1" " sky130_fd_sc_hd__dlygate4sd3_1 hold2 (.A(\\tree.first\[0\] ),\n    .X(hold1));\n sky130_fd_sc_hd__dlxtp_1"
+    }
+} -result {{tree.level2/A is driven by hold2/X (sky130_fd_sc_hd__dlygate4sd3_1)}}
+
+test block-drivers-port {an input port on a kolm data pin fails} -body {
+    drivers_of {".A(\\tree.in\[0\] ),\n    .B(\\tree.in\[1\] ),\n    .C(\\tree.in\[2\] ),\n    .X(\\tree.static_x" ".A(in\[0\]),\n    .B(\\tree.in\[1\] ),\n    .C(\\tree.in\[2\] ),\n    .X(\\tree.static_x"}
+} -result {{tree.static/A: no cell drives in[0]}}
+
+test block-drivers-open {an open kolm data pin fails} -body {
+    drivers_of {".C(1'b1)" ".C()"}
+} -result {{tree.level2/C is open}}
+
+test block-drivers-other-flop {a flop that is not a launch flop fails} -body {
+    drivers_of {"\\launch\[2\]\$_DFF_N_" "\\other\[2\]\$_DFF_N_"}
+} -result {{tree.level1/C is driven by other[2]$_DFF_N_/Q (sky130_fd_sc_hd__dfxtp_1)} {tree.static/C is driven by other[2]$_DFF_N_/Q (sky130_fd_sc_hd__dfxtp_1)}}
+
+test block-netlist-unreadable {a statement that cannot be read is an error} -body {
+    netlist::parse "module m (a);\n input a;\n kolm__and3_static_1 u1 (.A(a), .B(a) .X());\nendmodule"
+} -returnCodes error -result {netlist: no comma after pin B of u1}
+
+test block-trees-drivers-missing-file {a missing netlist fails check_trees with the drivers} -body {
+    set script [file join $project_root scripts block check_trees.tcl]
+    list [catch {exec tclsh $script [file join $block_cases nosuch.v] 2>@1} output] $output
+} -match glob -result {1 {check_trees: no netlist *nosuch.v*}}
+
+# CTS-0041 on the routed block
+proc cts_problems {log} {
+    set instances [netlist::read_file [file join $::block_cases block.v]]
+    check_cts::offending [check_cts::skipped_nets [read_text [file join $::block_cases $log]]] $instances
+}
+
+proc run_check_cts {log {netlist block.v}} {
+    set script [file join $::project_root scripts block check_cts.tcl]
+    list [catch {exec tclsh $script [file join $::block_cases $log] [file join $::block_cases $netlist] 2>@1} output] $output
+}
+
+test block-cts-domino {CTS-0041 on a domino X net fails} -body {
+    cts_problems cts_domino.txt
+} -result {{tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)}}
+
+test block-cts-domino-command {the command exits 1 and names the net} -body {
+    run_check_cts cts_domino.txt
+} -result {1 {check_cts: CTS found a clock on the output of a domino cell:
+  tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)
+child process exited abnormally}}
+
+test block-cts-other {CTS-0041 on a net that no domino X drives passes} -body {
+    run_check_cts cts_other.txt
+} -result {0 {check_cts: 1 nets skipped by CTS, none driven by a domino X
+  net32 (1 sink)}}
+
+test block-cts-two {two offending nets are both named} -body {
+    cts_problems cts_two.txt
+} -result {{tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)} {tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}}
+
+test block-cts-two-reversed {two offending nets in the other order are both named} -body {
+    cts_problems cts_two_reversed.txt
+} -result {{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)} {tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)}}
+
+test block-cts-missing-log {a missing log fails} -body {
+    run_check_cts nosuch.txt
+} -match glob -result {1 {check_cts: no CTS log *nosuch.txt*}}
+
+test block-cts-empty-log {an empty log fails} -body {
+    run_check_cts cts_empty.txt
+} -match glob -result {1 {check_cts: no clock tree synthesis in the log*}}
+
+test block-cts-garbled-log {a CTS-0041 line that cannot be read fails} -body {
+    run_check_cts cts_garbled.txt
+} -match glob -result {1 {check_cts: cannot read the line: \[WARNING CTS-0041\] Net "tree.first\\\[0\\\]" has 1 si*}}
+
+test block-cts-missing-netlist {a missing netlist fails} -body {
+    run_check_cts cts_other.txt nosuch.v
+} -match glob -result {1 {check_cts: no netlist *nosuch.v*}}
+
+# report_checks text
+proc path_text {name} {
+    sta_paths::figures [read_text [file join $::block_cases $name]]
+}
+
+test block-path-borrowed {a latch path with time borrowed} -body {
+    path_text path_borrowed.txt
+} -result {arrival 0.94 slack 0.00 borrowed 0.60 clock clk edge rise edge_time 0.00}
+
+test block-path-violated {a hold violation keeps its sign and borrows nothing} -body {
+    path_text path_violated.txt
+} -result {arrival 0.52 slack -0.33 borrowed 0.00 clock clk edge rise edge_time 0.00}
+
+test block-path-fall-edge {a path from the flops starts at the inverted clock's edge} -body {
+    path_text path_fall_edge.txt
+} -result {arrival 3.84 slack 1.50 borrowed 0.00 clock clk' edge rise edge_time 2.50}
+
+test block-path-none {a report without a path is an error} -body {
+    path_text path_none.txt
+} -returnCodes error -result {no path in the report}
+
+test block-path-no-edge {a path without its launch clock line is an error} -body {
+    set text [read_text [file join $block_cases path_violated.txt]]
+    sta_paths::figures [regsub -all -line {^.*clock clk \(rise edge\)$} $text {}]
+} -returnCodes error -result {no launch clock edge in the report}
+
+# the report from the figures of each corner
+proc figures_file {figures} {
+    set path [file join [make_scratch block] figures.tcl]
+    set channel [open $path w]
+    puts $channel $figures
+    close $channel
+    return $path
+}
+
+set tt_figures [string trim [read_text [file join $block_cases figures_tt.tcl]]]
+
+test block-figures-read {a whole figures file is read} -body {
+    dict get [sta_report::read_figures [file join $block_cases figures_tt.tcl]] trees footless footless_hold
+} -result -0.615
+
+test block-figures-missing-key {a tree without one of its figures is an error} -body {
+    sta_report::read_figures [figures_file [dict remove $tt_figures trees]]
+} -returnCodes error -match glob -result {*: no corner or trees}
+
+test block-figures-missing-figure {a tree without its delay is an error} -body {
+    set figures $tt_figures
+    dict unset figures trees keeper delay
+    sta_report::read_figures [figures_file $figures]
+} -returnCodes error -match glob -result {*: no delay for the keeper tree}
+
+test block-figures-not-number {a figure that is not a number is an error} -body {
+    set figures $tt_figures
+    dict set figures trees static hold n/a
+    sta_report::read_figures [figures_file $figures]
+} -returnCodes error -match glob -result {*: hold of the static tree is n/a}
+
+test block-figures-missing-file {a missing figures file is an error} -body {
+    sta_report::read_figures [file join $block_cases nosuch.tcl]
+} -returnCodes error -match glob -result {no figures *nosuch.tcl}
+
+test block-report-negative {a negative slack is named} -body {
+    sta_report::negatives [list $tt_figures]
+} -result {{hold_rising on the footless inputs of the footless tree at tt (-0.615 ns)}}
+
+test block-report-none-negative {no negative slack gives no name} -body {
+    set figures $tt_figures
+    dict set figures trees footless footless_hold 0.001
+    sta_report::negatives [list $figures]
+} -result {}
+
+test block-report-line {the report says when no slack is negative} -body {
+    set figures $tt_figures
+    dict set figures trees footless footless_hold 0.000
+    lindex [split [sta_report::markdown "make run of test" [list $figures]] \n] end
+} -result {No slack is negative.}
 
 remove_scratch
 cleanupTests

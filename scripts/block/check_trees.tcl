@@ -1,12 +1,14 @@
-# Each tree of the routed block holds its own 13 cells, and no other kolm
-# instance exists
+# Each tree of the routed block holds its own 13 cells, no other kolm
+# instance exists, and nothing was put between the cells
 #
 #   tclsh scripts/block/check_trees.tcl NETLIST
 #
 # NETLIST is the routed block's Verilog. Exits 1 when an instance is missing,
-# has another cell, or is not one that the trees name.
+# has another cell, or is not one that the trees name, or when a kolm data
+# pin is driven by anything but a launch flop, a kolm X or a constant.
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval check_trees {}
 
@@ -68,6 +70,58 @@ proc check_trees::compare {expected found} {
     return $problems
 }
 
+# Every A, B and C of a kolm instance, with what drives it if that is not
+# allowed
+proc check_trees::data_drivers {instances} {
+    set drivers [netlist::drivers $instances]
+    set problems {}
+    dict for {name instance} $instances {
+        if {![string match kolm__* [dict get $instance cell]]} {
+            continue
+        }
+        set pins [dict get $instance pins]
+        foreach pin {A B C} {
+            set net ""
+            if {[dict exists $pins $pin]} {
+                set net [dict get $pins $pin]
+            }
+            if {$net eq ""} {
+                lappend problems "$name/$pin is open"
+                continue
+            }
+            if {[netlist::is_constant $net]} {
+                continue
+            }
+            if {![dict exists $drivers $net]} {
+                lappend problems "$name/$pin: no cell drives $net"
+                continue
+            }
+            set net_drivers [dict get $drivers $net]
+            if {[llength $net_drivers] > 1} {
+                lappend problems "$name/$pin: $net has [llength $net_drivers] drivers"
+                continue
+            }
+            lassign [lindex $net_drivers 0] driver driver_pin
+            set cell [dict get $instances $driver cell]
+            if {![allowed_driver $driver $cell $driver_pin]} {
+                lappend problems "$name/$pin is driven by $driver/$driver_pin ($cell)"
+            }
+        }
+    }
+    return $problems
+}
+
+proc check_trees::allowed_driver {name cell pin} {
+    if {[string match kolm__* $cell]} {
+        return [expr {$pin eq "X"}]
+    }
+    if {[string match sky130_fd_sc_hd__conb_* $cell]} {
+        return [expr {$pin in {HI LO}}]
+    }
+    expr {[string match sky130_fd_sc_hd__df* $cell] && $pin eq "Q"
+        && [string match {launch\[*} $name]}
+}
+
 proc check_trees::main {arguments} {
     if {[llength $arguments] != 1} {
         puts stderr "usage: tclsh check_trees.tcl NETLIST"
@@ -81,8 +135,11 @@ proc check_trees::main {arguments} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {[catch {compare [expected] [instances $text]} problems]} {
-        puts stderr "check_trees: $problems"
+    if {[catch {
+        set problems [compare [expected] [instances $text]]
+        lappend problems {*}[data_drivers [netlist::parse $text]]
+    } message]} {
+        puts stderr "check_trees: $message"
         return 1
     }
     if {[llength $problems] > 0} {
@@ -90,6 +147,7 @@ proc check_trees::main {arguments} {
         return 1
     }
     puts "check_trees: every tree holds its 13 cells, with [dict size [expected]] kolm instances in all"
+    puts "check_trees: every kolm data pin is driven by a launch flop, a kolm X or a constant"
     return 0
 }
 

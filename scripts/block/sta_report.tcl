@@ -1,81 +1,159 @@
-# OpenSTA report of the routed block wide_and at tt and ss
+# Timing report of the routed block wide_and at tt and ss
 #
-#   sta -no_init -exit scripts/block/sta_report.tcl
+#   tclsh scripts/block/sta_report.tcl REPORT RUN_NAME FIGURES...
 #
-# Reads the routed netlist, its parasitics and constraints from RESULTS (an
-# environment variable), with the kit's Liberty and ours at each corner, and
-# writes REPORT: the latest and earliest path through each tree into its
-# capture latch, with setup and hold slack. RUN_NAME names the run in the
-# report. The parasitics were extracted at tt and serve both corners.
+# FIGURES are the files that scripts/block/sta_corner.tcl writes, one for
+# each corner. RUN_NAME names the run in the report.
 
-set results $::env(RESULTS)
-set report $::env(REPORT)
-set run $::env(RUN_NAME)
-set kit_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+package require Tcl 8.6
 
-set corners {
-    tt {sky130_fd_sc_hd__tt_025C_1v80.lib lib/kolm__tt_025C_1v80.lib}
-    ss {sky130_fd_sc_hd__ss_100C_1v60.lib lib/kolm__ss_100C_1v60.lib}
-}
-set trees {
-    static static_and.level3
-    keeper keeper_and.keeper.level3
-    {inner precharge} inner_and.inner.level3
-    footless footless_and.level3
+namespace eval sta_report {
+    variable trees {static keeper {inner precharge} footless}
+    variable keys {edge latest setup borrowed earliest hold delay cells area
+        footed_setup footless_setup footless_hold}
 }
 
-define_corners {*}[dict keys $corners]
-dict for {corner libs} $corners {
-    read_liberty -corner $corner [file join $kit_lib [lindex $libs 0]]
-    read_liberty -corner $corner [lindex $libs 1]
-}
-read_verilog [file join $results 6_final.v]
-link_design wide_and
-read_spef [file join $results 6_final.spef]
-read_sdc [file join $results 6_final.sdc]
-
-# Arrival, slack and time borrowed of the worst path that report_checks
-# finds with the given options
-proc path_figures {args} {
-    set scratch [file join $::results sta_path.txt]
-    report_checks {*}$args > $scratch
-    set channel [open $scratch r]
-    set text [read $channel]
+# One corner's figures, checked for every tree and figure
+proc sta_report::read_figures {path} {
+    variable trees
+    variable keys
+    if {![file readable $path]} {
+        error "no figures $path"
+    }
+    set channel [open $path r]
+    set figures [string trim [read $channel]]
     close $channel
-    if {![regexp -line {^\s*(-?[0-9.]+)\s+data arrival time} $text -> arrival]
-            || ![regexp -line {^\s*(-?[0-9.]+)\s+slack} $text -> slack]} {
-        error "no path for report_checks $args"
+    if {[catch {dict get $figures corner} corner] || [catch {dict get $figures trees} found]} {
+        error "$path: no corner or trees"
     }
-    set borrowed 0.00
-    regexp -line {^actual time borrow\s+(-?[0-9.]+)} $text -> borrowed
-    list $arrival $slack $borrowed
-}
-
-set latches [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dl*"]
-if {[llength $latches] != 4} {
-    error "[llength $latches] capture latches, where the block has 4"
-}
-
-set lines [list "# wide_and: timing of the routed block" "" \
-    "Written by scripts/block/sta_report.tcl with OpenSTA from the $run." \
-    "The routed netlist and its tt parasitics are timed with the kit's" \
-    "Liberty and ours at each corner, at a 5 ns clock. Slacks are in ns." ""]
-
-lappend lines "| corner | tree | latest arrival at the latch | setup slack | borrowed | earliest arrival | hold slack |" \
-    "|---|---|---|---|---|---|---|"
-dict for {corner libs} $corners {
-    foreach {name cell} $trees {
-        set pin [get_pins $cell/X]
-        lassign [path_figures -corner $corner -through $pin -path_delay max] late setup borrowed
-        lassign [path_figures -corner $corner -through $pin -path_delay min] early hold -
-        lappend lines "| $corner | $name | $late | $setup | $borrowed | $early | $hold |"
+    foreach tree $trees {
+        if {![dict exists $found $tree]} {
+            error "$path: no figures for the $tree tree"
+        }
+        foreach key $keys {
+            if {![dict exists $found $tree $key]} {
+                error "$path: no $key for the $tree tree"
+            }
+            set value [dict get $found $tree $key]
+            if {$key ne "edge" && $value ne "" && ![string is double -strict $value]} {
+                error "$path: $key of the $tree tree is $value"
+            }
+        }
     }
+    return $figures
 }
-lappend lines "" \
-    "Arrivals are in ns after clk rises. A latch open while clk is high lends" \
-    "the late paths time, so their setup slack is zero with the time borrowed" \
-    "beside it." ""
-set channel [open $report w]
-puts $channel [join $lines \n]
-close $channel
-puts [join $lines \n]
+
+proc sta_report::signed {value} {
+    if {$value eq ""} {
+        return none
+    }
+    format %+.3f $value
+}
+
+# Every negative slack, as a phrase
+proc sta_report::negatives {corners} {
+    variable trees
+    set found {}
+    foreach figures $corners {
+        set corner [dict get $figures corner]
+        foreach tree $trees {
+            foreach {key label} {
+                setup "setup at the latch" hold "hold at the latch"
+                footed_setup "setup_rising on the footed inputs"
+                footless_setup "setup_falling on the footless inputs"
+                footless_hold "hold_rising on the footless inputs"
+            } {
+                set value [dict get $figures trees $tree $key]
+                if {$value ne "" && $value < 0} {
+                    lappend found "$label of the $tree tree at $corner ([signed $value] ns)"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc sta_report::markdown {run corners} {
+    variable trees
+    set lines [list "# wide_and: timing of the routed block" "" \
+        "Written by scripts/block/sta_report.tcl from the OpenSTA runs of" \
+        "scripts/block/sta_corner.tcl in the $run. The routed netlist and" \
+        "its tt parasitics are timed with the kit's Liberty and ours at a 5 ns" \
+        "clock, one corner to an OpenSTA process. Times and slacks are in ns." ""]
+
+    lappend lines "## Latch paths" "" \
+        "| corner | tree | latest arrival at the latch | setup slack | borrowed | earliest arrival | hold slack |" \
+        "|---|---|---|---|---|---|---|"
+    foreach figures $corners {
+        foreach tree $trees {
+            set row [dict get $figures trees $tree]
+            lappend lines "| [dict get $figures corner] | $tree | [dict get $row latest] | [dict get $row setup]\
+                | [dict get $row borrowed] | [dict get $row earliest] | [dict get $row hold] |"
+        }
+    }
+    lappend lines "" \
+        "Arrivals are in ns after clk rises. A latch open while clk is high lends" \
+        "the late paths time, so their setup slack is zero with the time borrowed" \
+        "beside it." ""
+
+    lappend lines "## Trees" "" \
+        "| corner | tree | kolm cells | area (um2) | reference edge | edge to latch D | footed setup slack | footless setup slack | footless hold slack |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    foreach figures $corners {
+        foreach tree $trees {
+            set row [dict get $figures trees $tree]
+            lappend lines "| [dict get $figures corner] | $tree | [dict get $row cells] | [dict get $row area]\
+                | clk [dict get $row edge] | [dict get $row delay] | [signed [dict get $row footed_setup]]\
+                | [signed [dict get $row footless_setup]] | [signed [dict get $row footless_hold]] |"
+        }
+    }
+    lappend lines "" \
+        "The cells and area are every kolm instance of the tree, each with its" \
+        "cell's Liberty area. The footless tree counts its four replica keeper" \
+        "cells." "" \
+        "The edge to latch D is the latest arrival at the tree's latch input on a" \
+        "path launched by the reference edge of clk, less the time of that edge," \
+        "with the clock tree's delay to the launching cells included. The static" \
+        "tree starts at the clk fall that launches the flops, and the domino trees" \
+        "at the clk rise that starts the evaluate." "" \
+        "The slack columns are the worst of the constraint arcs on the inputs of" \
+        "the tree's domino cells. Footed setup is the setup_rising check on a" \
+        "keeper or inner precharge cell (an input falls before CLK rises)." \
+        "Footless setup is the setup_falling check on a footless cell (an input" \
+        "falls before its own CLK falls, in the same cycle through flow/kolm.sdc)," \
+        "and footless hold is its hold_rising check (an input rises only after" \
+        "its CLK rises). The replicas' inputs are tied high and have no check." \
+        "A tree without such an input shows none." ""
+
+    set negative [negatives $corners]
+    if {[llength $negative] == 0} {
+        lappend lines "No slack is negative."
+    } else {
+        lappend lines "Negative slack: [join $negative {, }]."
+    }
+    join $lines \n
+}
+
+proc sta_report::main {arguments} {
+    if {[llength $arguments] < 3} {
+        puts stderr "usage: tclsh sta_report.tcl REPORT RUN_NAME FIGURES..."
+        return 2
+    }
+    set arguments [lassign $arguments report run]
+    if {[catch {
+        set corners [lmap path $arguments {read_figures $path}]
+        set text [markdown $run $corners]
+    } message]} {
+        puts stderr "sta_report: $message"
+        return 1
+    }
+    set channel [open $report w]
+    puts $channel $text
+    close $channel
+    puts $text
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [sta_report::main $argv]
+}
