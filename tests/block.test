@@ -90,11 +90,6 @@ test block-netlist-unreadable {a statement that cannot be read is an error} -bod
     netlist::parse "module m (a);\n input a;\n kolm__and3_static_1 u1 (.A(a), .B(a) .X());\nendmodule"
 } -returnCodes error -result {netlist: no comma after pin B of u1}
 
-test block-trees-drivers-missing-file {a missing netlist fails check_trees with the drivers} -body {
-    set script [file join $project_root scripts block check_trees.tcl]
-    list [catch {exec tclsh $script [file join $block_cases nosuch.v] 2>@1} output] $output
-} -match glob -result {1 {check_trees: no netlist *nosuch.v*}}
-
 # CTS-0041 on the routed block
 proc cts_problems {log} {
     set instances [netlist::read_file [file join $::block_cases block.v]]

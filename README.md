@@ -237,19 +237,60 @@ cells, as in the footless chain bench.
 `make block` runs OpenROAD-flow-scripts on sky130hd with `block/config.mk`,
 which takes the cells through the library's ORFS fragment `flow/kolm.mk`
 (see "Using the cells in another ORFS design") and adds only the block's own
-Verilog, constraints and core utilisation. After routing,
-`scripts/block/check_trees.tcl` checks that each tree still holds its own
-cells, and `scripts/block/sta_report.tcl` times the block at tt and ss with
-OpenSTA. `make reports` copies that report to `reports/wide_and_sta.md`, and
-the study report to `reports/and3_study.md`.
+Verilog, constraints and core utilisation. `make reports` copies the timing
+report to `reports/wide_and_sta.md`, and the study report to
+`reports/and3_study.md`.
 
-In the `make` run at commit 2f8c924, which wrote both committed reports, the
-die was 71.5 x 71.5 um with a core of 69.0 x 65.3 um, the design area
-2415 um2 (54 % of the core), and the block stage took 65 s. Signoff's routed
-check passed:
-every row cell is used, DRC is clean in Magic and KLayout, and LVS matched
-2243 devices. The timing of that run is in `reports/wide_and_sta.md`. Hold
-at the latches is met at both corners.
+A domino cell stops the clock at CLK, as a flop does, so the clock no longer
+reaches the footless CLK pins through the replicas by itself.
+`block/wide_and.sdc` therefore gives each replica's X a generated clock with
+clk's waveform, named after its net (`clk2_first`, `clk2`, `clk3_first`,
+`clk3`), and then sources `flow/kolm.sdc`. The edges at a footless CLK pin
+arrive after the replicas' CLK to X delays and any clock buffers that CTS
+put on their nets.
+
+After routing, three scripts judge the block, and `make block` fails on any
+of them:
+
+| script | fails when |
+|---|---|
+| `scripts/block/check_trees.tcl` | a tree lacks one of its 13 cells, a kolm instance belongs to no tree, or an A, B or C of a kolm cell is driven by anything but a launch flop's Q, a kolm X or a tie cell |
+| `scripts/block/check_cts.tcl` | a CTS-0041 warning ("has 1 sinks. Skipping") in the CTS log names a net that a domino cell's X drives, or the log has no CTS-0008 line or a CTS-0041 line it cannot read |
+| `scripts/block/sta_corner.tcl` | a figure of the report is missing, for example a domino input without its check |
+
+The last one runs OpenSTA once for each corner, because OpenSTA 3.1.0 gives
+a generated clock the source latency of the first corner defined (in one
+process with both corners, the ss paths took the replicas' tt delays), and
+`scripts/block/sta_report.tcl` writes the report from the two results. For
+each tree it gives the area of its kolm cells, the delay from its reference
+clock edge to its latch input, and the worst setup and hold slack of its
+domino inputs against CLK.
+
+In the `make` run of 2026-12-21 at commit 42bf140, which wrote the
+committed timing report, the die was 71.5 x 71.5 um, the design area
+2138 um2 (47 % of the core), and the block stage took 115 s. Two things
+failed, and both are open:
+
+- `check_cts.tcl` found CTS-0041 on `footless_and.clk2_first`,
+  `footless_and.clk3_first` and `footless_and.clk3`. CTS takes the source
+  net of every clock in the SDC as a root and skips a root with fewer than
+  two sinks, and each of these nets drives one CLK pin. Listing the roots
+  with `-clk_nets` hides the warnings, but it also stops CTS from following
+  a clock through cells that are not sinks, which is how a domino cell that
+  passes the clock shows up. The other 27 warnings are on the inverters
+  that ORFS puts in front of each falling-edge flop.
+- The footless inputs rise before their CLK: the worst hold_rising slack
+  is -0.615 ns at tt and -1.033 ns at ss. Level 2's clock comes two
+  replicas and two clkbuf_8 (0.24 ns at tt) after clk, and level 3's two
+  replicas later again, while level 1's X rises one keeper delay after clk.
+  The repair after CTS and after global routing found these 12 hold
+  violations and inserted nothing. The nets from a kolm X to a kolm input
+  are don't-touch in the fragment, so that no repair can hide them.
+
+Hold at the latches is met at both corners (+0.17 ns at worst, the inner
+precharge tree at tt). Signoff's routed check was not rerun on this block.
+It last passed at commit 2f8c924 (DRC clean in Magic and KLayout, LVS
+matched 2243 devices).
 
 ## Study
 
@@ -429,6 +470,7 @@ Verilog instantiates the cells by name, as `block/wide_and.v` does.
 | don't-touch | `PRE_FLOORPLAN_TCL` marks every kolm instance, so that no step resizes or replaces one |
 | power grid | `PRE_PDN_TCL` takes the `kolm_dbl` rows out while pdngen draws the follow-pin rails, and `POST_PDN_TCL` puts them back as R0 and runs `check_power_grid` on every supply net |
 | clock tree | `PRE_CTS_TCL` lifts the mark while CTS connects the domino CLK pins to its leaves, and `POST_CTS_TCL` sets it again |
+| nets between our cells | `PRE_FLOORPLAN_TCL` also marks every net from a kolm X to a kolm A, B or C don't-touch for the whole flow, so that no repair puts a buffer into a tree |
 
 Nothing else is set, so the flow treats the design's own cells as it would
 without the library. The timing repair after CTS still runs. It comes later
@@ -446,9 +488,7 @@ if the variable is already set when it is read. The core's bottom edge must
 stay on a VGND rail, as ORFS places it, because the `kolm_dbl` rows start
 there and the detailed placer does not check rails.
 
-The domino cells set rules that the design must keep. The Liberty has no
-setup or hold arcs yet (listed in `signoff/pending`), so STA does not check
-them.
+The domino cells set rules that the design must keep.
 
 - An input of a footed domino cell (keeper or inner precharge) must not fall
   while CLK is high. Launch it from a flop on the falling edge, or from an
@@ -457,12 +497,30 @@ them.
   an earlier domino stage, and its CLK from a delayed precharge clock that
   falls only after that stage's X has fallen (the block builds one from two
   replica keeper cells).
+- A replica keeper cell that clocks footless cells stops the clock like
+  any domino cell, so its X needs a generated clock, for example
+  `create_generated_clock -name clk2 -source [get_pins rep/CLK] -divide_by 1 [get_pins rep/X]`.
+  Without it the footless CLK pins have no clock and their inputs are not
+  checked.
 - Domino outputs are captured by latches that close before the earliest X
   falls, with their gates on the same clock leaves as the domino CLK pins.
 
+The Liberty states the input rules as setup and hold arcs against CLK, and
+OpenSTA times a domino cell as a register, with X launched by CLK. The
+design's SDC must source the library's exceptions after it creates its
+clocks:
+
+```tcl
+create_clock -name clk -period 5.0 [get_ports clk]
+source $::env(KOLM_ROOT)/flow/kolm.sdc
+```
+
+`flow/kolm.sdc` moves the footless inputs' fall check (`setup_falling`) to
+the same cycle, because OpenSTA pairs it with the next CLK fall otherwise.
+
 `tests/cases/flow/user_and/` is a small design of this kind (six flops, two
-static cells, a keeper cell and a latch), and `make test` routes it through
-the fragment.
+static cells, a keeper cell and a latch), with the `source` line in its SDC,
+and `make test` routes it through the fragment.
 
 ## Folders
 

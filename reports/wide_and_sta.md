@@ -1,21 +1,57 @@
 # wide_and: timing of the routed block
 
-Written by scripts/block/sta_report.tcl with OpenSTA from the make run of 2026-12-20 at commit 2f8c924.
-The routed netlist and its tt parasitics are timed with the kit's
-Liberty and ours at each corner, at a 5 ns clock. Slacks are in ns.
+Written by scripts/block/sta_report.tcl from the OpenSTA runs of
+scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 42bf140. The routed netlist and
+its tt parasitics are timed with the kit's Liberty and ours at a 5 ns
+clock, one corner to an OpenSTA process. Times and slacks are in ns.
+
+## Latch paths
 
 | corner | tree | latest arrival at the latch | setup slack | borrowed | earliest arrival | hold slack |
 |---|---|---|---|---|---|---|
-| tt | static | 3.90 | 1.48 | 0.00 | 3.75 | 0.87 |
-| tt | keeper | 1.31 | 0.00 | 0.93 | 3.48 | 0.61 |
-| tt | inner precharge | 1.34 | 0.00 | 0.95 | 3.44 | 0.55 |
-| tt | footless | 1.25 | 0.00 | 0.87 | 3.73 | 1.01 |
-| ss | static | 4.99 | 0.70 | 0.00 | 4.73 | 1.56 |
-| ss | keeper | 2.31 | 0.00 | 1.62 | 4.22 | 1.06 |
-| ss | inner precharge | 2.37 | 0.00 | 1.68 | 4.16 | 0.99 |
-| ss | footless | 2.19 | 0.00 | 1.50 | 4.72 | 1.90 |
+| tt | static | 3.84 | 1.50 | 0.00 | 3.66 | 0.85 |
+| tt | keeper | 0.94 | 0.00 | 0.60 | 3.02 | 0.22 |
+| tt | inner precharge | 0.93 | 0.00 | 0.59 | 2.97 | 0.17 |
+| tt | footless | 0.84 | 0.00 | 0.50 | 3.65 | 1.01 |
+| ss | static | 4.86 | 0.74 | 0.00 | 4.57 | 1.53 |
+| ss | keeper | 1.61 | 0.00 | 1.02 | 3.39 | 0.36 |
+| ss | inner precharge | 1.61 | 0.00 | 1.02 | 3.32 | 0.29 |
+| ss | footless | 1.43 | 0.00 | 0.84 | 4.57 | 1.90 |
 
 Arrivals are in ns after clk rises. A latch open while clk is high lends
 the late paths time, so their setup slack is zero with the time borrowed
 beside it.
 
+## Trees
+
+| corner | tree | kolm cells | area (um2) | reference edge | edge to latch D | footed setup slack | footless setup slack | footless hold slack |
+|---|---|---|---|---|---|---|---|---|
+| tt | static | 13 | 130.12 | clk fall | 1.34 | none | none | none |
+| tt | keeper | 13 | 195.19 | clk rise | 0.94 | +2.234 | none | none |
+| tt | inner precharge | 13 | 260.25 | clk rise | 0.93 | +2.252 | none | none |
+| tt | footless | 17 | 255.24 | clk rise | 0.84 | +2.236 | +0.334 | -0.615 |
+| ss | static | 13 | 130.12 | clk fall | 2.36 | none | none | none |
+| ss | keeper | 13 | 195.19 | clk rise | 1.61 | +1.982 | none | none |
+| ss | inner precharge | 13 | 260.25 | clk rise | 1.61 | +2.013 | none | none |
+| ss | footless | 17 | 255.24 | clk rise | 1.43 | +1.985 | +0.538 | -1.033 |
+
+The cells and area are every kolm instance of the tree, each with its
+cell's Liberty area. The footless tree counts its four replica keeper
+cells.
+
+The edge to latch D is the latest arrival at the tree's latch input on a
+path launched by the reference edge of clk, less the time of that edge,
+with the clock tree's delay to the launching cells included. The static
+tree starts at the clk fall that launches the flops, and the domino trees
+at the clk rise that starts the evaluate.
+
+The slack columns are the worst of the constraint arcs on the inputs of
+the tree's domino cells. Footed setup is the setup_rising check on a
+keeper or inner precharge cell (an input falls before CLK rises).
+Footless setup is the setup_falling check on a footless cell (an input
+falls before its own CLK falls, in the same cycle through flow/kolm.sdc),
+and footless hold is its hold_rising check (an input rises only after
+its CLK rises). The replicas' inputs are tied high and have no check.
+A tree without such an input shows none.
+
+Negative slack: hold_rising on the footless inputs of the footless tree at tt (-0.615 ns), hold_rising on the footless inputs of the footless tree at ss (-1.033 ns).
