@@ -113,7 +113,8 @@ build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tc
 # CTS warns CTS-0041 on a clock net of fewer than two sinks, and a domino X
 # that carries a clock is one
 build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl scripts/block/netlist.tcl
-	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
+	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc \
+		> $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan has had four reviews. The first two came before any cell existed.
+The plan has had five reviews. The first two came before any cell existed.
 The first (DR-1 to DR-11) used schematic netlists with assumed parasitics and
 short OpenROAD runs, and the second (R2-1 to R2-4) read the plan and the
 specification only. The third (R3-1 to R3-5) read the plan's changes after the
 first cell, with a short OpenSTA run on a two-cell library beside it. The
-fourth (R4-1 to R4-7) read the plan's changes after the four central cells. These
+fourth (R4-1 to R4-7) read the plan's changes after the four central cells,
+and the fifth (R5-1 to R5-3) its changes after a user's design. These
 tables keep each finding, what we changed because of it, and the test or run
 that covers it now. A row marked *not built yet* waits for the part it
 concerns, and that part is listed in ``signoff/pending``.
@@ -237,9 +238,10 @@ netlist, or on the schematic stated.
        where the function says 0 (``input_falls_in_evaluate.sp``).
      - Fixed in the Verilog model: an input that falls while CLK is high
        drives X unknown until CLK falls, with tests in ``tests/model.test``.
-       A setup constraint for each input falling before CLK rises, in the
-       Liberty of every footed cell, and its report on the routed block at tt
-       and ss are *not built yet* and listed.
+       Every footed data pin has a ``setup_rising`` check with a
+       ``fall_constraint`` in the Liberty (keeper A -163.8 ps at tt, 122.5 ps
+       on A and CLK, RUN_CHAR), and ``reports/wide_and_sta.md`` gives each
+       tree's worst such slack at tt and ss (keeper tree KEEPER_SETUP, RUN_BLOCK).
    * - R2-3
      - The GDI AND stages of the plan (P tied to VGND, bodies on the rails)
        pass a weak low through the PMOS and a weak high through the NMOS, so
@@ -325,8 +327,9 @@ after them.
        CLK transition), and each bisection starts from the neighbouring
        point's value with a narrow bracket.
      - Characterisation stage time on 2 cores. The delay arcs alone took
-       374 s in the CI run of commit 80d5e13; the constraints are *not built yet*
-       (``review:constraint_budget``).
+       374 s in the CI run of commit 80d5e13. With the 36 constraint decks of
+       the 3 x 3 template the stage took CHAR_TIME (RUN_CI), and one seeded
+       constraint deck took DECK_TIME.
    * - R3-4
      - medium
      - ``setup_falling`` on a footless input pairs the earlier X's fall with
@@ -336,8 +339,13 @@ after them.
        cycle, or a zero-cycle multicycle setting on those pins. The form is
        proven in OpenSTA on a netlist of the chain's shape: moving the clock
        edge 50 ps the wrong way must turn the slack negative.
-     - The OpenSTA proof case and the block's STA. *Not built yet*
-       (``review:footless_fall_constraint``).
+     - The fall is a ``setup_falling`` check with ``set_multicycle_path
+       -setup 0 -fall_to`` on the footless data pins (``flow/kolm.sdc``),
+       because OpenSTA 3.1.0 takes the capture edge of
+       ``non_seq_setup_falling`` at 0 ns (R4-7). ``tests/sta.test`` proves it on
+       a chain of the footless tree's shape: the slack follows the clock edge
+       moved 50 ps either way (-0.050 and +0.050 ns), and without the
+       multicycle it is exactly one period more (+5.252 against +0.252 ns).
    * - R3-5
      - medium
      - A constraint bisected until ``dyn`` falls below 90 % of the supply is
@@ -345,15 +353,19 @@ after them.
        short of the value, where signoff's arcs check wants it disturbed.
      - Constraints are bisected with X as the judge, correct while within
        10 % of its rail. The margin of ``dyn`` stays our own bench row.
-     - Signoff's arcs check on each constraint. *Not built yet*
-       (``review:constraint_judged_on_x``).
+     - Signoff's arcs check simulates no domino constraint (listed as
+       ``char:domino_constraints``), so ``make crosscheck`` runs each domino
+       cell's setup and hold on A at tt in benches of our own. X must be
+       right at the value and wrong 5 ps past it. In RUN_CHAR the keeper's
+       setup left X at 0.139 V at the value and 0.379 V past it.
 
 Fourth review
 -------------
 
 This review read the plan's changes after the four central cells, with a
 schematic probe of the footless chain and an OpenSTA probe beside it. Its
-rows join this table as the parts they concern are built.
+rows join this table as the parts they concern are built. R4-1 to R4-3
+wait for the precharge clock cell.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +376,18 @@ rows join this table as the parts they concern are built.
      - failing case
      - fix
      - test or run
+   * - R4-4
+     - medium
+     - 130 arc decks at the measured rate take 16 to 21 minutes on 2 cores
+       and 40 seeded constraint decks add 5 to 13, against a 25 minute row,
+       so CI comes to 51 to 64 minutes against 60.
+     - One seeded constraint deck is timed on 2 cores, and the row is set
+       from measured rates before the ``_2`` cells. A deck's cost is cut
+       under the 1 ps cross-check, never the grid.
+     - One seeded constraint deck (the keeper's A setup at tt, 9 points,
+       90 runs) took DECK_TIME. With the 36 constraint decks and the 56 arc
+       decks of the four cells, the char stage took CHAR_TIME and CI
+       CI_TIME in RUN_CI.
    * - R4-5
      - low
      - The lesson's keeper "climbs back to 1.581 V", but its own 4 ns row
@@ -375,6 +399,77 @@ rows join this table as the parts they concern are built.
      - The lesson table of ``reports/and3_study.md``. In the make run of
        2026-12-21 at commit 701badb the keeper's ``dyn`` read 1.611 V at
        4 ns, 0.5 % below the 4 ns row and 1.9 % above 1.581 V.
+   * - R4-6
+     - high
+     - With CLK to X combinational, the clock network holds every domino X,
+       the next cell's inputs and the latch's D, the latch path starts at
+       the clock source, and CTS warns CTS-0041 on 46 nets of the block.
+     - CLK to X is a ``rising_edge`` and a ``falling_edge`` arc, and A, B, C
+       to X stay ``combinational_rise``. A replica standing in for a pclk
+       cell gets a generated clock on its X.
+     - ``tests/sta.test``: on the proof chain the only domino X pins that
+       carry a clock are the two replicas', and the generated clock reaches
+       the footless CLK 0.357 ns after clk, the replicas' table delays
+       summed by hand. In RUN_BLOCK CTS-0041 named CTS_BEFORE domino X nets
+       before and CTS_AFTER after, all of them replica generated clock roots
+       with one sink (``block:cts_replica_clock_roots``). Signoff's liberty,
+       logic and arcs checks pass with the edge arcs at tt and ss (RUN_CI).
+   * - R4-7
+     - high
+     - ``non_seq_setup_falling`` on a footless input: OpenSTA 3.1.0 takes the
+       capture edge at 0 ns. Plain ``setup_falling`` pairs with the next fall.
+     - ``setup_falling`` plus ``set_multicycle_path -setup 0 -fall_to`` on
+       the footless data pins, shipped in ``flow/kolm.sdc``. Footed inputs
+       get ``setup_rising`` (fall) and ``hold_falling`` (rise).
+     - ``tests/sta.test`` moves the related CLK edge 50 ps either way for
+       each of the four forms, and every slack lands within 0.1 ps of -0.050
+       and +0.050 ns. Without ``flow/kolm.sdc`` the footless setup shows
+       +5.252 ns where the same cycle gives +0.252 ns.
+
+Fifth review
+------------
+
+A user's design routed with the library's fragment showed that the capture
+latch's hold after a domino cell could fail with no report. This review read
+the plan's change with CTS, repair and OpenSTA runs on copies of the block's
+placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R5-1
+     - high
+     - The repair after CTS cannot delay a domino latch's D, because the
+       latch borrows time and its setup slack is zero. With 0.4 ns of hold
+       uncertainty the keeper and inner precharge latches failed hold, and
+       ``repair_timing`` put 27 delay cells on the input ports and left both
+       slacks unchanged.
+     - The flow checks the interface after CTS: each latch gate's clock
+       latency less its domino CLK pin's must stay below the precharge delay
+       less the latch's hold, judged at ss.
+     - *Not built yet* (``review:post_cts_interface``). Hold at the latches
+       is timed on the routed block at tt and ss meanwhile.
+   * - R5-2
+     - medium
+     - With the edge arcs OpenSTA takes CLK as a register clock, and CTS
+       builds one tree with the domino CLK pins and the latch gates among its
+       sinks, where the plan had said they stay on a macro tree.
+     - The plan's paragraph follows the measurement.
+     - The CTS log of RUN_BLOCK. Latch hold was LATCH_HOLD.
+   * - R5-3
+     - medium
+     - A latch two ``clkbuf_8`` behind a domino CLK held by +7 ps at tt and
+       failed by 35 ps at ss, while the block's ORFS run loads only the tt
+       Liberty.
+     - The post-CTS check is judged at ss, and a design with a latch on
+       another branch sets ``CORNERS`` with both kolm Liberty files.
+     - *Not built yet* (``review:post_cts_interface``).
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

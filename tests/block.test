@@ -91,14 +91,15 @@ test block-netlist-unreadable {a statement that cannot be read is an error} -bod
 } -returnCodes error -result {netlist: no comma after pin B of u1}
 
 # CTS-0041 on the routed block
-proc cts_problems {log} {
+proc cts_problems {log {roots {}}} {
     set instances [netlist::read_file [file join $::block_cases block.v]]
-    check_cts::offending [check_cts::skipped_nets [read_text [file join $::block_cases $log]]] $instances
+    lindex [check_cts::offending [check_cts::skipped_nets [read_text [file join $::block_cases $log]]] $instances $roots] 0
 }
 
-proc run_check_cts {log {netlist block.v}} {
+proc run_check_cts {log {netlist block.v} {sdc none.sdc}} {
     set script [file join $::project_root scripts block check_cts.tcl]
-    list [catch {exec tclsh $script [file join $::block_cases $log] [file join $::block_cases $netlist] 2>@1} output] $output
+    list [catch {exec tclsh $script [file join $::block_cases $log] [file join $::block_cases $netlist] \
+        [file join $::block_cases $sdc] 2>@1} output] $output
 }
 
 test block-cts-domino {CTS-0041 on a domino X net fails} -body {
@@ -113,7 +114,7 @@ child process exited abnormally}}
 
 test block-cts-other {CTS-0041 on a net that no domino X drives passes} -body {
     run_check_cts cts_other.txt
-} -result {0 {check_cts: 1 nets skipped by CTS, none driven by a domino X
+} -result {0 {check_cts: 1 nets skipped by CTS, none driven by a domino X without a clock of its own
   net32 (1 sink)}}
 
 test block-cts-two {two offending nets are both named} -body {
@@ -123,6 +124,31 @@ test block-cts-two {two offending nets are both named} -body {
 test block-cts-two-reversed {two offending nets in the other order are both named} -body {
     cts_problems cts_two_reversed.txt
 } -result {{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)} {tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)}}
+
+test block-cts-generated-root {a generated clock root is listed apart, and the other net still fails} -body {
+    run_check_cts cts_two.txt block.v generated.sdc
+} -result {1 {check_cts: CTS found a clock on the output of a domino cell:
+  tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)
+child process exited abnormally}}
+
+test block-cts-generated-root-only {a generated clock root alone passes and is listed} -body {
+    set instances [netlist::read_file [file join $::block_cases block.v]]
+    set skipped {{tree.clk2 1}}
+    list [check_cts::offending $skipped $instances [check_cts::clock_roots [read_text [file join $::block_cases generated.sdc]]]] \
+        [check_cts::offending $skipped $instances {}]
+} -result {{{} {{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}}} {{{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}} {}}}
+
+test block-cts-roots {the generated clocks' X pins, written either way} -body {
+    check_cts::clock_roots [read_text [file join $::block_cases generated.sdc]]
+} -result {tree.replica tree.other}
+
+test block-cts-roots-garbled {a generated clock whose pin cannot be read fails} -body {
+    check_cts::clock_roots "create_generated_clock -name c -source \[get_pins {a/CLK}\] -divide_by 1 \[get_ports c\]"
+} -returnCodes error -match glob -result {cannot read the generated clock: *}
+
+test block-cts-missing-sdc {a missing SDC fails} -body {
+    run_check_cts cts_other.txt block.v nosuch.sdc
+} -match glob -result {1 {check_cts: no SDC *nosuch.sdc*}}
 
 test block-cts-missing-log {a missing log fails} -body {
     run_check_cts nosuch.txt

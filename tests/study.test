@@ -90,6 +90,20 @@ test study-swapped-edge {a static cell's rise and fall swapped fails the delay c
     study_report [dict create "study_static_data tt" $fall "study_static_data_fall tt" $rise]
 } -returnCodes error -match glob -result {cross-check failed: static data_ps at tt*}
 
+test study-liberty-clock-edges {a domino CLK's rise comes from its rising_edge arc and its fall from its falling_edge arc} -body {
+    set text [dict get $liberties tt]
+    set rise [study::liberty_delay $text kolm__and3_domino_keeper_1 CLK cell_rise]
+    set fall [study::liberty_delay $text kolm__and3_domino_keeper_1 CLK cell_fall]
+    list [expr {$rise > 0.1 && $rise < 0.5}] [expr {$fall > 0.1 && $fall < 0.5}] [expr {$rise != $fall}]
+} -result {1 1 1}
+
+test study-liberty-two-tables {two tables of one kind from the same pin are an error} -body {
+    set text [string map {{timing_type : "falling_edge";
+                cell_fall} {timing_type : "falling_edge";
+                cell_rise}} [dict get $liberties tt]]
+    study::liberty_delay $text kolm__and3_domino_keeper_1 CLK cell_rise
+} -returnCodes error -result {cell kolm__and3_domino_keeper_1 has 2 cell_rise tables from CLK}
+
 test study-interpolation {the table is read between its grid points} -body {
     format %.3f [study::interpolate {0 1} {0 2} {{0 2} {1 3}} 0.5 1.0]
 } -result 1.500

@@ -315,15 +315,17 @@ proc study::liberty_delay {text cell pin table} {
     variable slew_ns
     variable load_pf
     set body [char::cell_body $text $cell]
-    set group ""
+    set pattern [string map [list TABLE $table] {TABLE \("kolm_delay"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);\s*values\(([^;]+)\);}]
+    set found 0
     foreach part [lrange [split [string map [list "timing () \{" \x01] $body] \x01] 1 end] {
-        if {[string first "related_pin : \"$pin\";" $part] >= 0} {
-            set group $part
+        if {[string first "related_pin : \"$pin\";" $part] >= 0 && [regexp $pattern $part -> slews loads rows]} {
+            incr found
         }
     }
-    set pattern [string map [list TABLE $table] {TABLE \("kolm_delay"\) \{\s*index_1\("([^"]+)"\);\s*index_2\("([^"]+)"\);\s*values\(([^;]+)\);}]
-    if {$group eq "" || ![regexp $pattern $group -> slews loads rows]} {
+    if {$found == 0} {
         error "cell $cell has no $table table from $pin"
+    } elseif {$found > 1} {
+        error "cell $cell has $found $table tables from $pin"
     }
     set slews [split [string map {" " ""} $slews] ,]
     set loads [split [string map {" " ""} $loads] ,]
