@@ -240,8 +240,8 @@ netlist, or on the schematic stated.
        drives X unknown until CLK falls, with tests in ``tests/model.test``.
        Every footed data pin has a ``setup_rising`` check with a
        ``fall_constraint`` in the Liberty (keeper A -163.8 ps at tt, 122.5 ps
-       on A and CLK, RUN_CHAR), and ``reports/wide_and_sta.md`` gives each
-       tree's worst such slack at tt and ss (keeper tree KEEPER_SETUP, RUN_BLOCK).
+       on A and CLK, the make run of 2026-12-21 at commit c85735f), and ``reports/wide_and_sta.md`` gives each
+       tree's worst such slack at tt and ss (keeper tree +2.235 ns at tt and +1.986 ns at ss in the make run of 2026-12-21 at commit c85735f).
    * - R2-3
      - The GDI AND stages of the plan (P tied to VGND, bodies on the rails)
        pass a weak low through the PMOS and a weak high through the NMOS, so
@@ -329,7 +329,7 @@ after them.
      - Characterisation stage time on 2 cores. The delay arcs alone took
        374 s in the CI run of commit 80d5e13. With the 36 constraint decks of
        the 3 x 3 template the stage took CHAR_TIME (RUN_CI), and one seeded
-       constraint deck took DECK_TIME.
+       constraint deck took 24 s.
    * - R3-4
      - medium
      - ``setup_falling`` on a footless input pairs the earlier X's fall with
@@ -356,7 +356,7 @@ after them.
      - Signoff's arcs check simulates no domino constraint (listed as
        ``char:domino_constraints``), so ``make crosscheck`` runs each domino
        cell's setup and hold on A at tt in benches of our own. X must be
-       right at the value and wrong 5 ps past it. In RUN_CHAR the keeper's
+       right at the value and wrong 5 ps past it. In the make run of 2026-12-21 at commit c85735f the keeper's
        setup left X at 0.139 V at the value and 0.379 V past it.
 
 Fourth review
@@ -385,7 +385,7 @@ wait for the precharge clock cell.
        from measured rates before the ``_2`` cells. A deck's cost is cut
        under the 1 ps cross-check, never the grid.
      - One seeded constraint deck (the keeper's A setup at tt, 9 points,
-       90 runs) took DECK_TIME. With the 36 constraint decks and the 56 arc
+       90 runs) took 24 s. With the 36 constraint decks and the 56 arc
        decks of the four cells, the char stage took CHAR_TIME and CI
        CI_TIME in RUN_CI.
    * - R4-5
@@ -410,9 +410,10 @@ wait for the precharge clock cell.
      - ``tests/sta.test``: on the proof chain the only domino X pins that
        carry a clock are the two replicas', and the generated clock reaches
        the footless CLK 0.357 ns after clk, the replicas' table delays
-       summed by hand. In RUN_BLOCK CTS-0041 named CTS_BEFORE domino X nets
-       before and CTS_AFTER after, all of them replica generated clock roots
-       with one sink (``block:cts_replica_clock_roots``). Signoff's liberty,
+       summed by hand. Before the edge arcs CTS-0041 named 42 domino X
+       nets in the block. In the make run of 2026-12-21 at commit c85735f it
+       named three, all of them replica generated clock roots with one sink
+       (``block:cts_replica_clock_roots``), and 27 clock inverters. Signoff's liberty,
        logic and arcs checks pass with the edge arcs at tt and ss (RUN_CI).
    * - R4-7
      - high
@@ -461,7 +462,9 @@ placement.
        builds one tree with the domino CLK pins and the latch gates among its
        sinks, where the plan had said they stay on a macro tree.
      - The plan's paragraph follows the measurement.
-     - The CTS log of RUN_BLOCK. Latch hold was LATCH_HOLD.
+     - The CTS log of the make run of 2026-12-21 at commit c85735f: one
+       tree on clk with 67 sinks. Latch hold was +0.17 ns at worst at tt
+       and +0.29 ns at ss (inner precharge tree).
    * - R5-3
      - medium
      - A latch two ``clkbuf_8`` behind a domino CLK held by +7 ps at tt and

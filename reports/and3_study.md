@@ -1,6 +1,6 @@
 # AND3 study
 
-Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 701badb.
+Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit c85735f.
 Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on
 the netlists that signoff extract writes, the kit's and3_1 included. A dash
 marks a figure the cell does not have: the static cells have no clock, and
