@@ -409,8 +409,8 @@ wait for the precharge clock cell.
        cell gets a generated clock on its X.
      - ``tests/sta.test``: on the proof chain the only domino X pins that
        carry a clock are the two replicas', and the generated clock reaches
-       the footless CLK 0.357 ns after clk, the replicas' table delays
-       summed by hand. Before the edge arcs CTS-0041 named 42 domino X
+       the footless CLK 0.357 ns after clk, the sum of the replicas' CLK to
+       X delays that the test reads from the Liberty tables. Before the edge arcs CTS-0041 named 42 domino X
        nets in the block. In the make run of 2026-12-21 at commit c85735f it
        named three, all of them replica generated clock roots with one sink
        (``block:cts_replica_clock_roots``), and 27 clock inverters. Signoff's liberty,

@@ -635,6 +635,11 @@ test char-constraint-check-values-missing {a Liberty without A's hold check is a
     constraint_check::values $text kolm__and3_domino_footless_1
 } -returnCodes error -result {cell kolm__and3_domino_footless_1 has no hold_rising check on pin A}
 
+test char-constraint-check-values-no-pin {a cell without pin A is an error} -body {
+    set text [string map {{pin ("A")} {pin ("D")}} [fake_library]]
+    constraint_check::values $text kolm__and3_domino_keeper_1
+} -returnCodes error -result {cell kolm__and3_domino_keeper_1 has no pin A}
+
 test char-constraint-check-values-garbled {a constraint value that is no number is an error} -body {
     set text [fake_library]
     regsub {(hold_rising";\s*rise_constraint[^v]*values\(")-0.1990000} $text {\1-0.19x} text

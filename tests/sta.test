@@ -157,7 +157,7 @@ proc table_value {table x y} {
         + [lindex $grid $i $j+1] * (1 - $fx) * $fy + [lindex $grid $i+1 $j+1] * $fx * $fy}
 }
 
-# Replica delays by hand
+# Replica delays summed from the Liberty tables
 # CLK to X of both replicas from the Liberty, at the CLK slew and X load
 # that OpenSTA reports on the footless cell's capture path.
 proc replica_delay {check} {
@@ -326,7 +326,7 @@ foreach {name edge} {footless_hold rise footless_setup fall} {
         set check [dict get [nominal] $name]
         set delay [expr {[path_point $check capture footless/CLK time] - [dict get $forms $name edge]}]
         set hand [replica_delay $check]
-        puts [format "footless CLK %s: %.5f ns after clk in OpenSTA, %.5f ns by hand" $edge $delay $hand]
+        puts [format "footless CLK %s: %.5f ns after clk in OpenSTA, %.5f ns from the Liberty tables" $edge $delay $hand]
         near $delay $hand 0.003
     } -result 1
 }

@@ -39,17 +39,26 @@ proc char::table {indent group template points column} {
     join $lines \n
 }
 
+# Text from a group's head up to the next group of its kind, or empty
+proc char::group_text {text head next} {
+    set start [string first $head $text]
+    if {$start < 0} {
+        return ""
+    }
+    set end [string first $next $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    string range $text $start $end
+}
+
 # The text of one cell group of a Liberty file
 proc char::cell_body {text cell} {
-    set start [string first "cell (\"$cell\")" $text]
-    if {$start < 0} {
+    set body [group_text $text "cell (\"$cell\")" "\n    cell ("]
+    if {$body eq ""} {
         error "the Liberty has no cell $cell"
     }
-    set next [string first "\n    cell (" $text [expr {$start + 1}]]
-    if {$next < 0} {
-        set next [string length $text]
-    }
-    string range $text $start $next
+    return $body
 }
 
 # One numeric attribute of an input pin, as the Liberty writes it (pF for
@@ -70,16 +79,10 @@ proc char::pin_value {text cell pin attribute} {
 # The values of one constraint table of an input pin, as the Liberty
 # writes them (ns), a row for each input transition
 proc char::constraint_values {text cell pin type} {
-    set body [cell_body $text $cell]
-    set start [string first "pin (\"$pin\")" $body]
-    if {$start < 0} {
+    set group [group_text [cell_body $text $cell] "pin (\"$pin\")" "\n        pin ("]
+    if {$group eq ""} {
         error "cell $cell has no pin $pin"
     }
-    set next [string first "\n        pin (" $body [expr {$start + 1}]]
-    if {$next < 0} {
-        set next [string length $body]
-    }
-    set group [string range $body $start $next]
     set pattern [string map [list TYPE $type] {timing_type : "TYPE";\s*\w+_constraint \("\w+"\) \{[^\}]*?values\(([^)]*)\);}]
     if {![regexp $pattern $group -> text]} {
         error "cell $cell has no $type check on pin $pin"

@@ -580,11 +580,12 @@ and `make test` routes it through the fragment.
 | `benches/` | ngspice decks that signoff runs, such as the charge-sharing bench |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `benches/review/` | short ngspice decks behind the design review's findings |
+| `benches/constraints/` | the benches that run each domino cell's setup and hold from the Liberty again |
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
-| `flow/` | the ORFS fragment `kolm.mk` and its hooks, for the block and any other design |
+| `flow/` | the ORFS fragment `kolm.mk`, its hooks and the SDC exceptions `kolm.sdc`, for the block and any other design |
 | `block/` | the block wide_and: Verilog, constraints and its ORFS configuration |
-| `scripts/block/` | the post-route tree check and the OpenSTA report |
+| `scripts/block/` | the post-route tree and CTS checks and the OpenSTA report |
 | `scripts/study/` | the study report and its cross-checks |
 | `reports/` | generated reports, each naming the run that made it |
