@@ -328,8 +328,8 @@ after them.
        point's value with a narrow bracket.
      - Characterisation stage time on 2 cores. The delay arcs alone took
        374 s in the CI run of commit 80d5e13. With the 36 constraint decks of
-       the 3 x 3 template the stage took CHAR_TIME (RUN_CI), and one seeded
-       constraint deck took 24 s.
+       the 3 x 3 template the stage took 1197 s (the CI run of 2026-12-21 at
+       commit e79675f on 2 cores), and one seeded constraint deck took 24 s.
    * - R3-4
      - medium
      - ``setup_falling`` on a footless input pairs the earlier X's fall with
@@ -385,9 +385,11 @@ wait for the precharge clock cell.
        from measured rates before the ``_2`` cells. A deck's cost is cut
        under the 1 ps cross-check, never the grid.
      - One seeded constraint deck (the keeper's A setup at tt, 9 points,
-       90 runs) took 24 s. With the 36 constraint decks and the 56 arc
-       decks of the four cells, the char stage took CHAR_TIME and CI
-       CI_TIME in RUN_CI.
+       90 runs) took 24 s. With the 36 constraint decks and the 56 arc,
+       pin and leakage runs of the four cells, the char stage took 1197 s
+       and the whole CI about 30 minutes (1776 s over its stages) in the CI
+       run of 2026-12-21 at commit e79675f on 2 cores. The row for the
+       ``_2`` cells is set from these rates when they are added.
    * - R4-5
      - low
      - The lesson's keeper "climbs back to 1.581 V", but its own 4 ns row
@@ -414,7 +416,8 @@ wait for the precharge clock cell.
        nets in the block. In the make run of 2026-12-21 at commit c85735f it
        named three, all of them replica generated clock roots with one sink
        (``block:cts_replica_clock_roots``), and 27 clock inverters. Signoff's liberty,
-       logic and arcs checks pass with the edge arcs at tt and ss (RUN_CI).
+       logic and arcs checks pass with the edge arcs at tt and ss (the CI run
+       of 2026-12-21 at commit e79675f).
    * - R4-7
      - high
      - ``non_seq_setup_falling`` on a footless input: OpenSTA 3.1.0 takes the

@@ -453,6 +453,15 @@ which needs root for apt, checks that the tools above are on PATH, and runs
 both commands. They need nothing from the environment but PATH, so
 `env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` runs on a fresh clone.
 
+CI must end within 60 minutes on a machine with 2 cores, and `make`
+prints each stage's time. In the CI run of 2026-12-21 at commit e79675f on
+2 cores the stages took 3 s (views), 8 s (extraction), 1197 s
+(characterisation), 113 s (block), 91 s (cross-checks), 92 s (signoff),
+17 s (study) and 255 s (tests), about 30 minutes in all. Characterisation
+is 56 delay, pin and leakage runs and 36 constraint decks. One seeded
+constraint deck (the keeper's A setup at tt, 9 points and 90 ngspice runs)
+takes 24 s on one core.
+
 GDS is built, not committed. `make views` writes `build/gds/CELL.gds`
 together with the LEF and the CDL, which are committed and held equal to the
 rebuilt ones by signoff's rebuilt check.
