@@ -345,7 +345,8 @@ after them.
        ``non_seq_setup_falling`` at 0 ns (R4-7). ``tests/sta.test`` proves it on
        a chain of the footless tree's shape: the slack follows the clock edge
        moved 50 ps either way (-0.050 and +0.050 ns), and without the
-       multicycle it is exactly one period more (+5.252 against +0.252 ns).
+       multicycle it is exactly one period more (+5.251 against +0.251 ns
+       in the CI run of 2026-12-21 at commit c0f8977).
    * - R3-5
      - medium
      - A constraint bisected until ``dyn`` falls below 90 % of the supply is
@@ -412,7 +413,8 @@ wait for the precharge clock cell.
      - ``tests/sta.test``: on the proof chain the only domino X pins that
        carry a clock are the two replicas', and the generated clock reaches
        the footless CLK 0.357 ns after clk, the sum of the replicas' CLK to
-       X delays that the test reads from the Liberty tables. Before the edge arcs CTS-0041 named 42 domino X
+       X delays that the test reads from the Liberty tables (the CI run of
+       2026-12-21 at commit c0f8977). Before the edge arcs CTS-0041 named 42 domino X
        nets in the block. In the make run of 2026-12-21 at commit c85735f it
        named three, all of them replica generated clock roots with one sink
        (``block:cts_replica_clock_roots``), and 27 clock inverters. Signoff's liberty,
@@ -428,7 +430,8 @@ wait for the precharge clock cell.
      - ``tests/sta.test`` moves the related CLK edge 50 ps either way for
        each of the four forms, and every slack lands within 0.1 ps of -0.050
        and +0.050 ns. Without ``flow/kolm.sdc`` the footless setup shows
-       +5.252 ns where the same cycle gives +0.252 ns.
+       +5.251 ns where the same cycle gives +0.251 ns (the CI run of
+       2026-12-21 at commit c0f8977).
 
 Fifth review
 ------------
