@@ -25,7 +25,7 @@ proc tree_netlist {{changes {}}} {
 }
 
 proc check_text {text} {
-    check_trees::compare [check_trees::expected] [check_trees::instances $text]
+    check_trees::compare [check_trees::expected] [check_trees::instances [netlist::parse $text]]
 }
 
 test block-trees-whole {a netlist with every tree whole passes} -body {
@@ -49,7 +49,7 @@ test block-trees-other-cell {an instance of another cell fails} -body {
 } -result {{footless_and.level2[1].cell is kolm__and3_domino_keeper_1, not kolm__and3_domino_footless_1}}
 
 test block-trees-twice {an instance named twice is an error} -body {
-    check_trees::instances "[tree_netlist]\n kolm__and3_static_1 \\static_and.level3  (.A(clk));"
+    check_trees::instances [netlist::parse "[tree_netlist]\n kolm__and3_static_1 \\static_and.level3  (.A(clk));"]
 } -returnCodes error -result {instance static_and.level3 appears twice}
 
 test block-trees-missing-file {a missing netlist fails the command} -body {

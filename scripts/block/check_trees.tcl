@@ -41,14 +41,13 @@ proc check_trees::expected {} {
     return $cells
 }
 
-# kolm instances of a Verilog netlist: escaped names lose their backslash
-proc check_trees::instances {text} {
+# Instance name to cell for the kolm instances of a parsed netlist
+proc check_trees::instances {parsed} {
     set found {}
-    foreach {- cell name} [regexp -all -inline -line {^\s*(kolm__\w+)\s+\\?(\S+)\s*\(} $text] {
-        if {[dict exists $found $name]} {
-            error "instance $name appears twice"
+    dict for {name instance} $parsed {
+        if {[string match kolm__* [dict get $instance cell]]} {
+            dict set found $name [dict get $instance cell]
         }
-        dict set found $name $cell
     }
     return $found
 }
@@ -136,8 +135,9 @@ proc check_trees::main {arguments} {
     set text [read $channel]
     close $channel
     if {[catch {
-        set problems [compare [expected] [instances $text]]
-        lappend problems {*}[data_drivers [netlist::parse $text]]
+        set parsed [netlist::parse $text]
+        set problems [compare [expected] [instances $parsed]]
+        lappend problems {*}[data_drivers $parsed]
     } message]} {
         puts stderr "check_trees: $message"
         return 1

@@ -67,7 +67,7 @@ proc netlist::parse {text} {
         }
         incr i
         if {[dict exists $instances $name]} {
-            error "netlist: instance $name appears twice"
+            error "instance $name appears twice"
         }
         dict set instances $name [dict create cell $cell pins $pins]
     }

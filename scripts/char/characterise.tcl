@@ -459,10 +459,10 @@ proc char::constraint_sources {cell name} {
     return $sources
 }
 
-# Control lines that run the cell at value c and set ok to 1 when X is
-# right. A footed cell's X must stay within 10 % of ground throughout, a
-# footless cell's until CLK is half way up after an early rise. After a late
-# fall a footless X must be down to 10 % of its swing within 10 % more
+# Control lines that run the cell at the value offset and set ok to 1 when
+# X is right. A footed cell's X must stay within 10 % of ground throughout,
+# a footless cell's until CLK is half way up after an early rise. After a
+# late fall a footless X must be down to 10 % of its swing within 10 % more
 # time after CLK than with the input long low (tref).
 proc char::constraint_try {cell check vdd} {
     variable step_ps
