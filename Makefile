@@ -103,7 +103,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*
 	mkdir -p build/block
 	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 		> build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
-	grep -E '^(dont_touch|pre_pdn|post_pdn)|PSM-0040|PSM-0069' build/block/flow.log
+	grep -E '^(dont_touch|pre_pdn|post_pdn|pre_cts)|PSM-0040|PSM-0069' build/block/flow.log
 
 build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tcl scripts/block/netlist.tcl
 	$(TCLSH) scripts/block/check_trees.tcl $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
@@ -111,15 +111,14 @@ build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tc
 	cat $@
 
 # CTS warns CTS-0041 on a clock net of fewer than two sinks, and a domino X
-# that carries a clock is one
+# that carries a clock is one. No cell may sit on a precharge clock net.
 build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl scripts/block/netlist.tcl
-	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.sdc \
+	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v \
 		> $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 
-# OpenSTA times one corner to a process, because it gives a generated clock
-# the source latency of the first corner defined
+# OpenSTA times one corner to a process
 build/block/figures_%.tcl: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_corner.tcl scripts/block/sta_paths.tcl \
 		lib/kolm__tt_025C_1v80.lib lib/kolm__ss_100C_1v60.lib
 	CORNER=$* RESULTS=$(BLOCK_RESULTS) FIGURES=$@.part sta -no_init -exit scripts/block/sta_corner.tcl \

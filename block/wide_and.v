@@ -75,10 +75,10 @@ module domino_tree #(parameter TOPOLOGY = 0) (
     endgenerate
 endmodule
 
-// Footless tree: keeper cells at level 1, footless cells above. Each
-// footless level runs on a precharge clock made of two replica keeper cells
-// with their inputs tied high, clocked by the level below's clock, so that
-// it falls well after that level's X has fallen.
+// Footless tree: keeper cells at level 1, footless cells above. Level 1
+// runs on the first precharge clock cell's CLKD and level 2 on its PCLK,
+// which rises with CLK and falls after a replica of level 1 has precharged.
+// Level 3 runs on the PCLK of a second cell clocked by the first PCLK.
 module footless_tree (
     input         clk,
     input  [26:0] in,
@@ -86,17 +86,15 @@ module footless_tree (
 );
     wire [8:0] first;
     wire [2:0] second;
-    wire       clk2_first, clk2, clk3_first, clk3;
+    wire       clk1, clk2, clk3;
 
-    kolm__and3_domino_keeper_1 replica2a (.A(1'b1), .B(1'b1), .C(1'b1), .CLK(clk), .X(clk2_first));
-    kolm__and3_domino_keeper_1 replica2b (.A(1'b1), .B(1'b1), .C(1'b1), .CLK(clk2_first), .X(clk2));
-    kolm__and3_domino_keeper_1 replica3a (.A(1'b1), .B(1'b1), .C(1'b1), .CLK(clk2), .X(clk3_first));
-    kolm__and3_domino_keeper_1 replica3b (.A(1'b1), .B(1'b1), .C(1'b1), .CLK(clk3_first), .X(clk3));
+    kolm__domino_pclk_1 pclk2 (.CLK(clk), .CLKD(clk1), .PCLK(clk2));
+    kolm__domino_pclk_1 pclk3 (.CLK(clk2), .CLKD(), .PCLK(clk3));
 
     genvar i;
     generate
         for (i = 0; i < 9; i = i + 1) begin : level1
-            kolm__and3_domino_keeper_1 cell (.A(in[3*i]), .B(in[3*i+1]), .C(in[3*i+2]), .CLK(clk), .X(first[i]));
+            kolm__and3_domino_keeper_1 cell (.A(in[3*i]), .B(in[3*i+1]), .C(in[3*i+2]), .CLK(clk1), .X(first[i]));
         end
         for (i = 0; i < 3; i = i + 1) begin : level2
             kolm__and3_domino_footless_1 cell (.A(first[3*i]), .B(first[3*i+1]), .C(first[3*i+2]), .CLK(clk2), .X(second[i]));

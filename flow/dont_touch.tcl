@@ -12,3 +12,12 @@ foreach net $tree_nets {
     $net setDoNotTouch 1
 }
 puts "dont_touch: [llength $tree_nets] nets from a kolm X to a kolm data pin"
+
+# The precharge clock nets too. Level 1 must see the same CLKD edge as the
+# replica inside the cell, and every footless CLK pin the PCLK edge, so no
+# step may buffer them.
+set clock_nets [kolm_clock_nets]
+foreach net $clock_nets {
+    $net setDoNotTouch 1
+}
+puts "dont_touch: [llength $clock_nets] nets from a precharge clock cell"

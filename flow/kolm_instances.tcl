@@ -39,3 +39,20 @@ proc kolm_tree_nets {} {
     }
     return $found
 }
+
+# Nets from a precharge clock cell's CLKD or PCLK, as database objects
+proc kolm_clock_nets {} {
+    set found {}
+    foreach inst [kolm_instances] {
+        if {![string match kolm__domino_pclk_* [[$inst getMaster] getName]]} {
+            continue
+        }
+        foreach pin {CLKD PCLK} {
+            set net [[$inst findITerm $pin] getNet]
+            if {$net ne "NULL"} {
+                lappend found $net
+            }
+        }
+    }
+    return $found
+}

@@ -6,6 +6,15 @@
 source [file join [file dirname [info script]] kolm_instances.tcl]
 puts "dont_touch lifted for CTS: [mark_kolm_instances 0] kolm instances"
 
+# The clock tree builder takes CLKD and PCLK for clock nets of their own and
+# would buffer them, which delays level 1 against the replica and the
+# footless CLK pins against PCLK
+set clock_net_names [lmap net [kolm_clock_nets] {$net getName}]
+if {[llength $clock_net_names] > 0} {
+    set_cts_config -skip_nets $clock_net_names
+}
+puts "pre_cts: CTS skips [llength $clock_net_names] nets from a precharge clock cell"
+
 if {[llength [info commands ::kolm_flow_repair_timing_helper]] == 0} {
     rename ::repair_timing_helper ::kolm_flow_repair_timing_helper
     proc ::repair_timing_helper {args} {

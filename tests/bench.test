@@ -209,29 +209,33 @@ foreach {charge pass} {15.1 0 14.9 1 6.7 1 6.6 0} {
     } -result $pass
 }
 
-test bench-contention-no-overlap {a clock that rose first leaves nothing to compare} -body {
-    contention_check::expected_fc 100 25
-} -returnCodes error -match glob -result {*no overlap to compare}
+test bench-contention-no-overlap {a clock that rose first leaves no charge to expect} -body {
+    list [contention_check::expected_fc 100 25] [contention_check::expected_fc 100 0]
+} -result {0.0 0.0}
+
+test bench-contention-zero {no overlap passes only a zero charge} -body {
+    list [dict get [contention_check::verdict 0 0.0] pass] [dict get [contention_check::verdict 0.01 0.0] pass]
+} -result {1 0}
 
 test bench-contention-no-current {a zero inputs-high current is an error} -body {
     contention_check::expected_fc 0 -100
 } -returnCodes error -match glob -result {*nothing to compare}
 
-test bench-contention-command {the command passes a charge within the limit} -body {
+test bench-contention-command {the command passes every case within the limit} -body {
     bench_command contention_check contention.csv
-} -match glob -result {0 *ratio              = 1.2*agrees*}
+} -match glob -result {0 *level2_lightest*-100.0*12*10*1.200*level2_heaviest*25.0*0*0*-*agrees*}
 
-test bench-contention-command-no-overlap {the command fails when the clock rose first} -body {
-    bench_command contention_check contention_no_overlap.csv
-} -match glob -result {1 *no overlap*}
+test bench-contention-command-charge-without-overlap {the command fails on a charge where the clock leads} -body {
+    bench_command contention_check contention_charge_without_overlap.csv
+} -match glob -result {1 *not zero without an overlap, in level2_heaviest*}
 
 test bench-contention-command-garbled {the command fails on a garbled charge} -body {
     bench_command contention_check contention_garbled.csv
 } -match glob -result {1 *not a number*}
 
-test bench-contention-command-missing-figure {the command fails on figures without the charge} -body {
+test bench-contention-command-missing-figure {the command fails on figures without a charge} -body {
     bench_command contention_check contention_no_charge.csv
-} -match glob -result {1 *no value of footless_chain_contention at tt*}
+} -match glob -result {1 *no value of footless_chain_level3_heaviest_contention at tt*}
 
 test bench-contention-command-missing-values {the command fails on a missing values file} -body {
     bench_command contention_check nosuch.csv

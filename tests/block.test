@@ -32,9 +32,9 @@ test block-trees-whole {a netlist with every tree whole passes} -body {
     check_text [tree_netlist]
 } -result {}
 
-test block-trees-count {the trees name 56 kolm instances} -body {
+test block-trees-count {the trees name 54 kolm instances} -body {
     dict size [check_trees::expected]
-} -result 56
+} -result 54
 
 test block-trees-missing {a missing instance fails} -body {
     check_text [tree_netlist {keeper_and.keeper.level3 {"" ""}}]
@@ -91,15 +91,14 @@ test block-netlist-unreadable {a statement that cannot be read is an error} -bod
 } -returnCodes error -result {netlist: no comma after pin B of u1}
 
 # CTS-0041 on the routed block
-proc cts_problems {log {roots {}}} {
+proc cts_problems {log} {
     set instances [netlist::read_file [file join $::block_cases block.v]]
-    lindex [check_cts::offending [check_cts::skipped_nets [read_text [file join $::block_cases $log]]] $instances $roots] 0
+    check_cts::offending [check_cts::skipped_nets [read_text [file join $::block_cases $log]]] $instances
 }
 
-proc run_check_cts {log {netlist block.v} {sdc none.sdc}} {
+proc run_check_cts {log {netlist block.v}} {
     set script [file join $::project_root scripts block check_cts.tcl]
-    list [catch {exec tclsh $script [file join $::block_cases $log] [file join $::block_cases $netlist] \
-        [file join $::block_cases $sdc] 2>@1} output] $output
+    list [catch {exec tclsh $script [file join $::block_cases $log] [file join $::block_cases $netlist] 2>@1} output] $output
 }
 
 test block-cts-domino {CTS-0041 on a domino X net fails} -body {
@@ -114,41 +113,17 @@ child process exited abnormally}}
 
 test block-cts-other {CTS-0041 on a net that no domino X drives passes} -body {
     run_check_cts cts_other.txt
-} -result {0 {check_cts: 1 nets skipped by CTS, none driven by a domino X without a clock of its own
-  net32 (1 sink)}}
+} -result {0 {check_cts: 1 nets skipped by CTS, none driven by a domino X
+  net32 (1 sink)
+check_cts: every footless CLK pin hangs on a PCLK, and the CLKD and PCLK nets reach 2 kolm CLK pins and nothing else}}
 
 test block-cts-two {two offending nets are both named} -body {
     cts_problems cts_two.txt
-} -result {{tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)} {tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}}
+} -result {{tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)} {tree.x (1 sink) is driven by tree.level2/X (kolm__and3_domino_footless_1)}}
 
 test block-cts-two-reversed {two offending nets in the other order are both named} -body {
     cts_problems cts_two_reversed.txt
-} -result {{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)} {tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)}}
-
-test block-cts-generated-root {a generated clock root is listed apart, and the other net still fails} -body {
-    run_check_cts cts_two.txt block.v generated.sdc
-} -result {1 {check_cts: CTS found a clock on the output of a domino cell:
-  tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)
-child process exited abnormally}}
-
-test block-cts-generated-root-only {a generated clock root alone passes and is listed} -body {
-    set instances [netlist::read_file [file join $::block_cases block.v]]
-    set skipped {{tree.clk2 1}}
-    list [check_cts::offending $skipped $instances [check_cts::clock_roots [read_text [file join $::block_cases generated.sdc]]]] \
-        [check_cts::offending $skipped $instances {}]
-} -result {{{} {{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}}} {{{tree.clk2 (1 sink) is driven by tree.replica/X (kolm__and3_domino_keeper_1)}} {}}}
-
-test block-cts-roots {the generated clocks' X pins, written either way} -body {
-    check_cts::clock_roots [read_text [file join $::block_cases generated.sdc]]
-} -result {tree.replica tree.other}
-
-test block-cts-roots-garbled {a generated clock whose pin cannot be read fails} -body {
-    check_cts::clock_roots "create_generated_clock -name c -source \[get_pins {a/CLK}\] -divide_by 1 \[get_ports c\]"
-} -returnCodes error -match glob -result {cannot read the generated clock: *}
-
-test block-cts-missing-sdc {a missing SDC fails} -body {
-    run_check_cts cts_other.txt block.v nosuch.sdc
-} -match glob -result {1 {check_cts: no SDC *nosuch.sdc*}}
+} -result {{tree.x (1 sink) is driven by tree.level2/X (kolm__and3_domino_footless_1)} {tree.first[0] (1 sink) is driven by tree.level1/X (kolm__and3_domino_keeper_1)}}
 
 test block-cts-missing-log {a missing log fails} -body {
     run_check_cts nosuch.txt
@@ -165,6 +140,55 @@ test block-cts-garbled-log {a CTS-0041 line that cannot be read fails} -body {
 test block-cts-missing-netlist {a missing netlist fails} -body {
     run_check_cts cts_other.txt nosuch.v
 } -match glob -result {1 {check_cts: no netlist *nosuch.v*}}
+
+# cells between a precharge clock cell and the CLK pins it clocks
+proc clock_problems {{changes {}}} {
+    set text [read_text [file join $::block_cases block.v]]
+    check_cts::precharge_clocks [netlist::parse [string map $changes $text]]
+}
+
+test block-pclk-whole {CLKD and PCLK straight on the CLK pins pass} -body {
+    clock_problems
+} -result {{} 2}
+
+test block-pclk-buffer {a clock buffer between PCLK and a footless CLK fails at both ends} -body {
+    clock_problems {
+        ".CLK(\\tree.clk2 ),\n    .X(\\tree.x" ".CLK(leaf),\n    .X(\\tree.x"
+        " sky130_fd_sc_hd__dlxtp_1" " sky130_fd_sc_hd__clkbuf_8 cts (.A(\\tree.clk2 ),\n    .X(leaf));\n sky130_fd_sc_hd__dlxtp_1"
+    }
+} -result {{{tree.pclk/PCLK drives cts/A (sky130_fd_sc_hd__clkbuf_8) on tree.clk2} {tree.level2/CLK is driven by cts/X (sky130_fd_sc_hd__clkbuf_8), not by a PCLK}} 1}
+
+test block-pclk-clkd-buffer {a clock buffer between CLKD and level 1 fails} -body {
+    clock_problems {
+        ".CLK(\\tree.clk1 )" ".CLK(leaf)"
+        " sky130_fd_sc_hd__dlxtp_1" " sky130_fd_sc_hd__clkbuf_8 cts (.A(\\tree.clk1 ),\n    .X(leaf));\n sky130_fd_sc_hd__dlxtp_1"
+    }
+} -result {{{tree.pclk/CLKD drives cts/A (sky130_fd_sc_hd__clkbuf_8) on tree.clk1}} 1}
+
+test block-pclk-data-load {a PCLK that also drives a data pin fails} -body {
+    clock_problems {".B(_1_)" ".B(\\tree.clk2 )"}
+} -result {{{tree.pclk/PCLK drives tree.level2/B (kolm__and3_domino_footless_1) on tree.clk2}} 2}
+
+test block-pclk-replica {a footless CLK on a domino X fails} -body {
+    clock_problems {".CLK(\\tree.clk2 ),\n    .X(\\tree.x" ".CLK(\\tree.first\[0\] ),\n    .X(\\tree.x"}
+} -result {{{tree.level2/CLK is driven by tree.level1/X (kolm__and3_domino_keeper_1), not by a PCLK}} 1}
+
+test block-pclk-open {an open footless CLK fails} -body {
+    clock_problems {".CLK(\\tree.clk2 ),\n    .X(\\tree.x" ".CLK(),\n    .X(\\tree.x"}
+} -result {{{tree.level2/CLK has 0 drivers}} 1}
+
+test block-pclk-command {the command exits 1 and names the cell} -body {
+    set folder [make_scratch block]
+    set text [string map [list " sky130_fd_sc_hd__dlxtp_1" " sky130_fd_sc_hd__clkbuf_8 cts (.A(\\tree.clk1 ),\n    .X(leaf));\n sky130_fd_sc_hd__dlxtp_1" \
+        ".CLK(\\tree.clk1 )" ".CLK(leaf)"] [read_text [file join $::block_cases block.v]]]
+    set path [file join $folder block.v]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    run_check_cts cts_other.txt $path
+} -result {1 {check_cts: a cell sits between a precharge clock cell and the CLK pins it clocks:
+  tree.pclk/CLKD drives cts/A (sky130_fd_sc_hd__clkbuf_8) on tree.clk1
+child process exited abnormally}}
 
 # report_checks text
 proc path_text {name} {

@@ -1,12 +1,13 @@
-# The clock tree builder must not find a clock on any domino X
+# The clock tree builder must not find a clock on any domino X, nor put a
+# cell on a precharge clock net
 #
-#   tclsh scripts/block/check_cts.tcl CTS_LOG NETLIST SDC
+#   tclsh scripts/block/check_cts.tcl CTS_LOG NETLIST
 #
-# CTS_LOG is the ORFS log of the CTS step, NETLIST the routed block's
-# Verilog and SDC its constraints. Exits 1 when a CTS-0041 warning (a clock
-# net with fewer than two sinks) names a net that a kolm domino cell's X
-# drives, unless the SDC makes that X the root of a generated clock. Those
-# roots are listed apart.
+# CTS_LOG is the ORFS log of the CTS step and NETLIST the routed block's
+# Verilog. Exits 1 when a CTS-0041 warning (a clock net with fewer than two
+# sinks) names a net that a kolm domino cell's X drives, and when a cell
+# sits between a precharge clock cell's CLKD or PCLK and the CLK pins it
+# clocks.
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
@@ -45,41 +46,82 @@ proc check_cts::domino_outputs {instances} {
     return $found
 }
 
-# Instances whose X the SDC makes a generated clock
-proc check_cts::clock_roots {text} {
-    set roots {}
-    foreach line [split $text \n] {
-        if {![string match create_generated_clock* [string trim $line]]} {
-            continue
-        }
-        if {![regexp {\[get_pins \{?([^\]\}]+)/X\}?\]\s*$} $line -> instance]} {
-            error "cannot read the generated clock: $line"
-        }
-        lappend roots $instance
-    }
-    return $roots
-}
-
-# Domino X nets that CTS skipped: those with no clock of their own, and
-# those that are generated clock roots
-proc check_cts::offending {skipped instances {roots {}}} {
+# Domino X nets that CTS skipped
+proc check_cts::offending {skipped instances} {
     set outputs [domino_outputs $instances]
     set problems {}
-    set declared {}
     foreach item $skipped {
         lassign $item net sinks
-        if {![dict exists $outputs $net]} {
-            continue
-        }
-        set driver [dict get $outputs $net]
-        set text "$net ([sink_count $sinks]) is driven by $driver/X ([dict get $instances $driver cell])"
-        if {$driver in $roots} {
-            lappend declared $text
-        } else {
-            lappend problems $text
+        if {[dict exists $outputs $net]} {
+            set driver [dict get $outputs $net]
+            lappend problems "$net ([sink_count $sinks]) is driven by $driver/X ([dict get $instances $driver cell])"
         }
     }
-    list $problems $declared
+    return $problems
+}
+
+# Every footless CLK pin must hang straight on a precharge clock cell's
+# PCLK, and a CLKD or PCLK net may load only kolm CLK pins. The routed
+# netlist holds every cell that CTS or a later step added. Returns the
+# problems and the number of CLK pins on those nets.
+proc check_cts::precharge_clocks {instances} {
+    set drivers [netlist::drivers $instances]
+    set loads {}
+    dict for {name instance} $instances {
+        dict for {pin net} [dict get $instance pins] {
+            if {$net ne "" && ![netlist::is_output $pin]} {
+                dict lappend loads $net [list $name $pin]
+            }
+        }
+    }
+
+    set problems {}
+    set clock_pins 0
+    dict for {name instance} $instances {
+        set cell [dict get $instance cell]
+        set pins [dict get $instance pins]
+        if {[string match kolm__and3_domino_footless_* $cell]} {
+            set net ""
+            if {[dict exists $pins CLK]} {
+                set net [dict get $pins CLK]
+            }
+            set sources {}
+            if {$net ne "" && [dict exists $drivers $net]} {
+                set sources [dict get $drivers $net]
+            }
+            if {[llength $sources] != 1} {
+                lappend problems "$name/CLK has [llength $sources] drivers"
+                continue
+            }
+            lassign [lindex $sources 0] source source_pin
+            set source_cell [dict get $instances $source cell]
+            if {![string match kolm__domino_pclk_* $source_cell] || $source_pin ne "PCLK"} {
+                lappend problems "$name/CLK is driven by $source/$source_pin ($source_cell), not by a PCLK"
+            }
+        }
+        if {![string match kolm__domino_pclk_* $cell]} {
+            continue
+        }
+        foreach pin {CLKD PCLK} {
+            if {![dict exists $pins $pin] || [dict get $pins $pin] eq ""} {
+                continue
+            }
+            set net [dict get $pins $pin]
+            if {![dict exists $loads $net]} {
+                continue
+            }
+            foreach load [dict get $loads $net] {
+                lassign $load sink sink_pin
+                set sink_cell [dict get $instances $sink cell]
+                if {[string match kolm__* $sink_cell] && $sink_pin eq "CLK"} {
+                    incr clock_pins
+                } else {
+                    lappend problems "$name/$pin drives $sink/$sink_pin ($sink_cell) on $net"
+                }
+            }
+        }
+    }
+    list $problems $clock_pins
 }
 
 proc check_cts::sink_count {sinks} {
@@ -87,20 +129,19 @@ proc check_cts::sink_count {sinks} {
 }
 
 proc check_cts::main {arguments} {
-    if {[llength $arguments] != 3} {
-        puts stderr "usage: tclsh check_cts.tcl CTS_LOG NETLIST SDC"
+    if {[llength $arguments] != 2} {
+        puts stderr "usage: tclsh check_cts.tcl CTS_LOG NETLIST"
         return 2
     }
-    lassign $arguments log_path netlist_path sdc_path
+    lassign $arguments log_path netlist_path
     if {[catch {
-        foreach {path what} [list $log_path "CTS log" $sdc_path SDC] {
-            if {![file readable $path]} {
-                error "no $what $path"
-            }
+        if {![file readable $log_path]} {
+            error "no CTS log $log_path"
         }
         set skipped [skipped_nets [read_text $log_path]]
-        set roots [clock_roots [read_text $sdc_path]]
-        lassign [offending $skipped [netlist::read_file $netlist_path] $roots] problems declared
+        set instances [netlist::read_file $netlist_path]
+        set problems [offending $skipped $instances]
+        lassign [precharge_clocks $instances] clock_problems clock_pins
     } message]} {
         puts stderr "check_cts: $message"
         return 1
@@ -112,16 +153,18 @@ proc check_cts::main {arguments} {
         }
         return 1
     }
-    puts "check_cts: [llength $skipped] nets skipped by CTS, none driven by a domino X without a clock of its own"
+    if {[llength $clock_problems] > 0} {
+        puts stderr "check_cts: a cell sits between a precharge clock cell and the CLK pins it clocks:"
+        foreach problem $clock_problems {
+            puts stderr "  $problem"
+        }
+        return 1
+    }
+    puts "check_cts: [llength $skipped] nets skipped by CTS, none driven by a domino X"
     foreach item $skipped {
         puts "  [lindex $item 0] ([sink_count [lindex $item 1]])"
     }
-    if {[llength $declared] > 0} {
-        puts "check_cts: generated clock roots on a domino X that CTS skipped (open in signoff/pending):"
-        foreach text $declared {
-            puts "  $text"
-        }
-    }
+    puts "check_cts: every footless CLK pin hangs on a PCLK, and the CLKD and PCLK nets reach $clock_pins kolm CLK pins and nothing else"
     return 0
 }
 

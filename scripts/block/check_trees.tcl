@@ -1,5 +1,6 @@
-# Each tree of the routed block holds its own 13 cells, no other kolm
-# instance exists, and nothing was put between the cells
+# Each tree of the routed block holds its own 13 AND3 cells, the footless
+# tree its two precharge clock cells too, no other kolm instance exists, and
+# nothing was put between the cells
 #
 #   tclsh scripts/block/check_trees.tcl NETLIST
 #
@@ -35,9 +36,8 @@ proc check_trees::expected {} {
         dict set cells "footless_and.level2\[$i\].cell" kolm__and3_domino_footless_1
     }
     dict set cells footless_and.level3 kolm__and3_domino_footless_1
-    foreach replica {replica2a replica2b replica3a replica3b} {
-        dict set cells footless_and.$replica kolm__and3_domino_keeper_1
-    }
+    dict set cells footless_and.pclk2 kolm__domino_pclk_1
+    dict set cells footless_and.pclk3 kolm__domino_pclk_1
     return $cells
 }
 
@@ -75,7 +75,7 @@ proc check_trees::data_drivers {instances} {
     set drivers [netlist::drivers $instances]
     set problems {}
     dict for {name instance} $instances {
-        if {![string match kolm__* [dict get $instance cell]]} {
+        if {![string match kolm__and3_* [dict get $instance cell]]} {
             continue
         }
         set pins [dict get $instance pins]
@@ -146,7 +146,7 @@ proc check_trees::main {arguments} {
         puts stderr "check_trees: [join $problems {; }]"
         return 1
     }
-    puts "check_trees: every tree holds its 13 cells, with [dict size [expected]] kolm instances in all"
+    puts "check_trees: every tree holds its 13 AND3 cells, and the footless tree its two precharge clock cells, with [dict size [expected]] kolm instances in all"
     puts "check_trees: every kolm data pin is driven by a launch flop, a kolm X or a constant"
     return 0
 }

@@ -5,8 +5,7 @@
 # Reads the routed netlist, its tt parasitics and constraints from RESULTS
 # with the kit's Liberty and ours at CORNER, and writes FIGURES, a Tcl dict
 # of each tree's figures that scripts/block/sta_report.tcl turns into the
-# report. Every corner runs in a process of its own, because OpenSTA 3.1.0
-# gives a generated clock the source latency of the first corner defined.
+# report. Each corner runs in a process of its own.
 
 source [file join [file dirname [file normalize [info script]]] sta_paths.tcl]
 
@@ -110,11 +109,6 @@ foreach {name prefix last edge} $trees {
         incr cells
         set area [expr {$area + [get_property [get_lib_cells -of_objects $cell] area]}]
         set ref [get_property $cell ref_name]
-
-        # The replicas' inputs are tied high and have no path to check.
-        if {[string match *.replica* $cell_name]} {
-            continue
-        }
         foreach data {A B C} {
             switch -glob $ref {
                 kolm__and3_domino_footless_* {lappend footless [get_pins $cell_name/$data]}

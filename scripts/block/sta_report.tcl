@@ -109,7 +109,7 @@ proc sta_report::markdown {run corners} {
     }
     lappend lines "" \
         "The cells and area are every kolm instance of the tree, each with its" \
-        "cell's Liberty area. The footless tree counts its four replica keeper" \
+        "cell's Liberty area. The footless tree counts its two precharge clock" \
         "cells." "" \
         "The edge to latch D is the latest arrival at the tree's latch input on a" \
         "path launched by the reference edge of clk, less the time of that edge," \
@@ -122,8 +122,7 @@ proc sta_report::markdown {run corners} {
         "Footless setup is the setup_falling check on a footless cell (an input" \
         "falls before its own CLK falls, in the same cycle through flow/kolm.sdc)," \
         "and footless hold is its hold_rising check (an input rises only after" \
-        "its CLK rises). The replicas' inputs are tied high and have no check." \
-        "A tree without such an input shows none." ""
+        "its CLK rises). A tree without such an input shows none." ""
 
     set negative [negatives $corners]
     if {[llength $negative] == 0} {

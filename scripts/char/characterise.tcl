@@ -66,11 +66,13 @@ namespace eval char {
         kolm__and3_domino_inner_precharge_1 footed
         kolm__and3_domino_footless_1        footless
         kolm__and3_static_1                 static
+        kolm__domino_pclk_1                 clock
     }
 
-    # Timing arcs of each kind: input pin, its edge, and X's edge. A footless
-    # cell has no CLK rise arc, because its inputs must be low while CLK is
-    # low, and no domino cell has a data fall arc.
+    # Timing arcs of each kind: input pin, its edge, the output's edge, and
+    # the output where it is not X. A footless cell has no CLK rise arc,
+    # because its inputs must be low while CLK is low, and no domino cell has
+    # a data fall arc.
     variable arcs {
         footed {
             clk_rise {CLK rise rise} clk_fall {CLK fall fall}
@@ -84,6 +86,10 @@ namespace eval char {
             a_rise {A rise rise} a_fall {A fall fall} b_rise {B rise rise}
             b_fall {B fall fall} c_rise {C rise rise} c_fall {C fall fall}
         }
+        clock {
+            clkd_rise {CLK rise rise CLKD} clkd_fall {CLK fall fall CLKD}
+            pclk_rise {CLK rise rise PCLK} pclk_fall {CLK fall fall PCLK}
+        }
     }
 }
 
@@ -96,14 +102,27 @@ proc char::kind {cell} {
 }
 
 proc char::inputs {cell} {
-    if {[kind $cell] eq "static"} {
-        return {A B C}
+    switch -- [kind $cell] {
+        static {return {A B C}}
+        clock {return {CLK}}
     }
     return {A B C CLK}
 }
 
+proc char::outputs {cell} {
+    if {[kind $cell] eq "clock"} {
+        return {CLKD PCLK}
+    }
+    return {X}
+}
+
 proc char::ports {cell} {
-    concat [inputs $cell] {VGND VNB VPB VPWR X}
+    concat [inputs $cell] {VGND VNB VPB VPWR} [outputs $cell]
+}
+
+# A domino cell's CLK stops the clock, as a flop's does
+proc char::domino {cell} {
+    expr {[kind $cell] in {footed footless}}
 }
 
 proc char::arc {cell name} {
@@ -112,13 +131,16 @@ proc char::arc {cell name} {
     if {![dict exists $table $name]} {
         error "cell $cell has no arc $name"
     }
-    lassign [dict get $table $name] pin input_edge output_edge
-    dict create pin $pin input_edge $input_edge output_edge $output_edge
+    lassign [dict get $table $name] pin input_edge output_edge output
+    if {$output eq ""} {
+        set output X
+    }
+    dict create pin $pin input_edge $input_edge output_edge $output_edge output $output
 }
 
 # Constraint runs of a domino cell, one for each data pin and check
 proc char::constraint_runs {cell} {
-    if {[kind $cell] eq "static"} {
+    if {![domino $cell]} {
         return {}
     }
     set names {}
@@ -231,6 +253,7 @@ proc char::arc_deck {corner cell name} {
     set pin [string tolower [dict get $arc pin]]
     set in_edge [dict get $arc input_edge]
     set out_edge [dict get $arc output_edge]
+    set out [string tolower [dict get $arc output]]
     set after [ns [expr {$edge_ns - 0.001}]]
     set half [expr {0.5 * $vdd}]
     if {$out_edge eq "rise"} {
@@ -246,7 +269,7 @@ proc char::arc_deck {corner cell name} {
 
     set lines [list [header $corner $cell $name]]
     lappend lines {*}[arc_sources $cell $name]
-    lappend lines "Cload x 0 \{load\}" "" ".control" "set num_threads=1"
+    lappend lines "Cload $out 0 \{load\}" "" ".control" "set num_threads=1"
     lappend lines "foreach slew [lmap value $slews {format %.7ge-9 $value}]"
     lappend lines "  foreach load [lmap value $loads {format %.7ge-12 $value}]"
     lappend lines \
@@ -255,9 +278,9 @@ proc char::arc_deck {corner cell name} {
         "    reset" \
         "    tran 1p [ns $end_ns] 0 ${step_ps}p" \
         "    meas tran t_in when v($pin)=$half $in_edge=1 td=$after" \
-        "    meas tran t_out when v(x)=$half $out_edge=1 td=$after" \
-        "    meas tran t_first when v(x)=$first $out_edge=1 td=$after" \
-        "    meas tran t_second when v(x)=$second $out_edge=1 td=$after" \
+        "    meas tran t_out when v($out)=$half $out_edge=1 td=$after" \
+        "    meas tran t_first when v($out)=$first $out_edge=1 td=$after" \
+        "    meas tran t_second when v($out)=$second $out_edge=1 td=$after" \
         "    meas tran q_supply integ i(vpwr) from=[ns $edge_ns] to=[ns $end_ns]" \
         "    meas tran i_end find i(vpwr) at=[ns $end_ns]" \
         "    let delay = t_out - t_in" \
@@ -369,7 +392,7 @@ proc char::leakage_deck {corner cell} {
         set name [string tolower $input]
         lappend lines ".param level_$name=0" "V$name $name 0 dc \{level_$name\}"
     }
-    if {[kind $cell] ne "static"} {
+    if {[domino $cell]} {
         lappend lines ".nodeset v(xdut.dyn)=$vdd"
     }
     lappend lines "" ".control" "set num_threads=1"

@@ -108,8 +108,9 @@ proc char::cell_size {cell} {
 }
 
 proc char::function {cell} {
-    if {[kind $cell] eq "static"} {
-        return "(A&B&C)"
+    switch -- [kind $cell] {
+        static {return "(A&B&C)"}
+        clock {return "CLK"}
     }
     return "(CLK&A&B&C)"
 }
@@ -150,7 +151,7 @@ proc char::input_pin {cell pin rows {constraints {}}} {
         "            max_transition : 1.5000000;" \
         "            related_power_pin : \"VPWR\";" \
         "            related_ground_pin : \"VGND\";"]
-    if {$pin eq "CLK"} {
+    if {$pin eq "CLK" && [domino $cell]} {
         lappend lines "            clock : \"true\";"
     }
     foreach group $constraints {
@@ -236,7 +237,6 @@ proc char::output_arcs {pin rise fall {edges 0}} {
 }
 
 proc char::cell_group {folder corner cell} {
-    variable arcs
     lassign [cell_size $cell] width height
     set leakage [load_result $folder $corner $cell leakage]
     set pins [load_result $folder $corner $cell pins]
@@ -267,30 +267,42 @@ proc char::cell_group {folder corner cell} {
         lappend lines [input_pin $cell $pin [dict get $pins $pin] $groups]
     }
 
-    lappend lines "        pin (\"X\") \{" \
-        "            direction : \"output\";" \
-        "            function : \"[function $cell]\";" \
-        "            max_capacitance : [liberty_number [lindex $char::loads end]];" \
-        "            related_power_pin : \"VPWR\";" \
-        "            related_ground_pin : \"VGND\";"
-    set table [dict get $arcs [kind $cell]]
-    foreach pin [inputs $cell] {
-        set edges {}
-        foreach edge {rise fall} {
-            set found ""
-            dict for {name arc} $table {
-                if {[lindex $arc 0] eq $pin && [lindex $arc 1] eq $edge} {
-                    set found [load_result $folder $corner $cell $name]
-                }
+    foreach output [outputs $cell] {
+        lappend lines "        pin (\"$output\") \{" \
+            "            direction : \"output\";" \
+            "            function : \"[function $cell]\";" \
+            "            max_capacitance : [liberty_number [lindex $char::loads end]];" \
+            "            related_power_pin : \"VPWR\";" \
+            "            related_ground_pin : \"VGND\";"
+        foreach pin [inputs $cell] {
+            set edges [output_results $folder $corner $cell $pin $output]
+            if {[lindex $edges 0] ne "" || [lindex $edges 1] ne ""} {
+                lappend lines [output_arcs $pin {*}$edges [expr {$pin eq "CLK" && [domino $cell]}]]
             }
-            lappend edges $found
         }
-        if {[lindex $edges 0] ne "" || [lindex $edges 1] ne ""} {
-            lappend lines [output_arcs $pin {*}$edges [expr {$pin eq "CLK"}]]
-        }
+        lappend lines "        \}"
     }
-    lappend lines "        \}" "    \}"
+    lappend lines "    \}"
     join $lines \n
+}
+
+# The rise and fall results of the arcs from an input to an output, each
+# empty where the cell has no such arc
+proc char::output_results {folder corner cell pin output} {
+    variable arcs
+    set edges {}
+    foreach edge {rise fall} {
+        set found ""
+        foreach name [dict keys [dict get $arcs [kind $cell]]] {
+            set arc [arc $cell $name]
+            if {[dict get $arc pin] eq $pin && [dict get $arc input_edge] eq $edge
+                    && [dict get $arc output] eq $output} {
+                set found [load_result $folder $corner $cell $name]
+            }
+        }
+        lappend edges $found
+    }
+    return $edges
 }
 
 proc char::write_liberty {corner folder output} {
@@ -377,32 +389,29 @@ proc char::write_liberty {corner folder output} {
 # Verilog model with specify delays from one grid point of the tt tables,
 # the one nearest the study's 50 ps and 5 fF
 proc char::specify_block {folder cell} {
-    variable arcs
     variable slews
     variable loads
     set slew_index 2
     set load_index 3
     set point [expr {$slew_index * [llength $loads] + $load_index}]
-    set table [dict get $arcs [kind $cell]]
 
     set lines [list \
         "    // Delays at tt from the Liberty tables at [format %.1f [expr {[lindex $slews $slew_index] * 1000}]] ps input transition and" \
         "    // [format %.2f [expr {[lindex $loads $load_index] * 1000}]] fF load, written by scripts/char/characterise.tcl" \
         "    specify"]
-    foreach pin [inputs $cell] {
-        set delays {}
-        foreach edge {rise fall} {
-            dict for {name arc} $table {
-                if {[lindex $arc 0] eq $pin && [lindex $arc 1] eq $edge} {
-                    set points [load_result $folder tt $cell $name]
+    foreach output [outputs $cell] {
+        foreach pin [inputs $cell] {
+            set delays {}
+            foreach edge {rise fall} points [output_results $folder tt $cell $pin $output] {
+                if {$points ne ""} {
                     dict set delays $edge [format %.4f [lindex $points $point 0]]
                 }
             }
-        }
-        if {[dict size $delays] == 2} {
-            lappend lines "        ($pin => X) = ([dict get $delays rise], [dict get $delays fall]);"
-        } elseif {[dict size $delays] == 1} {
-            lappend lines "        ($pin => X) = [lindex $delays 1];"
+            if {[dict size $delays] == 2} {
+                lappend lines "        ($pin => $output) = ([dict get $delays rise], [dict get $delays fall]);"
+            } elseif {[dict size $delays] == 1} {
+                lappend lines "        ($pin => $output) = [lindex $delays 1];"
+            }
         }
     }
     set checks [timing_checks $folder $cell]

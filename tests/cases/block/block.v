@@ -12,6 +12,7 @@ module wide_and (clk,
  wire \tree.in[1] ;
  wire \tree.in[2] ;
  wire \tree.first[0] ;
+ wire \tree.clk1 ;
  wire \tree.clk2 ;
  wire \tree.x ;
  wire \tree.static_x ;
@@ -31,18 +32,16 @@ module wide_and (clk,
     .CLK(net32));
  sky130_fd_sc_hd__conb_1 _3_ (.HI(_1_),
     .LO());
+ kolm__domino_pclk_1 \tree.pclk  (.CLK(clknet_0_clk),
+    .CLKD(\tree.clk1 ),
+    .PCLK(\tree.clk2 ));
  kolm__and3_domino_keeper_1 \tree.level1  (.A(\tree.in[0] ),
     .B(\tree.in[1] ),
     .C(\tree.in[2] ),
-    .CLK(clknet_0_clk),
+    .CLK(\tree.clk1 ),
     .X(\tree.first[0] ));
- kolm__and3_domino_keeper_1 \tree.replica  (.A(_1_),
-    .B(_1_),
-    .C(_1_),
-    .CLK(clknet_0_clk),
-    .X(\tree.clk2 ));
  kolm__and3_domino_footless_1 \tree.level2  (.A(\tree.first[0] ),
-    .B(\tree.first[0] ),
+    .B(_1_),
     .C(1'b1),
     .CLK(\tree.clk2 ),
     .X(\tree.x ));
