@@ -96,7 +96,10 @@ BLOCK_RESULTS := build/block/results/sky130hd/wide_and/base
 BLOCK_LOGS    := build/block/logs/sky130hd/wide_and/base
 RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)
 
-block: build/block/trees.txt build/block/wide_and_sta.md build/block/cts.txt
+KIT_LIB_TT    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+block: build/block/trees.txt build/block/wide_and_sta.md build/block/cts.txt build/block/footless_chain.sp
 
 $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
 	rm -rf build/block
@@ -117,6 +120,15 @@ build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl sc
 		> $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
+
+# The footless chain bench from the routed footless tree, its clock paths and
+# their parasitics. Pins outside the deck take the tt Liberty's capacitance.
+build/block/footless_chain.sp: $(BLOCK_RESULTS)/6_final.odb scripts/block/chain_bench.tcl scripts/block/netlist.tcl \
+		lib/kolm__tt_025C_1v80.lib $(wildcard cells/*/*.spice) $(KIT_LIB_TT) $(KIT_SPICE)
+	@mkdir -p $(@D)
+	$(TCLSH) scripts/block/chain_bench.tcl $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef \
+		$(BLOCK_RESULTS)/6_final.sdc $(KIT_LIB_TT) lib/kolm__tt_025C_1v80.lib > $@.part || { rm -f $@.part; exit 1; }
+	mv $@.part $@
 
 # OpenSTA times one corner to a process, because it gives a generated clock
 # the source latency of the first corner defined
@@ -240,10 +252,12 @@ cdl: $(CDL)
 	mkdir -p cdl
 	cp $(CDL) cdl/
 
-# copy the block's timing report and the study over the committed ones
-reports: build/block/wide_and_sta.md build/study/and3_study.md
+# copy the block's timing report and the study over the committed ones, and
+# the footless chain bench built from the routed block over benches/
+reports: build/block/wide_and_sta.md build/study/and3_study.md build/block/footless_chain.sp
 	mkdir -p reports
 	cp build/block/wide_and_sta.md build/study/and3_study.md reports/
+	cp build/block/footless_chain.sp benches/footless_chain.sp
 
 # copy the rebuilt Liberty and Verilog models over the committed ones after
 # a change to the cells or the characteriser

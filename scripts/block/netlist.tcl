@@ -90,7 +90,7 @@ proc netlist::read_file {path} {
 
 # Output pin names of the kit's cells and ours
 proc netlist::is_output {pin} {
-    expr {$pin in {X Y Q Q_N HI LO Z SUM COUT GCLK}}
+    expr {$pin in {X Y Q Q_N HI LO Z SUM COUT GCLK CLKD PCLK}}
 }
 
 # Net to the list of {instance pin} that drive it
