@@ -99,7 +99,7 @@ RUN_NAME      = make run of $(shell date +%F) at commit $(shell git rev-parse --
 KIT_LIB_TT    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-block: build/block/trees.txt build/block/wide_and_sta.md build/block/cts.txt build/block/footless_chain.sp
+block: build/block/trees.txt build/block/wide_and_sta.md build/block/cts.txt build/block/loads.txt build/block/footless_chain.sp
 
 $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*.lef) lib/kolm__tt_025C_1v80.lib
 	rm -rf build/block
@@ -118,6 +118,15 @@ build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tc
 build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl scripts/block/netlist.tcl
 	$(TCLSH) scripts/block/check_cts.tcl $(BLOCK_LOGS)/4_1_cts.log $(BLOCK_RESULTS)/6_final.v \
 		> $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# Every earlier-stage X net of the footless tree within the load that the
+# precharge clock cell's replica carries
+build/block/loads.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_loads.tcl scripts/block/chain_bench.tcl \
+		scripts/block/netlist.tcl lib/kolm__tt_025C_1v80.lib $(KIT_LIB_TT) flow/kolm_cells.mk
+	$(TCLSH) scripts/block/check_loads.tcl $(KOLM_PCLK_LOAD_FF) $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef \
+		$(KIT_LIB_TT) lib/kolm__tt_025C_1v80.lib > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -523,6 +523,29 @@ proc chain_bench::cases {instances drivers tree} {
     return $found
 }
 
+# Every footless data pin on an earlier-stage X net, and each such net's
+# load in fF: the SPEF's wire capacitance and every pin on it but its driver
+proc chain_bench::earlier_loads {instances drivers tree nets libraries} {
+    set pins_by_net [net_pins $instances]
+    set cases [cases $instances $drivers $tree]
+    set loads {}
+    foreach case $cases {
+        lassign $case name pin earlier net
+        if {![dict exists $nets $net]} {
+            error "no D_NET for net $net in the SPEF"
+        }
+        set load [dict get $nets $net total]
+        foreach item [dict get $pins_by_net $net] {
+            lassign $item other other_pin
+            if {$item ne [list $earlier X]} {
+                set load [expr {$load + [pin_capacitance $libraries [dict get $instances $other cell] $other_pin]}]
+            }
+        }
+        dict set loads $net [format %.4f $load]
+    }
+    list $cases $loads
+}
+
 # The first case of the lowest and of the highest load, in the order given
 # (footless cells by name, then A, B, C)
 proc chain_bench::extremes {cases loads} {
@@ -739,19 +762,7 @@ proc chain_bench::build {instances design nets clocks libraries kit_spice} {
     }
 
     # earlier-stage X nets and their loads
-    set cases [cases $instances $drivers $tree]
-    set loads {}
-    foreach case $cases {
-        lassign $case name pin earlier net
-        set load [dict get $nets $net total]
-        foreach item [dict get $pins_by_net $net] {
-            lassign $item other other_pin
-            if {$item ne [list $earlier X]} {
-                set load [expr {$load + [pin_capacitance $libraries [dict get $instances $other cell] $other_pin]}]
-            }
-        }
-        dict set loads $net [format %.4f $load]
-    }
+    lassign [earlier_loads $instances $drivers $tree $nets $libraries] cases loads
     set picked {}
     foreach level {2 3} {
         set level_cases [lsearch -all -inline -index 4 $cases $level]
