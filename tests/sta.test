@@ -14,27 +14,29 @@ set period 5.0
 
 # Forms under test
 # Each launch is the pin, edge and time where the data path must start, and
-# edge is the ideal time of the clock edge that the check must pair with.
+# edge is the time of the clk edge that the check must pair with. Both are
+# clk's own times. The pclk output named after a launch, and clock_output
+# for clock_pin, add their delay from CLK as read from the Liberty.
 set forms {
     keeper_setup {
-        delay max transition fall pin keeper0/A clock_pin keeper0/CLK
+        delay max transition fall pin keeper0/A clock_pin keeper0/CLK clock_output CLKD
         cell kolm__and3_domino_keeper_1 type setup_rising table fall_constraint
-        launch {flop0/CLK_N v 2.5} edge 5.0
+        launch {flop0/CLK_N v 2.5 {}} edge 5.0
     }
     keeper_hold {
-        delay min transition rise pin keeper0/A clock_pin keeper0/CLK
+        delay min transition rise pin keeper0/A clock_pin keeper0/CLK clock_output CLKD
         cell kolm__and3_domino_keeper_1 type hold_falling table rise_constraint
-        launch {flop0/CLK_N v 2.5} edge 2.5
+        launch {flop0/CLK_N v 2.5 {}} edge 2.5
     }
     footless_hold {
-        delay min transition rise pin footless/A clock_pin footless/CLK
+        delay min transition rise pin footless/A clock_pin footless/CLK clock_output PCLK
         cell kolm__and3_domino_footless_1 type hold_rising table rise_constraint
-        launch {keeper0/CLK ^ 0.0} edge 0.0
+        launch {keeper0/CLK ^ 0.0 CLKD} edge 0.0
     }
     footless_setup {
-        delay max transition fall pin footless/A clock_pin footless/CLK
+        delay max transition fall pin footless/A clock_pin footless/CLK clock_output PCLK
         cell kolm__and3_domino_footless_1 type setup_falling table fall_constraint
-        launch {keeper0/CLK v 2.5} edge 2.5
+        launch {keeper0/CLK v 2.5 CLKD} edge 2.5
     }
 }
 
@@ -115,13 +117,19 @@ proc path_point {check path pin field} {
 proc liberty_table {cell pin type table} {
     global liberty_text
     set start [string first "cell (\"$cell\")" $liberty_text]
+    if {$start < 0} {
+        error "the Liberty has no cell $cell"
+    }
+    set cell_end [string first "\n    cell (" $liberty_text $start]
+    if {$cell_end < 0} {
+        set cell_end [string length $liberty_text]
+    }
     set pin_start [string first "pin (\"$pin\")" $liberty_text $start]
-    if {$start < 0 || $pin_start < 0} {
+    if {$pin_start < 0 || $pin_start > $cell_end} {
         error "the Liberty has no pin $cell/$pin"
     }
     set pin_end [string first "\n        pin (" $liberty_text $pin_start]
-    set cell_end [string first "\n    cell (" $liberty_text $pin_start]
-    if {$pin_end < 0 || ($cell_end >= 0 && $cell_end < $pin_end)} {
+    if {$pin_end < 0 || $pin_end > $cell_end} {
         set pin_end $cell_end
     }
     set group [string range $liberty_text $pin_start $pin_end]
@@ -157,25 +165,17 @@ proc table_value {table x y} {
         + [lindex $grid $i $j+1] * (1 - $fx) * $fy + [lindex $grid $i+1 $j+1] * $fx * $fy}
 }
 
-# Replica delays summed from the Liberty tables
-# CLK to X of both replicas from the Liberty, at the CLK slew and X load
-# that OpenSTA reports on the footless cell's capture path.
-proc replica_delay {check} {
-    set edge [path_point $check capture footless/CLK edge]
-    if {$edge eq "^"} {
-        set type rising_edge
+# Precharge clock cell delays from the Liberty tables
+# CLK to CLKD or PCLK, rising or falling with the edge at the sink pin, at
+# the CLK slew and output load that OpenSTA reports on the given path.
+proc pclk_delay {check path output sink} {
+    if {[path_point $check $path $sink edge] eq "^"} {
         set table cell_rise
     } else {
-        set type falling_edge
         set table cell_fall
     }
-    set total 0.0
-    foreach replica {replica2a replica2b} {
-        set delay [table_value [liberty_table kolm__and3_domino_keeper_1 X $type $table] \
-            [path_point $check capture $replica/CLK slew] [path_point $check capture $replica/X cap]]
-        set total [expr {$total + $delay}]
-    }
-    return $total
+    table_value [liberty_table kolm__domino_pclk_1 $output combinational $table] \
+        [path_point $check $path pclk/CLK slew] [path_point $check $path pclk/$output cap]
 }
 
 # The slack of the intended pairing, from OpenSTA's arrival, the intended
@@ -185,10 +185,8 @@ proc expected_slack {name check} {
     set form [dict get $forms $name]
     set pin [dict get $form pin]
     set clock_pin [dict get $form clock_pin]
-    set edge [dict get $form edge]
-    if {[string match footless* $name]} {
-        set edge [expr {$edge + [replica_delay $check]}]
-    }
+    set edge [expr {[dict get $form edge]
+        + [pclk_delay $check capture [dict get $form clock_output] $clock_pin]}]
     set table [liberty_table [dict get $form cell] [lindex [split $pin /] 1] [dict get $form type] [dict get $form table]]
     set constraint [table_value $table [path_point $check data $pin slew] [path_point $check capture $clock_pin slew]]
     set arrival [dict get $check arrival]
@@ -201,13 +199,17 @@ proc expected_slack {name check} {
 # The launch must be the intended one, and the slack within 1 ps of ours
 proc pairing_misses {name check} {
     global forms
-    lassign [dict get $forms $name launch] pin edge time
+    lassign [dict get $forms $name launch] pin edge time output
     set misses {}
+    if {$output ne "" && [dict exists $check data $pin]} {
+        set time [expr {$time + [pclk_delay $check data $output $pin]}]
+    }
     if {![dict exists $check data $pin]} {
         lappend misses "the data path does not start at $pin"
     } elseif {[dict get $check data $pin edge] ne $edge
             || abs([dict get $check data $pin time] - $time) > 0.001} {
-        lappend misses "launch at $pin is [dict get $check data $pin edge] [dict get $check data $pin time], not $edge $time"
+        lappend misses [format "launch at %s is %s %s, not %s %.5f" $pin \
+            [dict get $check data $pin edge] [dict get $check data $pin time] $edge $time]
     }
     set expected [expected_slack $name $check]
     set slack [dict get $check slack]
@@ -233,19 +235,26 @@ proc nominal {} {
 }
 
 # Moves the constrained cell's CLK by a pin latency so that the intended
-# pairing's slack becomes the target, and returns OpenSTA's slack
+# pairing's slack becomes the target, and returns OpenSTA's slack.
+# A pin latency replaces the propagated delay from clk to the pin instead of
+# adding to it, so the latency is the pclk delay from the Liberty plus the
+# shift.
 proc moved_slack {name target} {
     global forms
     set form [dict get $forms $name]
-    set expected [expected_slack $name [dict get [nominal] $name]]
+    set check [dict get [nominal] $name]
+    set expected [expected_slack $name $check]
     if {[dict get $form delay] eq "max"} {
         set shift [expr {$target - $expected}]
     } else {
         set shift [expr {$expected - $target}]
     }
-    set output [run_sta [check_list $name] [list [dict get $form clock_pin] $shift]]
+    set clock_pin [dict get $form clock_pin]
+    set latency [expr {[pclk_delay $check capture [dict get $form clock_output] $clock_pin] + $shift}]
+    set output [run_sta [check_list $name] [list $clock_pin $latency]]
     set slack [dict get [parse_check [dict get [sections $output] "check $name"]] slack]
-    puts [format "%-15s CLK moved %+.5f ns, slack %+.5f ns (aimed at %+.3f)" $name $shift $slack $target]
+    puts [format "%-15s CLK moved %+.5f ns (pin latency %.5f ns), slack %+.5f ns (aimed at %+.3f)" \
+        $name $shift $latency $slack $target]
     return $slack
 }
 
@@ -302,31 +311,44 @@ test sta-footless-setup-no-exceptions {without flow/kolm.sdc the footless fall p
 } -result {1 1}
 
 # Clock network
-test sta-clock-network-clock-pin {the query finds clk on a keeper's CLK} -body {
-    dict get [clock_pins] keeper0/CLK clocks
-} -result clk
+test sta-clock-network-clock-pin {the query finds clk on every keeper and footless CLK} -body {
+    set pins [clock_pins]
+    lmap pin {keeper0/CLK keeper1/CLK keeper2/CLK footless/CLK} {
+        if {![dict exists $pins $pin]} {
+            return "no clock at $pin"
+        }
+        dict get $pins $pin clocks
+    }
+} -result {clk clk clk clk}
 
-test sta-clock-network-outputs {only the replicas' X outputs carry a clock} -body {
+test sta-clock-network-outputs {the clock reaches CLKD and PCLK, and no X or Q carries it} -body {
     set outputs {}
     dict for {pin found} [clock_pins] {
-        if {[string match */X $pin] || [string match */Q $pin]} {
+        if {[regexp {/(X|Q|CLKD|PCLK)$} $pin]} {
             lappend outputs $pin [dict get $found clocks]
         }
     }
-    return $outputs
-} -result {replica2a/X clk2_first replica2b/X clk2}
+    lsort -stride 2 $outputs
+} -result {pclk/CLKD clk pclk/PCLK clk}
 
-test sta-clock-network-nets {the clock nets are clk and the replicas' outputs} -body {
+test sta-clock-network-nets {the clock nets are clk and the pclk cell's outputs} -body {
     lsort -unique [lmap {pin found} [clock_pins] {dict get $found net}]
-} -result {clk clk2 clk2_first}
+} -result {clk clk1 clk2}
 
 # Precharge clock edges
-foreach {name edge} {footless_hold rise footless_setup fall} {
-    test sta-replica-$edge "the footless CLK $edge comes after both replicas" -body {
+foreach {name cell output edge} {
+    footless_hold footless PCLK rise
+    footless_setup footless PCLK fall
+    keeper_setup keeper CLKD rise
+    keeper_hold keeper CLKD fall
+} {
+    test sta-pclk-$cell-$edge "the $cell CLK $edge comes one CLK to $output delay after clk" -body {
         set check [dict get [nominal] $name]
-        set delay [expr {[path_point $check capture footless/CLK time] - [dict get $forms $name edge]}]
-        set hand [replica_delay $check]
-        puts [format "footless CLK %s: %.5f ns after clk in OpenSTA, %.5f ns from the Liberty tables" $edge $delay $hand]
+        set clock_pin [dict get $forms $name clock_pin]
+        set delay [expr {[path_point $check capture $clock_pin time] - [dict get $forms $name edge]}]
+        set hand [pclk_delay $check capture $output $clock_pin]
+        puts [format "%s CLK %s: %.5f ns after clk in OpenSTA, %.5f ns from the Liberty tables" \
+            $cell $edge $delay $hand]
         near $delay $hand 0.003
     } -result 1
 }
@@ -335,6 +357,10 @@ foreach {name edge} {footless_hold rise footless_setup fall} {
 test sta-missing-liberty {a missing Liberty stops the run} -body {
     run_sta [check_list keeper_setup] {} [list KOLM_LIBERTY=[file join $sta_cases nosuch.lib]]
 } -returnCodes error -match glob -result {sta failed: *cannot read file *nosuch.lib*}
+
+test sta-missing-cell {a cell missing from the Liberty stops the run instead of becoming a black box} -body {
+    run_sta [check_list keeper_setup] {} [list KOLM_LIBERTY=$kit_liberty]
+} -returnCodes error -match glob -result {sta failed: *module kolm__* not found*}
 
 test sta-no-slack {a check on a pin with no constraint is an error, not a zero slack} -body {
     set output [run_sta {unconstrained max rise footless/X}]

@@ -5,7 +5,7 @@ set case_dir [file dirname [file normalize [info script]]]
 read_liberty $::env(KOLM_KIT_LIBERTY)
 read_liberty $::env(KOLM_LIBERTY)
 read_verilog [file join $case_dir chain.v]
-link_design chain
+link_design -no_black_boxes chain
 read_sdc [file join $case_dir chain.sdc]
 
 # KOLM_LATENCIES holds pin and latency (ns) pairs, which move single CLK pins
@@ -17,7 +17,7 @@ foreach {pin latency} $::env(KOLM_LATENCIES) {
 foreach {name delay transition pin} $::env(KOLM_CHECKS) {
     puts "==== check $name"
     report_checks -path_delay $delay -${transition}_to [get_pins $pin] \
-        -format full_clock_expanded -fields {slew cap} -digits 5
+        -format full_clock_expanded -fields {slew cap input_pins} -digits 5
 }
 
 # Clock network
