@@ -7,10 +7,10 @@
 .subckt kolm__domino_pclk_1 CLK VGND VNB VPB VPWR CLKD PCLK
 
 * buffer, CLK to CLKD
-Mbufp1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-Mbufn1 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-Mbufp2 CLKD clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-Mbufn2 CLKD clkb VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Mbufp1 clkb CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+Mbufn1 clkb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+Mbufp2 CLKD clkb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.28 l=0.15
+Mbufn2 CLKD clkb VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 
 * replica of the keeper cell's stage, on CLKD, with A, B and C tied to VPWR
 Mpre rdyn CLKD VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
@@ -26,15 +26,16 @@ Minvn R rdyn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * net that the block allows, 5 fF of wire and pins. An NMOS and a PMOS, so
 * that R sees load near both rails. The block checks every earlier-stage X
 * net against 5 fF after routing.
-Mloadn VGND R VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1
-Mloadp VPWR R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1
+Mloadn VGND R VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.53
+Mloadp VPWR R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=1.53
 
-* PCLK = CLK OR R: a NOR2, CLK's PMOS on VPWR, and an inverter
-Mnorn1 nor CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Mnorn2 nor R VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-Mnorp1 nor1 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-Mnorp2 nor R nor1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15
-Moutp PCLK nor VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
-Moutn PCLK nor VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* PCLK = CLK OR R: a NOR2 and an inverter. The NOR's PMOS pair is long, so
+* that PCLK falls well after R.
+Mnorn1 nor CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.2
+Mnorn2 nor R VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.2
+Mnorp1 nor1 R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.2
+Mnorp2 nor CLK nor1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.2
+Moutp PCLK nor VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15
+Moutn PCLK nor VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
 
 .ends
