@@ -24,7 +24,11 @@ proc mark_kolm_instances {value} {
 proc kolm_tree_nets {} {
     set found {}
     foreach inst [kolm_instances] {
-        set net [[$inst findITerm X] getNet]
+        set output [$inst findITerm X]
+        if {$output eq "NULL"} {
+            continue
+        }
+        set net [$output getNet]
         if {$net eq "NULL" || $net in $found} {
             continue
         }

@@ -412,8 +412,23 @@ test char-liberty-cells {every cell is written with its arcs} -body {
     list [regexp -all {\n    cell \("} $text] [regexp -all {timing \(\)} $text] \
         [regexp -all {combinational_rise} $text] [regexp -all {combinational_fall} $text] \
         [regexp -all {"rising_edge"} $text] [regexp -all {"falling_edge"} $text] \
-        [regexp -all {dont_use : true;} $text]
-} -result {4 35 9 0 2 3 4}
+        [regexp -all {dont_use : true;} $text] [regexp -all {timing_type : "combinational";} $text]
+} -result {5 37 9 0 2 3 5 5}
+
+test char-liberty-clock-cell {the precharge clock cell passes CLK to both outputs, both edges, as plain arcs} -body {
+    set body [char::cell_body [fake_library] kolm__domino_pclk_1]
+    lmap output {CLKD PCLK} {
+        set group [char::group_text $body "pin (\"$output\")" "\n        pin ("]
+        list $output [regexp {function : "CLK";} $group] [regexp -all {cell_rise|cell_fall} $group] \
+            [regexp {positive_unate} $group] [regexp {_edge} $group]
+    }
+} -result {{CLKD 1 2 1 0} {PCLK 1 2 1 0}}
+
+test char-clock-cell-ports {the precharge clock cell's ports in the schematic's order and its arcs' outputs} -body {
+    list [char::ports kolm__domino_pclk_1] \
+        [lmap name {clkd_rise pclk_fall} {dict get [char::arc kolm__domino_pclk_1 $name] output}] \
+        [dict get [char::arc kolm__and3_static_1 a_rise] output] [char::constraint_runs kolm__domino_pclk_1]
+} -result {{CLK VGND VNB VPB VPWR CLKD PCLK} {CLKD PCLK} X {}}
 
 test char-liberty-clock-edges {a domino CLK gives X edge arcs with the evaluate's rise and the precharge's fall} -body {
     set body [char::cell_body [fake_library] kolm__and3_domino_keeper_1]
@@ -482,7 +497,7 @@ test char-liberty-clock-pin {CLK is the only pin marked as a clock} -body {
         set found [regexp -all -inline {pin \("(\w+)"\) \{[^\}]*?clock : "true";} [char::cell_body $text $cell]]
         lmap {match pin} $found {set pin}
     }
-} -result {CLK CLK CLK {}}
+} -result {CLK CLK CLK {} {}}
 
 test char-liberty-no-size {a LEF without SIZE is an error that names it} -body {
     set root [make_scratch char_root]

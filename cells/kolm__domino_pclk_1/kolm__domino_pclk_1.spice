@@ -22,10 +22,10 @@ Mfoot r3 CLKD VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 Minvp R rdyn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15
 Minvn R rdyn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
-* Load on R: gate capacitance standing in for the heaviest earlier-stage X
-* net that the block allows, 5 fF of wire and pins. An NMOS and a PMOS, so
-* that R sees load near both rails. The block checks every earlier-stage X
-* net against 5 fF after routing.
+* Load on R: gate capacitance that, with R's own wiring, stands in for the
+* heaviest earlier-stage X net that the block allows, 14 fF of wire and pins.
+* An NMOS and a PMOS, so that R sees load near both rails. The block checks
+* every earlier-stage X net against 14 fF after routing.
 Mloadn VGND R VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=1.53
 Mloadp VPWR R VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.65 l=1.53
 

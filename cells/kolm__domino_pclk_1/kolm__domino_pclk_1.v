@@ -28,5 +28,12 @@ module kolm__domino_pclk_1 (
     // late, so both outputs settle to CLK
     assign CLKD = CLK;
     assign PCLK = CLK;
+
+    // Delays at tt from the Liberty tables at 53.1 ps input transition and
+    // 7.07 fF load, written by scripts/char/characterise.tcl
+    specify
+        (CLK => CLKD) = (0.1236, 0.1396);
+        (CLK => PCLK) = (0.1145, 0.6984);
+    endspecify
 endmodule
 `endcelldefine

@@ -99,7 +99,7 @@ proc constraint_check::main {arguments} {
         set liberty [figures::read_input $liberty_path Liberty]
         set vdd [dict get [char::corner $corner] vdd]
         foreach cell [dict keys $char::cells] {
-            if {[char::kind $cell] eq "static"} {
+            if {![char::domino $cell]} {
                 continue
             }
             set values [values $liberty $cell]
