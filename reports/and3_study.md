@@ -1,6 +1,6 @@
 # AND3 study
 
-Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit c85735f.
+Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 8689ef2.
 Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on
 the netlists that signoff extract writes, the kit's and3_1 included. A dash
 marks a figure the cell does not have: the static cells have no clock, and
@@ -139,5 +139,3 @@ closest to it.
 ## Misses
 
 - spec: charge_sharing_footless_emptied: 0.2189737 V (at least -0.7, at most 0.1) at tt; 2 values from 0.11846 to 0.21897, 2 outside
-- spec: stretch row footless_chain_rise_margin, missed: -466.664 ps (at least 0) at ss; 2 values from -466.66 to -284.88, 2 outside
-- spec: stretch row footless_chain_contention, missed: 17.83075 fC (at most 0) at tt; 2 values from 15.656 to 17.831, 2 outside

@@ -1,7 +1,7 @@
 # wide_and: timing of the routed block
 
 Written by scripts/block/sta_report.tcl from the OpenSTA runs of
-scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit c85735f. The routed netlist and
+scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 6207a5e. The routed netlist and
 its tt parasitics are timed with the kit's Liberty and ours at a 5 ns
 clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
@@ -9,14 +9,14 @@ clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
 | corner | tree | latest arrival at the latch | setup slack | borrowed | earliest arrival | hold slack |
 |---|---|---|---|---|---|---|
-| tt | static | 3.83 | 1.51 | 0.00 | 3.65 | 0.85 |
-| tt | keeper | 0.93 | 0.00 | 0.60 | 3.02 | 0.22 |
-| tt | inner precharge | 0.92 | 0.00 | 0.59 | 2.97 | 0.17 |
-| tt | footless | 0.83 | 0.00 | 0.50 | 3.65 | 1.01 |
-| ss | static | 4.85 | 0.75 | 0.00 | 4.55 | 1.52 |
-| ss | keeper | 1.61 | 0.00 | 1.01 | 3.39 | 0.36 |
-| ss | inner precharge | 1.61 | 0.00 | 1.02 | 3.32 | 0.29 |
-| ss | footless | 1.42 | 0.00 | 0.83 | 4.56 | 1.89 |
+| tt | static | 3.94 | 1.50 | 0.00 | 3.79 | 0.87 |
+| tt | keeper | 1.06 | 0.00 | 0.62 | 3.16 | 0.25 |
+| tt | inner precharge | 1.05 | 0.00 | 0.61 | 3.09 | 0.17 |
+| tt | footless | 0.98 | 0.00 | 0.54 | 3.78 | 1.02 |
+| ss | static | 5.05 | 0.74 | 0.00 | 4.81 | 1.56 |
+| ss | keeper | 1.81 | 0.00 | 1.04 | 3.63 | 0.41 |
+| ss | inner precharge | 1.84 | 0.00 | 1.06 | 3.54 | 0.30 |
+| ss | footless | 1.63 | 0.00 | 0.84 | 4.81 | 1.92 |
 
 Arrivals are in ns after clk rises. A latch open while clk is high lends
 the late paths time, so their setup slack is zero with the time borrowed
@@ -26,17 +26,17 @@ beside it.
 
 | corner | tree | kolm cells | area (um2) | reference edge | edge to latch D | footed setup slack | footless setup slack | footless hold slack |
 |---|---|---|---|---|---|---|---|---|
-| tt | static | 13 | 130.12 | clk fall | 1.33 | none | none | none |
-| tt | keeper | 13 | 195.19 | clk rise | 0.93 | +2.235 | none | none |
-| tt | inner precharge | 13 | 260.25 | clk rise | 0.92 | +2.253 | none | none |
-| tt | footless | 17 | 255.24 | clk rise | 0.83 | +2.235 | +0.327 | -0.620 |
-| ss | static | 13 | 130.12 | clk fall | 2.35 | none | none | none |
-| ss | keeper | 13 | 195.19 | clk rise | 1.61 | +1.986 | none | none |
-| ss | inner precharge | 13 | 260.25 | clk rise | 1.61 | +2.015 | none | none |
-| ss | footless | 17 | 255.24 | clk rise | 1.42 | +1.987 | +0.526 | -1.046 |
+| tt | static | 13 | 130.12 | clk fall | 1.44 | none | none | none |
+| tt | keeper | 13 | 195.19 | clk rise | 1.06 | +2.231 | none | none |
+| tt | inner precharge | 13 | 260.25 | clk rise | 1.05 | +2.247 | none | none |
+| tt | footless | 15 | 285.27 | clk rise | 0.98 | +2.261 | +0.415 | +0.423 |
+| ss | static | 13 | 130.12 | clk fall | 2.55 | none | none | none |
+| ss | keeper | 13 | 195.19 | clk rise | 1.81 | +1.980 | none | none |
+| ss | inner precharge | 13 | 260.25 | clk rise | 1.84 | +2.008 | none | none |
+| ss | footless | 15 | 285.27 | clk rise | 1.63 | +1.972 | +0.672 | +0.764 |
 
 The cells and area are every kolm instance of the tree, each with its
-cell's Liberty area. The footless tree counts its four replica keeper
+cell's Liberty area. The footless tree counts its two precharge clock
 cells.
 
 The edge to latch D is the latest arrival at the tree's latch input on a
@@ -51,7 +51,6 @@ keeper or inner precharge cell (an input falls before CLK rises).
 Footless setup is the setup_falling check on a footless cell (an input
 falls before its own CLK falls, in the same cycle through flow/kolm.sdc),
 and footless hold is its hold_rising check (an input rises only after
-its CLK rises). The replicas' inputs are tied high and have no check.
-A tree without such an input shows none.
+its CLK rises). A tree without such an input shows none.
 
-Negative slack: hold_rising on the footless inputs of the footless tree at tt (-0.620 ns), hold_rising on the footless inputs of the footless tree at ss (-1.046 ns).
+No slack is negative.
