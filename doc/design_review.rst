@@ -138,7 +138,9 @@ drawn cells, its last column gives our figures and names the run.
        violation to repair).
        ``scripts/block/check_trees.tcl`` then finds every tree's 13 cells,
        and the replicas, in the routed netlist, and signoff's routed check
-       finds every row cell used (run of 2026-12-20).
+       finds every row cell used (run of 2026-12-20). With the precharge
+       clock cells in place of the four replicas the block has 54 kolm
+       instances (the ``make`` run of 2026-12-21 at commit 8689ef2).
    * - DR-8
      - medium
      - The clock tree builder treats a domino CLK pin as a plain load, so the
@@ -168,10 +170,13 @@ drawn cells, its last column gives our figures and names the run.
        run of the same deck with the second replica taken out. The rising
        edge is missed: the clock reached 90 % 285 ps (tt) and 467 ps (ss)
        after level 1's X reached 10 %, and the footless cell drew 17.8 fC
-       (tt) and 15.7 fC (ss) meanwhile. Both are stretch rows, and the miss
-       is listed as ``plan:rule:footless_clock_rise``. The level-3 stage and
-       the block's parasitics wait for the block
-       (``review:footless_chain_levels``).
+       (tt) and 15.7 fC (ss) meanwhile. The precharge clock cell
+       (``kolm__domino_pclk_1``) replaced the replicas, and the chain bench
+       is now written from the routed block (R4-3). Both edge rules are
+       binding rows at levels 2 and 3, and in the ``make`` run of
+       2026-12-21 at commit 8689ef2 the least margins over every net were
+       173.3 % and 141.9 ps at tt and 195.7 % and 263.8 ps at ss at level 2,
+       with no contention charge.
    * - DR-10
      - low
      - 78 arc decks of 49 points meet the 12-minute budget on 2 cores only
@@ -264,8 +269,10 @@ netlist, or on the schematic stated.
        buffers between the level-2 clock's replica and its footless cells.
      - The chain bench must drive keeper, footless and footless stages, with
        the routed block's parasitics on the X and clock nets, and both edge
-       rules are binding rows for each level at tt and ss. *Not built yet*
-       and listed.
+       rules are binding rows for each level at tt and ss. Built from the
+       routed block by ``scripts/block/chain_bench.tcl`` (R4-3), and every
+       row passed at both levels and corners in the ``make`` run of
+       2026-12-21 at commit 8689ef2.
 
 Third review
 ------------
@@ -296,12 +303,18 @@ after them.
        pin with the latch gates of its tree. The chain bench is built from
        the post-CTS netlist.
      - Block run with both post-CTS checks, the footless chain bench, and
-       OpenSTA hold at tt and ss. Partly run: in the block of 2026-12-20 CTS
-       put three ``clkbuf_8`` between a replica's X and the level-2 footless
-       CLK pins, and the domino CLK leaves had 0.73 ns of latency against
-       0.38 ns at the latch gates on one tt path. Latch hold is met. The
-       chain bench is not rebuilt from the post-CTS netlist
-       (``review:cts_domino_clock_pins``).
+       OpenSTA hold at tt and ss. In the block of 2026-12-20 CTS put three
+       ``clkbuf_8`` between a replica's X and the level-2 footless CLK pins.
+       The replicas gave way to the precharge clock cell, whose CLKD and
+       PCLK nets the fragment keeps from CTS, and
+       ``scripts/block/check_cts.tcl`` fails the block when anything but a
+       kolm CLK pin hangs on them or a footless CLK is driven by anything
+       but a PCLK. In the ``make`` run of 2026-12-21 at commit 8689ef2 those
+       nets reached the 14 CLK pins of the footless tree and nothing else,
+       the chain bench was written from the routed netlist, and latch hold
+       was +0.17 ns at worst at tt and +0.30 ns at ss. The comparison of
+       each latch gate's latency with its domino CLK pins as a flow check
+       is R5-1's (``review:post_cts_interface``).
    * - R3-2
      - high
      - Summing the energy of ideal CLK and data sources counts twice the
@@ -365,8 +378,7 @@ Fourth review
 
 This review read the plan's changes after the four central cells, with a
 schematic probe of the footless chain and an OpenSTA probe beside it. Its
-rows join this table as the parts they concern are built. R4-1 to R4-3
-wait for the precharge clock cell.
+rows joined this table as the parts they concern were built.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +389,50 @@ wait for the precharge clock cell.
      - failing case
      - fix
      - test or run
+   * - R4-1
+     - high
+     - The replica's X drives only the OR, while a level-1 X drives a
+       footless input and its route. With 8 fF on the level-1 X net its
+       precharge delay grows from 152 to 180 ps and the fall margin drops
+       from 59 % to 18 % (tt, ``or2_1``).
+     - The replica's output R carries a load that stands for the heaviest
+       earlier-stage X net the block allows, and the block checks every
+       such net against it after routing.
+     - R carries two MOS capacitors, and after extraction it falls to 10 %
+       7.7 ps (tt) and 55.8 ps (ss) after a keeper X with 14 fF, so the
+       cell stands for 14 fF (``benches/pclk_load.sp``). The fall margin at
+       that X is 59.7 % (tt) and 76.5 % (ss).
+       ``scripts/block/check_loads.tcl`` holds every earlier-stage X net of
+       the routed block within 14 fF, and they carried 1.45 to 2.91 fF. Both
+       in the ``make`` run of 2026-12-21 at commit 8689ef2.
+   * - R4-2
+     - high
+     - PCLK = CLK OR R leads a level-1 X only by an evaluate less one OR
+       delay, so the rise rule failed by 127 ps (``or2_1``) and 33 ps
+       (``or2_4``) at tt, and sized cells make PCLK lag X.
+     - The pclk cell gives CLKD, CLK through a buffer, which clocks the stage
+       before the footless level and the replica, so the lead is a buffer
+       delay plus an evaluate. Each domino drive gets its own pclk cell.
+     - The chain bench's rise rows, binding at levels 2 and 3 at tt and ss,
+       passed with 141.9 ps (tt) and 263.8 ps (ss) at level 2 and 280.2 ps
+       and 487.3 ps at level 3, the least over every net (the ``make`` run
+       of 2026-12-21 at commit 8689ef2). The ``_2`` cells are not drawn yet
+       (``plan:cell:drive_2``).
+   * - R4-3
+     - medium
+     - A chain bench from one routed path misses a sibling net, and a few
+       ps of skew between clock leaves can take a whole rise margin.
+     - The bench is built for the lightest and the heaviest X net at each
+       level, each clock pin driven through its own routed clock path.
+     - ``scripts/block/chain_bench.tcl`` writes the whole footless tree of
+       the routed block into ``benches/footless_chain.sp``, with every clock
+       pin on its routed path from the clock port and the SPEF on every net,
+       so every net is simulated and the lightest and heaviest at each level
+       are printed. Only the first pclk cell's CLK hangs on the clock tree,
+       and every other footless clock pin is reached through the pclk cells'
+       own outputs. In the ``make`` run of 2026-12-21 at commit 8689ef2 the
+       least fall margins were 173.3 % (tt) and 195.7 % (ss) at level 2 and
+       242.7 % (ss) at level 3.
    * - R4-4
      - medium
      - 130 arc decks at the measured rate take 16 to 21 minutes on 2 cores
@@ -410,16 +466,14 @@ wait for the precharge clock cell.
      - CLK to X is a ``rising_edge`` and a ``falling_edge`` arc, and A, B, C
        to X stay ``combinational_rise``. A replica standing in for a pclk
        cell gets a generated clock on its X.
-     - ``tests/sta.test``: on the proof chain the only domino X pins that
-       carry a clock are the two replicas', and the generated clock reaches
-       the footless CLK 0.357 ns after clk, the sum of the replicas' CLK to
-       X delays that the test reads from the Liberty tables (the CI run of
-       2026-12-21 at commit c0f8977). Before the edge arcs CTS-0041 named 42 domino X
-       nets in the block. In the make run of 2026-12-21 at commit c85735f it
-       named three, all of them replica generated clock roots with one sink
-       (``block:cts_replica_clock_roots``), and 27 clock inverters. Signoff's liberty,
-       logic and arcs checks pass with the edge arcs at tt and ss (the CI run
-       of 2026-12-21 at commit e79675f).
+     - ``tests/sta.test``: on the proof chain no domino X pin carries a
+       clock, and the clock reaches the keeper and footless CLK pins through
+       the pclk cell's combinational arcs, each within 3 ps of the Liberty
+       tables. Before the edge arcs CTS-0041 named 42 domino X nets in the
+       block. In the make run of 2026-12-21 at commit c85735f it named the
+       three replica generated clock roots, and in the ``make`` run at
+       commit 8689ef2, with the pclk cells in their place, none. Signoff's
+       liberty, logic and arcs checks pass with the edge arcs at tt and ss.
    * - R4-7
      - high
      - ``non_seq_setup_falling`` on a footless input: OpenSTA 3.1.0 takes the
@@ -461,7 +515,8 @@ placement.
        latency less its domino CLK pin's must stay below the precharge delay
        less the latch's hold, judged at ss.
      - *Not built yet* (``review:post_cts_interface``). Hold at the latches
-       is timed on the routed block at tt and ss meanwhile.
+       is timed on the routed block at tt and ss meanwhile (+0.17 ns and
+       +0.30 ns at worst in the ``make`` run at commit 8689ef2).
    * - R5-2
      - medium
      - With the edge arcs OpenSTA takes CLK as a register clock, and CTS
@@ -470,7 +525,9 @@ placement.
      - The plan's paragraph follows the measurement.
      - The CTS log of the make run of 2026-12-21 at commit c85735f: one
        tree on clk with 67 sinks. Latch hold was +0.17 ns at worst at tt
-       and +0.29 ns at ss (inner precharge tree).
+       and +0.29 ns at ss (inner precharge tree). With the pclk cells (the
+       ``make`` run at commit 8689ef2) CTS built a register tree of 57 sinks
+       and a macro tree for the first pclk cell's CLK, as the plan expects.
    * - R5-3
      - medium
      - A latch two ``clkbuf_8`` behind a domino CLK held by +7 ps at tt and

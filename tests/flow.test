@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set fragment [file join $project_root flow kolm.mk]
 set kolm_cells {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1
-                kolm__and3_domino_footless_1 kolm__and3_static_1}
+                kolm__and3_domino_footless_1 kolm__and3_static_1 kolm__domino_pclk_1}
 
 # Read the fragment from a small makefile, with the given lines before and
 # after the include, and print the variables it names. Returns status and
@@ -61,7 +61,7 @@ test flow-views {LEF, GDS and Liberty of both corners exist where the fragment n
     list [llength $files] [llength [lmap path $files {if {[file isfile $path]} {set path} else continue}]] \
         [file tail [dict get $values ADDITIONAL_LIBS]] [file tail [dict get $values KOLM_SS_LIB]] \
         [dict get $values ADDITIONAL_SITES]
-} -result {11 11 kolm__tt_025C_1v80.lib kolm__ss_100C_1v60.lib kolm_dbl}
+} -result {13 13 kolm__tt_025C_1v80.lib kolm__ss_100C_1v60.lib kolm_dbl}
 
 test flow-hooks {each hook is a script of the fragment's folder} -body {
     set names {PRE_FLOORPLAN_TCL PRE_PDN_TCL POST_PDN_TCL PRE_CTS_TCL POST_CTS_TCL}

@@ -27,10 +27,12 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 | `kolm__and3_domino_inner_precharge_1` | footed domino, inner nodes precharged, weak keeper | A B C CLK X | X = CLK & A & B & C | 3.68 x 5.44 | 20.019 |
 | `kolm__and3_domino_footless_1` | footless domino, PMOS keeper, on a delayed precharge clock | A B C CLK X | X = CLK & A & B & C | 2.76 x 5.44 | 15.014 |
 | `kolm__and3_static_1` | static NAND3 and inverter (reference) | A B C X | X = A & B & C | 1.84 x 5.44 | 10.010 |
+| `kolm__domino_pclk_1` | precharge clock for a footless level | CLK CLKD PCLK | CLKD = CLK, PCLK = CLK | 8.28 x 5.44 | 45.043 |
 
 Size and area are the figures that signoff 1.6c reported for the drawn
 layouts (lef check and `area_um2`) in the `make` run of 2026-12-20 that also
-gave the charge-sharing figures below. The CPL and GDI cells are not drawn
+gave the charge-sharing figures below, and for the precharge clock cell in
+the `make` run of 2026-12-21 at commit 8689ef2. The CPL and GDI cells are not drawn
 yet and are listed in `signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
@@ -99,32 +101,93 @@ model drives X unknown.
 In a chain the footless cell's inputs are X outputs of earlier domino cells,
 and its CLK comes from a delayed precharge clock. The clock must fall only
 after the earlier X has fallen below 10 % of the supply, with 40 % of that
-stage's precharge delay to spare, and it should rise before the earlier X
-rises. `benches/footless_chain.sp` builds the clock from a replica keeper cell
-with its inputs tied high, clocked by a second replica. Three keeper cells
-drive the footless cell's inputs, and two more footless CLK pins load the
-clock. One replica alone falls together with the earlier X, so it gives no
-margin.
+stage's precharge delay to spare, and it must rise no later than the earlier
+X rises. A chain of replica keeper cells met the first rule and failed the
+second, because delaying the clock delays both edges.
 
-| figure | tt | ss | bound |
-|---|---|---|---|
-| `fall_margin_pct`, earlier X below 10 % to clock below 90 %, % of the precharge delay | 72.1 | 76.3 | at least 40 |
-| `fall_margin_ps`, the same in ps | 131.6 | 208.6 | |
-| `rise_margin_ps`, clock above 90 % to earlier X above 10 % | -284.9 | -466.7 | at least 0 (stretch) |
-| `contention_fc`, charge from the footless cell's supply meanwhile | 17.8 | 15.7 | |
-| `dyn_mv`, `dyn` with every input high and CLK low | 420 | | the lesson's gate: 74 mV |
-| `supply_ua`, supply current then | 79.6 | | the lesson's gate: 180.5 uA |
+The precharge clock cell `kolm__domino_pclk_1` gives the two edges
+separately. CLKD is CLK through two inverters, and the stage before the
+footless level runs on CLKD. A replica of the keeper cell's stage (its
+precharge PMOS, keeper, stack and output inverter, drawn from the keeper
+cell's own layout, with A, B and C on VPWR) also runs on CLKD and gives R,
+and PCLK is CLK OR R. PCLK therefore rises one OR delay after CLK, while the
+earlier X rises a buffer and an evaluate after it, and PCLK falls one OR
+delay after R, which precharges together with the earlier X. Level 3 takes
+its clock from a second cell whose CLK is the first cell's PCLK.
 
-The figures are signoff's spec check in the `make` run of 2026-12-20. The
-second replica gives the falling edge its margin but makes the clock rise
-about one evaluate delay late, so the footless stage fights its inputs until
-then and its X waits for the clock. That miss is listed in `signoff/pending`.
+| device | type | W x L (um) |
+|---|---|---|
+| buffer, first inverter | pfet_01v8_hvt / nfet_01v8 | 0.64 x 0.15 / 0.65 x 0.15 |
+| buffer, second inverter | pfet_01v8_hvt / nfet_01v8 | 1.28 x 0.15 / 1.3 x 0.15 (two fingers each) |
+| replica | as the keeper cell | |
+| load on R | nfet_01v8 and pfet_01v8_hvt, source and drain on their rails | 0.65 x 1.53 each |
+| NOR2, CLK and R | nfet_01v8 in parallel, pfet_01v8_hvt in series (R at VPWR) | 0.65 x 0.2 each |
+| PCLK inverter | pfet_01v8_hvt / nfet_01v8 | 1.3 x 0.15 / 1.3 x 0.15 (two fingers each) |
+
+The falling edge of an earlier X slows with its load, while R drives only
+the OR. R therefore carries a load that stands for the heaviest
+earlier-stage X net that the block allows, 14 fF of wire and pins, and the
+block checks every such net against it after routing (`make block`,
+`scripts/block/check_loads.tcl`). The long NOR PMOS pair sets how long after
+R the clock falls. `benches/pclk_load.sp` puts the cell next to a keeper X
+with 14 fF and one with only a footless pin:
+
+| figure | tt | ss |
+|---|---|---|
+| R below 10 % after the 14 fF X (ps) | 7.7 | 55.8 |
+| fall margin at the 14 fF X (% of its precharge delay) | 59.7 | 76.5 |
+| rise margin at the lightest X (ps) | 253.0 | 423.2 |
+
+The figures are from `signoff sim` on the extracted cells in the `make`
+run of 2026-12-21 at commit 8689ef2, and signoff's spec check runs the same
+rows as stretch rows. The layout is 18 sites wide. The replica keeps the
+keeper cell's six sites on the left, the buffer and the two capacitors
+fill the next six, and the NOR2 and the PCLK inverter sit in the upper row
+pair at the right end. `scripts/magic/draw_pclk.py` writes the `.mag` from
+the keeper cell's layout and its own coordinates.
+
+`benches/footless_chain.sp` is written from the routed block by
+`scripts/block/chain_bench.tcl` (see "Block"): the whole footless tree with
+both pclk cells, each clock pin on its own routed clock path from the clock
+port, and the SPEF's parasitics on every net between them. For each
+footless level it gives the fall margin, the rise margin and the contention
+charge for the lightest and the heaviest earlier-stage X net, and the least
+margins over every net, all binding at tt and ss.
+
+| figure | level 2, lightest | level 2, heaviest | level 3, lightest | level 3, heaviest |
+|---|---|---|---|---|
+| earlier X net (fF) | 1.45 | 2.27 | 2.58 | 2.91 |
+| fall margin, tt (% of the precharge delay) | 181.4 | 173.3 | 255.2 | 248.5 |
+| fall margin, ss | 204.5 | 195.7 | 252.0 | 245.2 |
+| rise margin, tt (ps) | 142.7 | 144.0 | 280.2 | 284.7 |
+| rise margin, ss (ps) | 265.1 | 267.3 | 487.3 | 494.4 |
+| contention charge, tt and ss (fC) | 0 | 0 | 0 | 0 |
+
+These are signoff's figures in the `make` run of 2026-12-21 at commit
+8689ef2. The least fall margin over every net is 173.3 % (tt) and 195.7 %
+(ss) at level 2, and the least rise margin 141.9 ps and 263.8 ps. The
+block's X nets are far lighter than the 14 fF the cell is sized for, so
+PCLK falls late. On the earlier block with its two-replica clocks, the same
+bench gave rise margins of -546 ps (tt) and -898 ps (ss) at level 2 and
+41 fC of contention (the `make` run of 2026-12-21 at commit 6207a5e, whose
+committed bench was still that block's). The footless cell with every input high during
+precharge is measured apart (signoff's figures in the `make` run of
+2026-12-20):
+
+| figure | tt | bound |
+|---|---|---|
+| `dyn_mv`, `dyn` with every input high and CLK low | 420 | the lesson's gate: 74 mV |
+| `supply_ua`, supply current then | 79.6 | the lesson's gate: 180.5 uA |
+
 The lesson's footless gate has 2 um stack devices against a 1 um precharge
 PMOS, so it pulls `dyn` much lower than our cell with 0.65 um devices against
-0.64 um. `make study` holds the contention charge at tt to the inputs-high
-current times the overlap, both from signoff's figures of the same run
-(`scripts/bench/contention_check.tcl`; 22.7 fC calculated in the `make` run
-at commit 2f8c924, a ratio of 0.79).
+0.64 um. `make study` holds each contention charge at tt to the inputs-high current
+times the overlap, both from signoff's figures of the same run
+(`scripts/bench/contention_check.tcl`). With the precharge clock cell every
+rise margin is positive, so the expected charge is zero and the bench's must
+be zero too (the `make` run at commit 8689ef2). With the replica clock it
+calculated 22.7 fC against the bench's 17.8 fC (the `make` run at commit
+2f8c924).
 
 ### Static reference
 
@@ -231,8 +294,9 @@ while the charge is shared and the division leaves that out.
 launch on the falling clock edge, during precharge, and four 27-input AND
 trees of 13 cells each (static, keeper, inner precharge, and footless with
 keeper cells at level 1) feed four latches that are open while clk is high.
-Each footless level runs on a precharge clock made of two replica keeper
-cells, as in the footless chain bench.
+The footless tree's level 1 runs on the CLKD of a precharge clock cell
+(`footless_and.pclk2`) and level 2 on its PCLK, and level 3 on the PCLK of a
+second one (`footless_and.pclk3`) whose CLK is the first one's PCLK.
 
 `make block` runs OpenROAD-flow-scripts on sky130hd with `block/config.mk`,
 which takes the cells through the library's ORFS fragment `flow/kolm.mk`
@@ -241,54 +305,48 @@ Verilog, constraints and core utilisation. `make reports` copies the timing
 report to `reports/wide_and_sta.md`, and the study report to
 `reports/and3_study.md`.
 
-A domino cell stops the clock at CLK, as a flop does, so the clock no longer
-reaches the footless CLK pins through the replicas by itself.
-`block/wide_and.sdc` therefore gives each replica's X a generated clock with
-clk's waveform, named after its net (`clk2_first`, `clk2`, `clk3_first`,
-`clk3`), and then sources `flow/kolm.sdc`. The edges at a footless CLK pin
-arrive after the replicas' CLK to X delays and any clock buffers that CTS
-put on their nets.
+The pclk cells' arcs are combinational, so OpenSTA carries clk through them
+to every footless CLK pin and to level 1, and the block needs no generated
+clock. `block/wide_and.sdc` creates clk and sources `flow/kolm.sdc`. The
+fragment marks the CLKD and PCLK nets don't-touch for the whole flow and
+hands them to CTS with `set_cts_config -skip_nets`, so that no buffer goes
+between a pclk cell and the CLK pins it clocks. A buffer there would delay
+level 1 against the replica, or a footless CLK against PCLK.
 
-After routing, three scripts judge the block, and `make block` fails on any
+After routing, these scripts judge the block, and `make block` fails on any
 of them:
 
 | script | fails when |
 |---|---|
 | `scripts/block/check_trees.tcl` | a tree lacks one of its 13 cells, a kolm instance belongs to no tree, or an A, B or C of a kolm cell is driven by anything but a launch flop's Q, a kolm X or a tie cell |
-| `scripts/block/check_cts.tcl` | a CTS-0041 warning ("has 1 sinks. Skipping") in the CTS log names a net that a domino cell's X drives and that is not the root of a generated clock in the routed SDC, or the log has no CTS-0008 line or a line it cannot read |
+| `scripts/block/check_cts.tcl` | a CTS-0041 warning ("has 1 sinks. Skipping") in the CTS log names a net that a domino cell's X drives, the log has no CTS-0008 line or a line it cannot read, a footless CLK pin is driven by anything but a pclk cell's PCLK, or a CLKD or PCLK net reaches anything but kolm CLK pins |
+| `scripts/block/check_loads.tcl` | an earlier-stage X net of the footless tree (wire from the SPEF and every pin on it) is heavier than the 14 fF that the pclk cell's replica stands for (`KOLM_PCLK_LOAD_FF` in `flow/kolm_cells.mk`) |
+| `scripts/block/chain_bench.tcl` | the footless chain bench cannot be written from the routed netlist, SPEF and SDC, for example a net without parasitics or a pin without a Liberty capacitance |
 | `scripts/block/sta_corner.tcl` | a figure of the report is missing, for example a domino input without its check |
 
-The last one runs OpenSTA once for each corner, because OpenSTA 3.1.0 gives
-a generated clock the source latency of the first corner defined (in one
-process with both corners, the ss paths took the replicas' tt delays), and
+`sta_corner.tcl` runs OpenSTA once for each corner, and
 `scripts/block/sta_report.tcl` writes the report from the two results. For
 each tree it gives the area of its kolm cells, the delay from its reference
 clock edge to its latch input, and the worst setup and hold slack of its
 domino inputs against CLK.
 
-In the `make` run of 2026-12-21 at commit c85735f, which wrote the
-committed timing report, the design area was 2163 um2 (48 % of the core)
-and the block stage took 106 s. CTS built one tree on clk with 67 sinks,
-the domino CLK pins and the latch gates among them, and warned CTS-0041 on
-30 nets: the 27 clock inverters that ORFS puts in front of the falling-edge
-flops, and three replica nets (`footless_and.clk2_first`, `clk3_first` and
-`clk3`). CTS takes the net of every clock in the SDC as a root and skips a
-root with fewer than two sinks, and each of these drives one CLK pin.
-`check_cts.tcl` lists those three apart as generated clock roots, and they
-stay open until the precharge clock cell replaces the replicas. Listing the
-roots with `-clk_nets` would hide the warnings, but it also stops CTS from
-following a clock through cells that are not sinks, which is how a domino
-cell that passes the clock shows up.
+The chain bench is rebuilt in every run as `build/block/footless_chain.sp`,
+and signoff's rebuilt check holds the committed `benches/footless_chain.sp`
+equal to it, so the bench that signoff simulates is the block just routed.
+`make reports` copies it.
 
-The footless inputs rise before their CLK, so the worst hold_rising slack
-is -0.620 ns at tt and -1.046 ns at ss. Level 2's clock comes two replicas
-and two clkbuf_8 after clk, and level 3's two replicas later again, while
-level 1's X rises one keeper delay after clk. The repair after CTS and after
-global routing finds these hold violations and inserts nothing, because the
-nets from a kolm X to a kolm input are don't-touch in the fragment. Both
-are listed in `signoff/pending`. Hold at the latches is met at both
-corners (+0.17 ns at worst, the inner precharge tree at tt), and signoff's
-routed check passed on this block.
+In the `make` run of 2026-12-21 at commit 8689ef2, which wrote the
+committed timing report, the design area was 2252 um2 (48 % of the core)
+and the block stage took 95 s. CTS built a register tree of 57 sinks on
+clk (the flops, the latch gates and the keeper and inner precharge trees'
+CLK pins) and a macro tree for the one pclk CLK pin on clk, skipped the
+CLKD net as asked, and warned CTS-0041 on no net. The CLKD and PCLK nets
+reach the 14 CLK pins of the footless tree and nothing else. The 12
+earlier-stage X nets carry 1.45 to 2.91 fF. The footless inputs' hold_rising
+check now passes (+0.423 ns at tt, +0.764 ns at ss), where the two-replica
+clock failed it by 0.620 and 1.046 ns. Hold at the latches is met at both
+corners (+0.17 ns at worst, the inner precharge tree at tt), no slack is
+negative, and signoff's routed check passed on this block.
 
 ## Study
 
@@ -332,7 +390,8 @@ other choice comes closest.
 
 ## Characterisation
 
-`scripts/char/characterise.tcl` characterises the four central cells at tt
+`scripts/char/characterise.tcl` characterises the four central cells and the
+precharge clock cell at tt
 (1.80 V, 25 C) and ss (1.60 V, 100 C) on the netlists that `signoff extract`
 writes, and `make` writes `lib/kolm__tt_025C_1v80.lib` and
 `lib/kolm__ss_100C_1v60.lib` from the results. Each arc is one ngspice deck
@@ -377,9 +436,9 @@ Each domino data pin has two timing checks against CLK.
 OpenSTA pairs `setup_falling` with the next CLK fall, a period later, so a
 design that uses the footless cell must source `flow/kolm.sdc`, which moves
 that check back one cycle (see the rules below). `tests/sta.test` proves
-every form on a small chain (flops, keeper cells, a footless cell on two
-replica clocks and a latch): with the related CLK edge moved 50 ps the wrong
-way the slack turns negative, and the right way positive.
+every form on a small chain (flops, keeper cells on a pclk cell's CLKD, a
+footless cell on its PCLK, and a latch): with the related CLK edge moved
+50 ps the wrong way the slack turns negative, and the right way positive.
 
 Each value is bisected on the input's edge with X as the judge, on a 3 x 3
 table of input transition by CLK transition (0.01, 0.122 and 1.5 ns) with
@@ -402,7 +461,14 @@ constraint tables (122.5 ps on both pins), written by the same script.
 Signoff's rebuilt check holds the committed Liberty and models equal to the
 rebuilt ones.
 
-Signoff's logic, liberty and arcs checks pass for all four cells at both
+The precharge clock cell has CLK to CLKD and CLK to PCLK arcs, both edges,
+as plain combinational arcs on the same grid, taken with the other output
+unloaded (signoff's arcs check puts 1 fF there). Its CLK pin is no clock
+pin, so STA carries the clock through the cell. The Liberty cannot show
+that PCLK's fall follows the load on CLKD, which delays the replica, so the
+chain bench, not STA, judges the edge rules.
+
+Signoff's logic, liberty and arcs checks pass for all five cells at both
 corners. Its arcs check cannot simulate the footless cell's CLK fall arc, so
 `make crosscheck` reruns that arc at a 1 ps step against its table. Nor
 does it simulate any domino constraint. It leaves the footed cells' checks
@@ -524,6 +590,7 @@ Verilog instantiates the cells by name, as `block/wide_and.v` does.
 | power grid | `PRE_PDN_TCL` takes the `kolm_dbl` rows out while pdngen draws the follow-pin rails, and `POST_PDN_TCL` puts them back as R0 and runs `check_power_grid` on every supply net |
 | clock tree | `PRE_CTS_TCL` lifts the mark while CTS connects the domino CLK pins to its leaves, and `POST_CTS_TCL` sets it again |
 | nets between our cells | `PRE_FLOORPLAN_TCL` also marks every net from a kolm X to a kolm A, B or C don't-touch for the whole flow, so that no repair puts a buffer into a tree |
+| precharge clock nets | `PRE_FLOORPLAN_TCL` marks every pclk cell's CLKD and PCLK nets don't-touch, and `PRE_CTS_TCL` hands them to `set_cts_config -skip_nets` |
 
 Nothing else is set, so the flow treats the design's own cells as it would
 without the library. The timing repair after CTS still runs. It comes later
@@ -547,14 +614,17 @@ The domino cells set rules that the design must keep.
   while CLK is high. Launch it from a flop on the falling edge, or from an
   earlier domino stage on the same clock.
 - A footless cell's inputs must be low while its CLK is low. They come from
-  an earlier domino stage, and its CLK from a delayed precharge clock that
-  falls only after that stage's X has fallen (the block builds one from two
-  replica keeper cells).
-- A replica keeper cell that clocks footless cells stops the clock like
-  any domino cell, so its X needs a generated clock, for example
-  `create_generated_clock -name clk2 -source [get_pins rep/CLK] -divide_by 1 [get_pins rep/X]`.
-  Without it the footless CLK pins have no clock and their inputs are not
-  checked.
+  an earlier domino stage, and its CLK from a `kolm__domino_pclk_1`. The
+  stage before the footless level runs on the pclk cell's CLKD and the
+  footless level on its PCLK. A second footless level runs on the PCLK of a
+  second pclk cell clocked by the first one's PCLK, while the first footless
+  level stays on the first PCLK.
+- Every X net from the stage before a footless level must stay within the
+  14 fF that the pclk cell is sized for. `scripts/block/check_loads.tcl`
+  checks a routed design, and `scripts/block/chain_bench.tcl` writes the
+  chain bench from it. The fragment keeps CTS and the repair off the CLKD
+  and PCLK nets, and `scripts/block/check_cts.tcl` checks that nothing was
+  put on them.
 - Domino outputs are captured by latches that close before the earliest X
   falls, with their gates on the same clock leaves as the domino CLK pins.
 
@@ -582,7 +652,7 @@ and `make test` routes it through the fragment.
 | `cells/CELL/` | layout (`.mag`), schematic (`.spice`) and Verilog model (`.v`) |
 | `lef/` | the site and each cell's generated LEF |
 | `cdl/` | the cells' schematics in the kit's CDL form, generated by `scripts/magic/write_cdl.tcl` |
-| `scripts/magic/` | the scripts that write the views: Magic's for GDS and LEF, and the CDL writer |
+| `scripts/magic/` | the scripts that write the views: Magic's for GDS and LEF, and the CDL writer, and the pclk cell's layout writer |
 | `scripts/bench/` | the deck runner, the figure reader and the charge-division and contention cross-checks |
 | `scripts/char/` | the characteriser, its Liberty and Verilog writer, and its cross-checks |
 | `lib/` | the generated Liberty of each corner |
@@ -595,6 +665,6 @@ and `make test` routes it through the fragment.
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
 | `flow/` | the ORFS fragment `kolm.mk`, its hooks and the SDC exceptions `kolm.sdc`, for the block and any other design |
 | `block/` | the block wide_and: Verilog, constraints and its ORFS configuration |
-| `scripts/block/` | the post-route tree and CTS checks and the OpenSTA report |
+| `scripts/block/` | the post-route tree, CTS and load checks, the chain bench writer and the OpenSTA report |
 | `scripts/study/` | the study report and its cross-checks |
 | `reports/` | generated reports, each naming the run that made it |
