@@ -124,7 +124,7 @@ build/block/cts.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_cts.tcl sc
 # Every earlier-stage X net of the footless tree within the load that the
 # precharge clock cell's replica carries
 build/block/loads.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_loads.tcl scripts/block/chain_bench.tcl \
-		scripts/block/netlist.tcl lib/kolm__tt_025C_1v80.lib $(KIT_LIB_TT) flow/kolm_cells.mk
+		scripts/block/netlist.tcl scripts/bench/figures.tcl lib/kolm__tt_025C_1v80.lib $(KIT_LIB_TT) flow/kolm_cells.mk
 	$(TCLSH) scripts/block/check_loads.tcl $(KOLM_PCLK_LOAD_FF) $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef \
 		$(KIT_LIB_TT) lib/kolm__tt_025C_1v80.lib > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
@@ -132,7 +132,7 @@ build/block/loads.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_loads.tc
 
 # The footless chain bench from the routed footless tree, its clock paths and
 # their parasitics. Pins outside the deck take the tt Liberty's capacitance.
-build/block/footless_chain.sp: $(BLOCK_RESULTS)/6_final.odb scripts/block/chain_bench.tcl scripts/block/netlist.tcl \
+build/block/footless_chain.sp: $(BLOCK_RESULTS)/6_final.odb scripts/block/chain_bench.tcl scripts/block/netlist.tcl scripts/bench/figures.tcl \
 		lib/kolm__tt_025C_1v80.lib $(wildcard cells/*/*.spice) $(KIT_LIB_TT) $(KIT_SPICE)
 	@mkdir -p $(@D)
 	$(TCLSH) scripts/block/chain_bench.tcl $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef \

@@ -8,6 +8,7 @@
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] .. bench figures.tcl]
 
 namespace eval chain_bench {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -27,14 +28,14 @@ namespace eval chain_bench {
     variable orders {}
 }
 
-proc chain_bench::read_text {path what} {
-    if {![file readable $path]} {
-        error "no $what $path"
+# Liberty texts, each followed by its capacitance scale
+proc chain_bench::read_libraries {paths} {
+    set libraries {}
+    foreach path $paths {
+        set text [figures::read_input $path Liberty]
+        lappend libraries $text [liberty_scale $text $path]
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    return $libraries
 }
 
 # SPEF
@@ -340,7 +341,7 @@ proc chain_bench::port_order {cell kit_spice} {
     if {![file readable $path]} {
         error "no port order for $cell: no $where"
     }
-    set ports [subckt_ports [read_text $path SPICE]]
+    set ports [subckt_ports [figures::read_input $path SPICE]]
     if {![dict exists $ports $cell]} {
         error "no port order for $cell: no .subckt $cell in $where"
     }
@@ -967,13 +968,9 @@ proc chain_bench::main {arguments} {
     set liberty_paths [lassign $arguments verilog_path spef_path sdc_path]
     if {[catch {
         set instances [netlist::read_file $verilog_path]
-        lassign [parse_spef [read_text $spef_path SPEF]] design nets
-        set clocks [clocks [read_text $sdc_path SDC]]
-        set libraries {}
-        foreach path $liberty_paths {
-            set text [read_text $path Liberty]
-            lappend libraries $text [liberty_scale $text $path]
-        }
+        lassign [parse_spef [figures::read_input $spef_path SPEF]] design nets
+        set clocks [clocks [figures::read_input $sdc_path SDC]]
+        set libraries [read_libraries $liberty_paths]
         if {![info exists ::env(PDK_ROOT)]} {
             error "PDK_ROOT is not set, so the kit's SPICE cannot be found"
         }

@@ -42,12 +42,8 @@ proc check_loads::main {arguments} {
             error "the limit \"$limit\" is not a capacitance in fF"
         }
         set instances [netlist::read_file $verilog_path]
-        lassign [chain_bench::parse_spef [chain_bench::read_text $spef_path SPEF]] design nets
-        set libraries {}
-        foreach path $liberty_paths {
-            set text [chain_bench::read_text $path Liberty]
-            lappend libraries $text [chain_bench::liberty_scale $text $path]
-        }
+        lassign [chain_bench::parse_spef [figures::read_input $spef_path SPEF]] design nets
+        set libraries [chain_bench::read_libraries $liberty_paths]
         set tree [lsort [lsearch -all -inline -glob [dict keys $instances] $chain_bench::prefix*]]
         lassign [chain_bench::earlier_loads $instances [netlist::drivers $instances] $tree $nets $libraries] cases loads
         if {[llength $cases] == 0} {
