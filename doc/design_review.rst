@@ -343,6 +343,8 @@ after them.
        374 s in the CI run of commit 80d5e13. With the 36 constraint decks of
        the 3 x 3 template the stage took 1197 s (the CI run of 2026-12-21 at
        commit e79675f on 2 cores), and one seeded constraint deck took 24 s.
+       With the precharge clock cell's 12 runs added it took 1131 s (the CI
+       run of 2026-12-21 at commit 8836338).
    * - R3-4
      - medium
      - ``setup_falling`` on a footless input pairs the earlier X's fall with
@@ -359,7 +361,9 @@ after them.
        a chain of the footless tree's shape: the slack follows the clock edge
        moved 50 ps either way (-0.050 and +0.050 ns), and without the
        multicycle it is exactly one period more (+5.251 against +0.251 ns
-       in the CI run of 2026-12-21 at commit c0f8977).
+       in the CI run of 2026-12-21 at commit c0f8977). With the footless
+       CLK on a precharge clock cell's PCLK it is +5.410 against +0.410 ns
+       (the CI run of 2026-12-21 at commit 8836338).
    * - R3-5
      - medium
      - A constraint bisected until ``dyn`` falls below 90 % of the supply is
@@ -485,7 +489,9 @@ rows joined this table as the parts they concern were built.
        each of the four forms, and every slack lands within 0.1 ps of -0.050
        and +0.050 ns. Without ``flow/kolm.sdc`` the footless setup shows
        +5.251 ns where the same cycle gives +0.251 ns (the CI run of
-       2026-12-21 at commit c0f8977).
+       2026-12-21 at commit c0f8977). On the pclk cell's chain it shows
+       +5.410 against +0.410 ns, and every moved slack lands on -0.050 and
+       +0.050 ns (the CI run of 2026-12-21 at commit 8836338).
 
 Fifth review
 ------------

@@ -520,11 +520,14 @@ both commands. They need nothing from the environment but PATH, so
 `env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` runs on a fresh clone.
 
 CI must end within 60 minutes on a machine with 2 cores, and `make`
-prints each stage's time. In the CI run of 2026-12-21 at commit e79675f on
-2 cores the stages took 3 s (views), 8 s (extraction), 1197 s
-(characterisation), 113 s (block), 91 s (cross-checks), 92 s (signoff),
-17 s (study) and 255 s (tests), about 30 minutes in all. Characterisation
-is 56 delay, pin and leakage runs and 36 constraint decks. One seeded
+prints each stage's time. In the CI run of 2026-12-21 at commit 8836338 on
+2 cores the stages took 2 s (views), 9 s (extraction), 1131 s
+(characterisation), 124 s (block), 90 s (cross-checks), 139 s (signoff),
+18 s (study) and 248 s (tests), about 29 minutes in all. Characterisation
+is 68 delay, pin and leakage runs, 12 of them the precharge clock cell's,
+and 36 constraint decks. Signoff's chain bench, the whole footless tree of
+the routed block, took 51 s for both corners on 6 cores in the `make` run
+at commit 8689ef2. One seeded
 constraint deck (the keeper's A setup at tt, 9 points and 90 ngspice runs)
 takes 24 s on one core.
 
