@@ -404,18 +404,6 @@ proc chain_bench::ns_text {ps} {
 
 # Connectivity
 
-proc chain_bench::net_pins {instances} {
-    set found {}
-    dict for {name instance} $instances {
-        dict for {pin net} [dict get $instance pins] {
-            if {$net ne ""} {
-                dict lappend found $net [list $name $pin]
-            }
-        }
-    }
-    return $found
-}
-
 # 1 or 0 for a net tied to a constant, "" for any other
 proc chain_bench::constant {net instances drivers} {
     if {[netlist::is_constant $net]} {
@@ -527,7 +515,7 @@ proc chain_bench::cases {instances drivers tree} {
 # Every footless data pin on an earlier-stage X net, and each such net's
 # load in fF: the SPEF's wire capacitance and every pin on it but its driver
 proc chain_bench::earlier_loads {instances drivers tree nets libraries} {
-    set pins_by_net [net_pins $instances]
+    set pins_by_net [netlist::net_pins $instances]
     set cases [cases $instances $drivers $tree]
     set loads {}
     foreach case $cases {
@@ -700,7 +688,7 @@ proc chain_bench::build {instances design nets clocks libraries kit_spice} {
         error "no instance of the footless tree ($prefix*)"
     }
     set drivers [netlist::drivers $instances]
-    set pins_by_net [net_pins $instances]
+    set pins_by_net [netlist::net_pins $instances]
 
     lassign [clock_paths $instances $drivers $tree $clocks] buffers clock_nets ports
     if {[llength $ports] != 1} {

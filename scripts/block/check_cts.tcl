@@ -66,14 +66,7 @@ proc check_cts::offending {skipped instances} {
 # problems and the number of CLK pins on those nets.
 proc check_cts::precharge_clocks {instances} {
     set drivers [netlist::drivers $instances]
-    set loads {}
-    dict for {name instance} $instances {
-        dict for {pin net} [dict get $instance pins] {
-            if {$net ne "" && ![netlist::is_output $pin]} {
-                dict lappend loads $net [list $name $pin]
-            }
-        }
-    }
+    set pins_by_net [netlist::net_pins $instances]
 
     set problems {}
     set clock_pins 0
@@ -107,11 +100,11 @@ proc check_cts::precharge_clocks {instances} {
                 continue
             }
             set net [dict get $pins $pin]
-            if {![dict exists $loads $net]} {
-                continue
-            }
-            foreach load [dict get $loads $net] {
+            foreach load [dict get $pins_by_net $net] {
                 lassign $load sink sink_pin
+                if {[netlist::is_output $sink_pin]} {
+                    continue
+                }
                 set sink_cell [dict get $instances $sink cell]
                 if {[string match kolm__* $sink_cell] && $sink_pin eq "CLK"} {
                     incr clock_pins

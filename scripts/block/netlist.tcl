@@ -106,6 +106,19 @@ proc netlist::drivers {instances} {
     return $found
 }
 
+# Net to the list of {instance pin} on it, drivers and loads alike
+proc netlist::net_pins {instances} {
+    set found {}
+    dict for {name instance} $instances {
+        dict for {pin net} [dict get $instance pins] {
+            if {$net ne ""} {
+                dict lappend found $net [list $name $pin]
+            }
+        }
+    }
+    return $found
+}
+
 proc netlist::is_constant {net} {
     regexp {^[0-9]*'[bB][01]$} $net
 }
