@@ -140,7 +140,7 @@ drawn cells, its last column gives our figures and names the run.
        and the replicas, in the routed netlist, and signoff's routed check
        finds every row cell used (run of 2026-12-20). With the precharge
        clock cells in place of the four replicas the block has 54 kolm
-       instances (the ``make`` run of 2026-12-21 at commit 8689ef2).
+       instances (the CI run of 2026-12-21 at commit 8836338).
    * - DR-8
      - medium
      - The clock tree builder treats a domino CLK pin as a plain load, so the
@@ -173,8 +173,8 @@ drawn cells, its last column gives our figures and names the run.
        (tt) and 15.7 fC (ss) meanwhile. The precharge clock cell
        (``kolm__domino_pclk_1``) replaced the replicas, and the chain bench
        is now written from the routed block (R4-3). Both edge rules are
-       binding rows at levels 2 and 3, and in the ``make`` run of
-       2026-12-21 at commit 8689ef2 the least margins over every net were
+       binding rows at levels 2 and 3, and in the CI run of 2026-12-21 at
+       commit 8836338 the least margins over every net were
        173.3 % and 141.9 ps at tt and 195.7 % and 263.8 ps at ss at level 2,
        with no contention charge.
    * - DR-10
@@ -271,8 +271,8 @@ netlist, or on the schematic stated.
        the routed block's parasitics on the X and clock nets, and both edge
        rules are binding rows for each level at tt and ss. Built from the
        routed block by ``scripts/block/chain_bench.tcl`` (R4-3), and every
-       row passed at both levels and corners in the ``make`` run of
-       2026-12-21 at commit 8689ef2.
+       row passed at both levels and corners in the CI run of 2026-12-21 at
+       commit 8836338.
 
 Third review
 ------------
@@ -309,7 +309,7 @@ after them.
        PCLK nets the fragment keeps from CTS, and
        ``scripts/block/check_cts.tcl`` fails the block when anything but a
        kolm CLK pin hangs on them or a footless CLK is driven by anything
-       but a PCLK. In the ``make`` run of 2026-12-21 at commit 8689ef2 those
+       but a PCLK. In the CI run of 2026-12-21 at commit 8836338 those
        nets reached the 14 CLK pins of the footless tree and nothing else,
        the chain bench was written from the routed netlist, and latch hold
        was +0.17 ns at worst at tt and +0.30 ns at ss. The comparison of
@@ -408,7 +408,7 @@ rows joined this table as the parts they concern were built.
        that X is 59.7 % (tt) and 76.5 % (ss).
        ``scripts/block/check_loads.tcl`` holds every earlier-stage X net of
        the routed block within 14 fF, and they carried 1.45 to 2.91 fF. Both
-       in the ``make`` run of 2026-12-21 at commit 8689ef2.
+       in the CI run of 2026-12-21 at commit 8836338.
    * - R4-2
      - high
      - PCLK = CLK OR R leads a level-1 X only by an evaluate less one OR
@@ -419,8 +419,8 @@ rows joined this table as the parts they concern were built.
        delay plus an evaluate. Each domino drive gets its own pclk cell.
      - The chain bench's rise rows, binding at levels 2 and 3 at tt and ss,
        passed with 141.9 ps (tt) and 263.8 ps (ss) at level 2 and 280.2 ps
-       and 487.3 ps at level 3, the least over every net (the ``make`` run
-       of 2026-12-21 at commit 8689ef2). The ``_2`` cells are not drawn yet
+       and 487.3 ps at level 3, the least over every net (the CI run of
+       2026-12-21 at commit 8836338). The ``_2`` cells are not drawn yet
        (``plan:cell:drive_2``).
    * - R4-3
      - medium
@@ -434,7 +434,7 @@ rows joined this table as the parts they concern were built.
        so every net is simulated and the lightest and heaviest at each level
        are printed. Only the first pclk cell's CLK hangs on the clock tree,
        and every other footless clock pin is reached through the pclk cells'
-       own outputs. In the ``make`` run of 2026-12-21 at commit 8689ef2 the
+       own outputs. In the CI run of 2026-12-21 at commit 8836338 the
        least fall margins were 173.3 % (tt) and 195.7 % (ss) at level 2 and
        242.7 % (ss) at level 3.
    * - R4-4
@@ -475,8 +475,8 @@ rows joined this table as the parts they concern were built.
        the pclk cell's combinational arcs, each within 3 ps of the Liberty
        tables. Before the edge arcs CTS-0041 named 42 domino X nets in the
        block. In the make run of 2026-12-21 at commit c85735f it named the
-       three replica generated clock roots, and in the ``make`` run at
-       commit 8689ef2, with the pclk cells in their place, none. Signoff's
+       three replica generated clock roots, and in the CI run at commit
+       8836338, with the pclk cells in their place, none. Signoff's
        liberty, logic and arcs checks pass with the edge arcs at tt and ss.
    * - R4-7
      - high
@@ -522,7 +522,7 @@ placement.
        less the latch's hold, judged at ss.
      - *Not built yet* (``review:post_cts_interface``). Hold at the latches
        is timed on the routed block at tt and ss meanwhile (+0.17 ns and
-       +0.30 ns at worst in the ``make`` run at commit 8689ef2).
+       +0.30 ns at worst in the CI run at commit 8836338).
    * - R5-2
      - medium
      - With the edge arcs OpenSTA takes CLK as a register clock, and CTS
@@ -532,7 +532,7 @@ placement.
      - The CTS log of the make run of 2026-12-21 at commit c85735f: one
        tree on clk with 67 sinks. Latch hold was +0.17 ns at worst at tt
        and +0.29 ns at ss (inner precharge tree). With the pclk cells (the
-       ``make`` run at commit 8689ef2) CTS built a register tree of 57 sinks
+       CI run at commit 8836338) CTS built a register tree of 57 sinks
        and a macro tree for the first pclk cell's CLK, as the plan expects.
    * - R5-3
      - medium

@@ -32,7 +32,7 @@ on li1 on the kit's li1 tracks (x offset 0.23 um, pitch 0.46 um).
 Size and area are the figures that signoff 1.6c reported for the drawn
 layouts (lef check and `area_um2`) in the `make` run of 2026-12-20 that also
 gave the charge-sharing figures below, and for the precharge clock cell in
-the `make` run of 2026-12-21 at commit 8689ef2. The CPL and GDI cells are not drawn
+the CI run of 2026-12-21 at commit 8836338. The CPL and GDI cells are not drawn
 yet and are listed in `signoff/pending`.
 
 Every cell also has VPWR, VGND, VPB and VNB. Ports are in the kit's order, for
@@ -138,9 +138,8 @@ with 14 fF and one with only a footless pin:
 | fall margin at the 14 fF X (% of its precharge delay) | 59.7 | 76.5 |
 | rise margin at the lightest X (ps) | 253.0 | 423.2 |
 
-The figures are from `signoff sim` on the extracted cells in the `make`
-run of 2026-12-21 at commit 8689ef2, and signoff's spec check runs the same
-rows as stretch rows. The layout is 18 sites wide. The replica keeps the
+The figures are signoff's stretch rows on the extracted cells in the CI
+run of 2026-12-21 at commit 8836338. The layout is 18 sites wide. The replica keeps the
 keeper cell's six sites on the left, the buffer and the two capacitors
 fill the next six, and the NOR2 and the PCLK inverter sit in the upper row
 pair at the right end. `scripts/magic/draw_pclk.py` writes the `.mag` from
@@ -163,16 +162,16 @@ margins over every net, all binding at tt and ss.
 | rise margin, ss (ps) | 265.1 | 267.3 | 487.3 | 494.4 |
 | contention charge, tt and ss (fC) | 0 | 0 | 0 | 0 |
 
-These are signoff's figures in the `make` run of 2026-12-21 at commit
-8689ef2. The least fall margin over every net is 173.3 % (tt) and 195.7 %
+These are signoff's figures in the CI run of 2026-12-21 at commit
+8836338. The least fall margin over every net is 173.3 % (tt) and 195.7 %
 (ss) at level 2, and the least rise margin 141.9 ps and 263.8 ps. The
 block's X nets are far lighter than the 14 fF the cell is sized for, so
 PCLK falls late. On the earlier block with its two-replica clocks, the same
 bench gave rise margins of -546 ps (tt) and -898 ps (ss) at level 2 and
-41 fC of contention (the `make` run of 2026-12-21 at commit 6207a5e, whose
-committed bench was still that block's). The footless cell with every input high during
-precharge is measured apart (signoff's figures in the `make` run of
-2026-12-20):
+41 fC of contention (a `make` run of 2026-12-21 at commit 6207a5e, with
+two script fixes that went into 8689ef2, whose committed bench was still
+that block's). The footless cell with every input high during precharge is
+measured apart (signoff's figures in the `make` run of 2026-12-20):
 
 | figure | tt | bound |
 |---|---|---|
@@ -185,7 +184,7 @@ PMOS, so it pulls `dyn` much lower than our cell with 0.65 um devices against
 times the overlap, both from signoff's figures of the same run
 (`scripts/bench/contention_check.tcl`). With the precharge clock cell every
 rise margin is positive, so the expected charge is zero and the bench's must
-be zero too (the `make` run at commit 8689ef2). With the replica clock it
+be zero too (the CI run at commit 8836338). With the replica clock it
 calculated 22.7 fC against the bench's 17.8 fC (the `make` run at commit
 2f8c924).
 
@@ -335,9 +334,9 @@ and signoff's rebuilt check holds the committed `benches/footless_chain.sp`
 equal to it, so the bench that signoff simulates is the block just routed.
 `make reports` copies it.
 
-In the `make` run of 2026-12-21 at commit 8689ef2, which wrote the
-committed timing report, the design area was 2252 um2 (48 % of the core)
-and the block stage took 95 s. CTS built a register tree of 57 sinks on
+In the CI run of 2026-12-21 at commit 8836338, which wrote the committed
+timing report, the design area was 2252 um2 (48 % of the core) and the
+block stage took 124 s on 2 cores. CTS built a register tree of 57 sinks on
 clk (the flops, the latch gates and the keeper and inner precharge trees'
 CLK pins) and a macro tree for the one pclk CLK pin on clk, skipped the
 CLKD net as asked, and warned CTS-0041 on no net. The CLKD and PCLK nets
@@ -526,8 +525,8 @@ prints each stage's time. In the CI run of 2026-12-21 at commit 8836338 on
 18 s (study) and 248 s (tests), about 29 minutes in all. Characterisation
 is 68 delay, pin and leakage runs, 12 of them the precharge clock cell's,
 and 36 constraint decks. Signoff's chain bench, the whole footless tree of
-the routed block, took 51 s for both corners on 6 cores in the `make` run
-at commit 8689ef2. One seeded
+the routed block, ran 31 s (tt) and 40 s (ss) side by side in that run,
+from the times of its deck and log files. One seeded
 constraint deck (the keeper's A setup at tt, 9 points and 90 ngspice runs)
 takes 24 s on one core.
 
