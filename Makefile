@@ -274,8 +274,9 @@ lib: $(LIBS) $(MODELS)
 	cp $(LIBS) lib/
 	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/; done
 
-# the fragment's test routes a small design with the built GDS
-test: $(GDS)
+# The tests route a small design with the built GDS, and the planted
+# don't-use case writes a Liberty from the characterisation results
+test: $(GDS) $(LIBS)
 	$(TCLSH) tests/all.tcl
 
 clean:

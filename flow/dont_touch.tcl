@@ -2,6 +2,7 @@
 # timing repair. The mark comes off only where a step must reconnect our
 # pins (pre_pdn.tcl, pre_cts.tcl) and goes back right after.
 source [file join [file dirname [info script]] kolm_instances.tcl]
+kolm_check_hooks [array get ::env]
 puts "dont_touch: [mark_kolm_instances 1] kolm instances"
 
 # The nets between our cells keep their mark for the whole flow. Hold repair

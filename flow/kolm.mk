@@ -33,11 +33,17 @@ export DONT_USE_CELLS += $(KOLM_CELLS)
 
 # Hooks. A design with its own script for one of these steps sets the
 # variable after this include and sources ours from its script.
+#
+# The flow erases the hook variables of the other stages before each step,
+# so KOLM_HOOK_<variable> carries our script and the variable's final value
+# (expanded when the flow runs, after the design's config.mk) to the check
+# in every one of our hooks.
 define kolm_hook
 ifneq ($$(filter-out $(2),$$($(1))),)
 $$(error kolm: $(1) is already set to $$($(1)); set it after including flow/kolm.mk, and source $(2) from that script)
 endif
 export $(1) := $(2)
+export KOLM_HOOK_$(1) = $(2) $$($(1))
 endef
 $(eval $(call kolm_hook,PRE_FLOORPLAN_TCL,$(KOLM_ROOT)/flow/dont_touch.tcl))
 $(eval $(call kolm_hook,PRE_PDN_TCL,$(KOLM_ROOT)/flow/pre_pdn.tcl))

@@ -4,6 +4,7 @@
 # a kolm_dbl row the row's orientation, and on an MX row a kit cell's VPWR
 # meets a VGND rail.
 source [file join [file dirname [info script]] kolm_instances.tcl]
+kolm_check_hooks [array get ::env]
 set block [ord::get_db_block]
 foreach row $::kolm_rows {
     lassign $row name site x y orient direction count spacing

@@ -4,6 +4,7 @@
 # same step, so its helper is wrapped to put the mark back first: repair
 # still sizes and buffers the design's own cells, and never ours.
 source [file join [file dirname [info script]] kolm_instances.tcl]
+kolm_check_hooks [array get ::env]
 puts "dont_touch lifted for CTS: [mark_kolm_instances 0] kolm instances"
 
 # The clock tree builder takes CLKD and PCLK for clock nets of their own and

@@ -5,6 +5,7 @@
 # global_connect skips don't-touch instances, so the mark comes off until
 # the PDN script has connected our supply pins by the design's own rules.
 source [file join [file dirname [info script]] kolm_instances.tcl]
+kolm_check_hooks [array get ::env]
 puts "dont_touch lifted for PDN: [mark_kolm_instances 0] kolm instances"
 
 set ::kolm_rows {}

@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set fragment [file join $project_root flow kolm.mk]
+set hook_variables {PRE_FLOORPLAN_TCL PRE_PDN_TCL POST_PDN_TCL PRE_CTS_TCL POST_CTS_TCL}
 set kolm_cells {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1
                 kolm__and3_domino_footless_1 kolm__and3_static_1 kolm__domino_pclk_1}
 
@@ -43,9 +44,9 @@ proc sky130hd_probe {names {before {}} {after {}}} {
 # what the fragment sets
 test flow-variables {the fragment adds the library's variables and no others} -body {
     dict get [sky130hd_probe {kolm_probe_added}] kolm_probe_added
-} -result [lsort {ADDITIONAL_GDS ADDITIONAL_LEFS ADDITIONAL_LIBS ADDITIONAL_SITES DONT_USE_CELLS
-    KOLM_CELLS KOLM_GDS KOLM_ROOT KOLM_SS_LIB KOLM_TT_LIB kolm_hook
-    POST_CTS_TCL POST_PDN_TCL PRE_CTS_TCL PRE_FLOORPLAN_TCL PRE_PDN_TCL}]
+} -result [lsort [concat {ADDITIONAL_GDS ADDITIONAL_LEFS ADDITIONAL_LIBS ADDITIONAL_SITES DONT_USE_CELLS
+    KOLM_CELLS KOLM_GDS KOLM_ROOT KOLM_SS_LIB KOLM_TT_LIB kolm_hook} $hook_variables \
+    [lmap variable $hook_variables {string cat KOLM_HOOK_ $variable}]]]
 
 test flow-root {KOLM_ROOT is the checkout that holds the fragment} -body {
     dict get [sky130hd_probe KOLM_ROOT] KOLM_ROOT
@@ -75,6 +76,62 @@ test flow-hooks {each hook is a script of the fragment's folder} -body {
 test flow-own-hook-after {a design's own hook set after the include takes the step} -body {
     dict get [sky130hd_probe PRE_CTS_TCL {} {"PRE_CTS_TCL = /design/pre_cts.tcl"}] PRE_CTS_TCL
 } -result /design/pre_cts.tcl
+
+# The KOLM_HOOK_ variables as the fragment exports them, with the given
+# lines after the include
+proc fragment_hooks {{after {}}} {
+    global hook_variables
+    sky130hd_probe [lmap variable $hook_variables {string cat KOLM_HOOK_ $variable}] {} $after
+}
+
+test flow-hook-values {each KOLM_HOOK_ variable holds our script and the variable's final value} -body {
+    set values [fragment_hooks {"PRE_CTS_TCL = /design/pre_cts.tcl"}]
+    lmap variable $hook_variables {
+        lassign [dict get $values KOLM_HOOK_$variable] ours final
+        list $variable [expr {[file dirname $ours] eq [file join $project_root flow]}] \
+            [expr {$final eq $ours ? "ours" : $final}]
+    }
+} -result {{PRE_FLOORPLAN_TCL 1 ours} {PRE_PDN_TCL 1 ours} {POST_PDN_TCL 1 ours} {PRE_CTS_TCL 1 /design/pre_cts.tcl} {POST_CTS_TCL 1 ours}}
+
+# The hooks' check, with PRE_CTS_TCL set to the given script
+source [file join $project_root flow kolm_instances.tcl]
+proc check_pre_cts {script} {
+    set environment [fragment_hooks]
+    dict set environment KOLM_HOOK_PRE_CTS_TCL "[file join $::project_root flow pre_cts.tcl] $script"
+    kolm_check_hooks $environment
+}
+
+test flow-hook-check-ours {the fragment's own hooks pass the check} -body {
+    kolm_check_hooks [fragment_hooks]
+} -result 5
+
+test flow-hook-check-sourced {a design's script with a source line that names ours passes, as a path or a file join} -body {
+    lmap name {sources_path sources_join} {check_pre_cts [file join $cases_dir flow hooks $name.tcl]}
+} -result {5 5}
+
+test flow-hook-check-commented {a source line behind a comment fails, naming the variable and our script} -body {
+    check_pre_cts [file join $cases_dir flow hooks commented.tcl]
+} -returnCodes error -match glob -result "kolm: PRE_CTS_TCL is set to */commented.tcl, which does not source [file join $project_root flow pre_cts.tcl]; add *"
+
+test flow-hook-check-other-name {a source line that names another script ending in ours fails} -body {
+    check_pre_cts [file join $cases_dir flow hooks other_name.tcl]
+} -returnCodes error -match glob -result "kolm: PRE_CTS_TCL is set to */other_name.tcl, which does not source *"
+
+test flow-hook-check-empty {an empty hook variable fails} -body {
+    check_pre_cts ""
+} -returnCodes error -match glob -result "kolm: PRE_CTS_TCL is empty, so */flow/pre_cts.tcl never runs*"
+
+test flow-hook-check-missing-script {a hook script that cannot be read fails} -body {
+    check_pre_cts [file join $cases_dir flow hooks nosuch.tcl]
+} -returnCodes error -match glob -result "kolm: PRE_CTS_TCL names */nosuch.tcl, which cannot be read*"
+
+test flow-hook-check-no-fragment {hooks run without the fragment's variables fail} -body {
+    kolm_check_hooks [dict create PATH /usr/bin]
+} -returnCodes error -result {kolm: no KOLM_HOOK_ variable in the environment; the flow must run with flow/kolm.mk included}
+
+test flow-hook-check-garbled {a KOLM_HOOK_ variable without our script fails} -body {
+    kolm_check_hooks [dict create KOLM_HOOK_PRE_CTS_TCL "  "]
+} -returnCodes error -result {kolm: KOLM_HOOK_PRE_CTS_TCL is empty; the flow must run with flow/kolm.mk included}
 
 # designs the fragment refuses
 test flow-own-hook-before {a design's own hook set before the include is refused by name} -body {
@@ -116,6 +173,68 @@ test flow-user-design {a user's design routes with the fragment alone} -body {
         [file exists $results/6_final.gds]
 } -result {0 2 1 4 3 1 1}
 
+# A design of ours through ORFS synthesis with its own don't-use list set
+# after the include. Synthesis must keep the kolm instances that its
+# Verilog names and add none.
+set synth_case [file join $cases_dir flow synth_and4]
+
+proc kolm_cells_in {path} {
+    lsort [lmap {line cell} [regexp -all -inline -line {^\s*(kolm__\w+)\s} [read_text $path]] {set cell}]
+}
+
+proc synthesised_kolm_cells {checkout} {
+    global synth_case
+    set work [make_scratch synth]
+    set log [file join $work flow.log]
+    if {[catch {exec timeout 600 make -C $::env(FLOW_HOME) DESIGN_CONFIG=[file join $synth_case config.mk] \
+            WORK_HOME=$work KOLM_CHECKOUT=$checkout synth < /dev/null > $log 2>@1}]} {
+        error "synthesis failed:\n[join [lrange [split [read_text $log] \n] end-20 end] \n]"
+    }
+    kolm_cells_in [file join $work results sky130hd synth_and4 base 1_2_yosys.v]
+}
+
+test flow-synth-dont-use {synthesis keeps the instantiated kolm cell and maps no other logic onto one} -body {
+    set found [synthesised_kolm_cells $project_root]
+    list $found [expr {$found eq [kolm_cells_in [file join $synth_case synth_and4.v]]}]
+} -result {kolm__and3_static_1 1}
+
+# The same synthesis on a copy whose Liberty the planted writer wrote from
+# this build's characterisation results
+test flow-synth-dont-use-planted {without dont_use from the writer, synthesis maps the AND4 onto a domino cell} -body {
+    set results [file join $project_root build char]
+    if {![file isdirectory [file join $results tt]]} {
+        error "no characterisation results in $results"
+    }
+    set copy [make_scratch no_dont_use]
+    foreach folder {flow lef lib scripts} {
+        file copy [file join $project_root $folder] [file join $copy $folder]
+    }
+    file mkdir [file join $copy build]
+    file link -symbolic [file join $copy build gds] [file join $project_root build gds]
+    exec patch -s -d $copy -p1 < [file join $cases_dir flow no_dont_use.patch]
+    set library [file join $copy lib kolm__tt_025C_1v80.lib]
+    exec tclsh [file join $copy scripts char characterise.tcl] liberty tt $results $library
+    set found [synthesised_kolm_cells $copy]
+    set domino [lsearch -all -inline -glob $found kolm__and3_domino_*]
+    list [regexp -all {dont_use} [read_text $library]] [expr {[llength $domino] > 0}] \
+        [expr {$found eq [kolm_cells_in [file join $synth_case synth_and4.v]]}]
+} -result {0 1 0}
+
+# A design's own PRE_CTS_TCL that does not source ours stops the flow in
+# the first of our hooks, at floorplan, not at CTS with ODB-0370
+test flow-own-hook-unsourced {a design's hook without ours stops the flow at floorplan, naming the variable and our script} -body {
+    set hook_work [make_scratch own_hook]
+    set hook_log [file join $hook_work flow.log]
+    set status [catch {exec timeout 600 make -C $::env(FLOW_HOME) \
+        DESIGN_CONFIG=[file join $cases_dir flow own_hook config.mk] \
+        WORK_HOME=$hook_work KOLM_CHECKOUT=$project_root floorplan < /dev/null > $hook_log 2>@1}]
+    set text [read_text $hook_log]
+    set message "kolm: PRE_CTS_TCL is set to [file join $cases_dir flow own_hook pre_cts.tcl],\
+        which does not source [file join $project_root flow pre_cts.tcl]; add"
+    list $status [expr {[string first $message $text] >= 0}] \
+        [file exists [file join $hook_work results sky130hd user_and base 2_1_floorplan.odb]]
+} -result {1 1 0}
+
 # The hooks alone in OpenROAD, on databases of that run: before the PDN
 # step (supplies not connected yet) and after it
 proc hook_run {odb lines} {
@@ -127,7 +246,8 @@ proc hook_run {odb lines} {
     puts $channel "source [file join $project_root flow kolm_instances.tcl]"
     puts $channel [join $lines \n]
     close $channel
-    set status [catch {exec openroad -no_init -exit $script < /dev/null 2>@1} output]
+    set hooks [dict map {name value} [fragment_hooks] {string cat $name = $value}]
+    set status [catch {exec env {*}[dict values $hooks] openroad -no_init -exit $script < /dev/null 2>@1} output]
     return [list [expr {$status ? "failure" : "success"}] $output]
 }
 

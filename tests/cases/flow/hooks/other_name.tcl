@@ -1,0 +1,1 @@
+source $::env(KOLM_ROOT)/flow/my_pre_cts.tcl
