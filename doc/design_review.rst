@@ -141,6 +141,14 @@ drawn cells, its last column gives our figures and names the run.
        finds every row cell used (run of 2026-12-20). With the precharge
        clock cells in place of the four replicas the block has 54 kolm
        instances (the CI run of 2026-12-21 at commit 8836338).
+       Every kolm cell is also ``dont_use`` in both Liberty files, so
+       synthesis picks none even where a design sets its own don't-use list
+       after the fragment's. ``tests/flow.test`` synthesises
+       ``tests/cases/flow/synth_and4``, a registered AND4 beside one static
+       kolm cell, and finds only that cell. On a copy whose Liberty a
+       planted writer without ``dont_use`` wrote from the build's
+       characterisation results, the same synthesis maps the AND4 onto a
+       domino cell.
    * - DR-8
      - medium
      - The clock tree builder treats a domino CLK pin as a plain load, so the

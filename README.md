@@ -551,7 +551,7 @@ limits file.
 | command | what it does |
 |---|---|
 | `make` | builds every view from source (GDS, LEF and CDL), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, writes the study report (`make study`), and prints signoff's verdict last |
-| `make test` | builds the GDS if needed and runs our own tests (`tests/all.tcl`), which include a small design routed through `flow/kolm.mk` |
+| `make test` | builds the GDS and the Liberty if needed and runs our own tests (`tests/all.tcl`), which include a small design routed through `flow/kolm.mk` and one synthesised with a Liberty that a planted writer wrote from the build's characterisation results |
 
 `make lef` copies the rebuilt LEF over the committed one after a layout change,
 `make cdl` the rebuilt CDL after a schematic change, and `make lib` the
@@ -567,27 +567,37 @@ figures. They gate nothing.
 ## Using the cells in another ORFS design
 
 A design on the sky130hd platform takes the cells by including the
-library's fragment in its ORFS `config.mk`, after `PLATFORM`:
+library's fragment in its ORFS `config.mk`, after `PLATFORM`. The design's
+files can sit in a folder of its own, beside its `config.mk`:
 
 ```make
 export DESIGN_NAME = my_design
 export PLATFORM    = sky130hd
 include /path/to/kolm/flow/kolm.mk
 
-export VERILOG_FILES = $(DESIGN_HOME)/src/my_design/my_design.v
-export SDC_FILE      = $(DESIGN_HOME)/src/my_design/my_design.sdc
+export VERILOG_FILES = $(dir $(DESIGN_CONFIG))my_design.v
+export SDC_FILE      = $(dir $(DESIGN_CONFIG))my_design.sdc
 ```
 
 Run `make views` in the kolm checkout first, because the fragment needs the
 built GDS and stops with the missing file's name otherwise. The design's
-Verilog instantiates the cells by name, as `block/wide_and.v` does.
+Verilog instantiates the cells by name, as `block/wide_and.v` does. The flow
+then runs from the design's folder, with its results under `work/`:
+
+```sh
+make -C $FLOW_HOME DESIGN_CONFIG=$PWD/config.mk WORK_HOME=$PWD/work
+```
+
+`DESIGN_CONFIG` must be an absolute path, because ORFS runs from
+`$FLOW_HOME`. A target such as `synth` or `floorplan` after the command
+stops the flow at that step, as for any ORFS design.
 
 | item | what the fragment sets |
 |---|---|
 | LEF and site | `ADDITIONAL_LEFS` gets `lef/kolm_site.lef` and each cell's LEF, `ADDITIONAL_SITES` gets `kolm_dbl` |
 | GDS | `ADDITIONAL_GDS` gets `build/gds/CELL.gds` |
 | Liberty | `ADDITIONAL_LIBS` gets the tt file, the platform's own corner. `KOLM_TT_LIB` and `KOLM_SS_LIB` name both corners for a design that sets `CORNERS` |
-| don't-use | `DONT_USE_CELLS` gets our cells, after the design's own list |
+| don't-use | `DONT_USE_CELLS` gets our cells, after the design's own list. Every cell is also `dont_use` in both Liberty files, which still holds when the design sets its own list after the include |
 | don't-touch | `PRE_FLOORPLAN_TCL` marks every kolm instance, so that no step resizes or replaces one |
 | power grid | `PRE_PDN_TCL` takes the `kolm_dbl` rows out while pdngen draws the follow-pin rails, and `POST_PDN_TCL` puts them back as R0 and runs `check_power_grid` on every supply net |
 | clock tree | `PRE_CTS_TCL` lifts the mark while CTS connects the domino CLK pins to its leaves, and `POST_CTS_TCL` sets it again |
@@ -606,9 +616,25 @@ a design routes and then fails `PSM-0069 Check connectivity failed on VSS`.
 
 A design with its own script for one of these five hooks sets the variable
 after the include and sources our script from its own. The fragment stops
-if the variable is already set when it is read. The core's bottom edge must
-stay on a VGND rail, as ORFS places it, because the `kolm_dbl` rows start
-there and the detailed placer does not check rails.
+if the variable is already set when it is read. Each of our hooks also
+checks all five variables when it runs, so the first one to run stops a
+flow in which a variable is empty or names a script without a `source` line
+for ours:
+
+```
+kolm: PRE_CTS_TCL is set to /home/user/my_design/pre_cts.tcl, which does not source /path/to/kolm/flow/pre_cts.tcl; add "source /path/to/kolm/flow/pre_cts.tcl" to that script
+```
+
+Without that check such a flow fails at CTS with `ODB-0370 Attempt to
+disconnect term CLK of dont_touch instance`, which names neither. ORFS
+erases the hook variables of the other stages before each step, so the
+fragment hands each variable's final value to the check as
+`KOLM_HOOK_<variable>`. The check reads only the named script, so a script
+that sources ours through another file of its own is refused too.
+
+The core's bottom edge must stay on a VGND rail, as ORFS places it,
+because the `kolm_dbl` rows start there and the detailed placer does not
+check rails.
 
 The domino cells set rules that the design must keep.
 
@@ -645,7 +671,11 @@ the same cycle, because OpenSTA pairs it with the next CLK fall otherwise.
 
 `tests/cases/flow/user_and/` is a small design of this kind (six flops, two
 static cells, a keeper cell and a latch), with the `source` line in its SDC,
-and `make test` routes it through the fragment.
+and `make test` routes it through the fragment. Beside it,
+`tests/cases/flow/synth_and4/` sets its own don't-use list after the include
+and must synthesise without any kolm cell that its Verilog does not name,
+and `tests/cases/flow/own_hook/` has a `PRE_CTS_TCL` of its own that must
+stop the flow at floorplan.
 
 ## Folders
 
