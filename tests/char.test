@@ -254,6 +254,70 @@ test char-leakage-index {a state beyond the list is an error} -body {
     char::read_leakage "state 9 1e-11" [char::leakage_states kolm__and3_static_1]
 } -returnCodes error -result {unparsed line: state 9 1e-11}
 
+# decks as written
+# Every run of every cell at one corner, as a dict of "CELL RUN" to the
+# deck's lines. Empty files stand in for the netlists.
+proc written_decks {corner} {
+    set root [make_scratch char_root]
+    file mkdir [file join $root build extracted]
+    foreach cell [dict keys $char::cells] {
+        close [open [file join $root build extracted $cell.spice] w]
+    }
+    set decks {}
+    with_root $root {
+        foreach cell [dict keys $char::cells] {
+            foreach name [char::runs $cell] {
+                dict set decks "$cell $name" [split [char::deck $corner $cell $name] \n]
+            }
+        }
+    }
+    return $decks
+}
+
+proc deck_kind {cell name} {
+    if {$name in {pins leakage}} {
+        return $name
+    }
+    if {$name in [char::constraint_runs $cell]} {
+        return constraint
+    }
+    return arc
+}
+
+test char-deck-header {every deck begins with its title, then reads the kit's models and the cell's netlist} -body {
+    set kinds {}
+    set wrong {}
+    dict for {run deck} [written_decks ss] {
+        lassign $run cell name
+        lappend kinds [deck_kind $cell $name]
+        if {[lindex $deck 0] ne "kolm characterisation: $cell $name at ss"
+                || [llength [lsearch -all -regexp $deck {^\.lib \S+/sky130A/libs\.tech/combined/sky130\.lib\.spice ss$}]] != 1
+                || [llength [lsearch -all -regexp $deck "^\\.include \\S+/build/extracted/$cell\\.spice\$"]] != 1} {
+            lappend wrong $run
+        }
+    }
+    list [lsort -unique $kinds] $wrong
+} -result {{arc constraint leakage pins} {}}
+
+test char-deck-one-thread {every deck runs ngspice on exactly one thread} -body {
+    set kinds {}
+    set wrong {}
+    dict for {run deck} [written_decks tt] {
+        lappend kinds [deck_kind {*}$run]
+        if {[lsearch -all -inline -regexp $deck {num_threads}] ne {{set num_threads=1}}} {
+            lappend wrong $run
+        }
+    }
+    list [lsort -unique $kinds] $wrong
+} -result {{arc constraint leakage pins} {}}
+
+test char-deck-domino-clock {a domino data arc raises CLK at 0.5 ns, well before the measured edge at 3 ns} -body {
+    set decks [written_decks tt]
+    lmap cell {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1 kolm__and3_domino_footless_1} {
+        lsearch -all -inline [dict get $decks "$cell b_rise"] Vclk*
+    }
+} -result {{{Vclk clk 0 pwl(0 0 0.5n 0 0.5833n {vdd})}} {{Vclk clk 0 pwl(0 0 0.5n 0 0.5833n {vdd})}} {{Vclk clk 0 pwl(0 0 0.5n 0 0.5833n {vdd})}}}
+
 # ngspice runs on a reduced grid
 test char-run-grid-points-differ {two grid points give different delays} -body {
     set root [scratch_root]
