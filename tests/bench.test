@@ -241,6 +241,14 @@ test bench-contention-command-missing-values {the command fails on a missing val
     bench_command contention_check nosuch.csv
 } -match glob -result {1 *no values*}
 
+test bench-contention-command-usage {a command with no values file or with two is a usage error} -body {
+    lmap inputs {{} {contention.csv contention.csv}} {
+        bench_command contention_check {*}$inputs
+    }
+} -result {{2 {usage: tclsh contention_check.tcl VALUES_CSV
+child process exited abnormally}} {2 {usage: tclsh contention_check.tcl VALUES_CSV
+child process exited abnormally}}}
+
 # deck runner, each case one ngspice run
 test bench-run-corners {a deck runs at tt and ss with each corner's vdd} -body {
     set folder [make_scratch run_deck]

@@ -704,6 +704,11 @@ test char-clock-command {the command prints both capacitances in fF and the Libe
     }
 } -result {{0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 2.1} {ratio              = 0.8586}} {0 {hand_gate_ff       = 2.446} {liberty_clk_ff     = 3} {ratio              = 1.227}}}
 
+test char-clock-command-usage {a command without its cell is a usage error} -body {
+    char_command clock_capacitance [file join $char_cases clock.spice] [file join $char_cases clock.lib]
+} -result {2 {usage: tclsh clock_capacitance.tcl NETLIST LIBERTY CELL
+child process exited abnormally}}
+
 # the second simulation of the constraints
 test char-constraint-check-values {the middle point of A's setup and hold tables} -body {
     lmap value [dict values [constraint_check::values [fake_library] kolm__and3_domino_footless_1]] {format %.4f $value}
