@@ -245,6 +245,35 @@ foreach {factor pass} {1.09 1 1.11 0 0.915 1 0.905 0} {
     } -result $pass
 }
 
+# The bands as the report's cross-check sentence states them, each as a
+# ratio: energy, delay and capacitance
+proc stated_bands {text} {
+    set pattern [join {
+        {C V\^2 from the measured CLK capacitance \(within\s+(\S+) times\),}
+        {\s+each delay against the Liberty table at the same point \(within\s+(\S+) %\),}
+        {.*?against the Liberty's rise_capacitance \(within\s+(\S+) %\)\.}
+    } ""]
+    if {![regexp $pattern $text -> energy delay capacitance]} {
+        error "no cross-check sentence"
+    }
+    list $energy [expr {1.0 + $delay / 100.0}] [expr {1.0 + $capacitance / 100.0}]
+}
+
+test study-cross-check-sentence {each band the cross-check sentence states is the one its check applies} -body {
+    lassign [stated_bands [study_report]] energy delay capacitance
+    set cv2 [expr {2.0 * 1.8 * 1.8}]
+    set delay_table [expr {1000.0 * [study::liberty_delay [dict get $liberties ss] kolm__and3_static_1 A cell_rise]}]
+    set capacitance_table [study::liberty_capacitance [dict get $liberties tt] kolm__and3_domino_footless_1 A]
+    set passes {}
+    foreach {row figure band} [list "study_keeper_clock_energy_idle tt" $cv2 $energy \
+            "study_static_data ss" $delay_table $delay "study_footless_a_cap_lib tt" $capacitance_table $capacitance] {
+        foreach factor {0.995 1.005} {
+            lappend passes [expr {![catch {study_report [dict create $row [expr {$factor * $band * $figure}]]}]}]
+        }
+    }
+    set passes
+} -result {1 0 1 0 1 0}
+
 test study-capacitance-read {the Liberty's rise_capacitance of A, in fF} -body {
     format %.4f [study::liberty_capacitance [dict get $liberties tt] kolm__and3_domino_keeper_1 A]
 } -result 0.7533

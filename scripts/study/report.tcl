@@ -435,6 +435,9 @@ proc study::write {values report liberties lesson_log run} {
     variable cells
     variable columns
     variable corners
+    variable energy_limit
+    variable delay_limit
+    variable capacitance_limit
     set lines [list "# AND3 study" "" \
         "Written by scripts/study/report.tcl from signoff's figures of the $run." \
         "Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on" \
@@ -477,11 +480,15 @@ proc study::write {values report liberties lesson_log run} {
         lappend lines "| $name | [format %.3f $value] | $corner |"
     }
 
+    # bands as the checks apply them
+    set energy_band [format %g $energy_limit]
+    set delay_pct [format %g [expr {100.0 * ($delay_limit - 1.0)}]]
+    set capacitance_pct [format %g [expr {100.0 * ($capacitance_limit - 1.0)}]]
     lappend lines "" "## Cross-checks" "" \
         "Idle clock energy against C V^2 from the measured CLK capacitance (within" \
-        "1.5 times), each delay against the Liberty table at the same point (within" \
-        "10 %), and A's capacitance with A rising in 122.5 ps, the Liberty's pin" \
-        "transition, against the Liberty's rise_capacitance (within 10 %)." "" "| cell | corner | figure | bench | against | ratio |" "|---|---|---|---|---|---|"
+        "$energy_band times), each delay against the Liberty table at the same point (within" \
+        "$delay_pct %), and A's capacitance with A rising in 122.5 ps, the Liberty's pin" \
+        "transition, against the Liberty's rise_capacitance (within $capacitance_pct %)." "" "| cell | corner | figure | bench | against | ratio |" "|---|---|---|---|---|---|"
     lappend lines {*}[cross_checks $values $liberties]
 
     set measured [lesson_figures $lesson_log]
