@@ -8,6 +8,21 @@ source [file join $project_root scripts block sta_report.tcl]
 
 set block_cases [file join $cases_dir block]
 
+# Exit status and output of a block script run as a command
+proc block_command {name args} {
+    global project_root
+    set script [file join $project_root scripts block $name.tcl]
+    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
+
 # A netlist of the block's kolm instances in the routed Verilog's form
 proc tree_netlist {{changes {}}} {
     set lines {"module wide_and (clk);" " input clk;"}
@@ -56,6 +71,20 @@ test block-trees-missing-file {a missing netlist fails the command} -body {
     set script [file join $project_root scripts block check_trees.tcl]
     list [catch {exec tclsh $script [file join [make_scratch block] nosuch.v] 2>@1} output] $output
 } -match glob -result {1 {check_trees: no netlist *nosuch.v*}}
+
+test block-trees-command {the command passes the flat case netlist of the whole block} -body {
+    block_command check_trees [file join $block_cases wide_and.v]
+} -result {0 {check_trees: every tree holds its 13 AND3 cells, and the footless tree its two precharge clock cells, with 54 kolm instances in all
+check_trees: every kolm data pin is driven by a launch flop, a kolm X or a constant}}
+
+test block-trees-command-renamed {the command fails a netlist with a renamed instance and names it} -body {
+    set path [file join [make_scratch block] wide_and.v]
+    set channel [open $path w]
+    puts $channel [string map {"\\static_and.level3 " "\\static_and.level3_1 "} [read_text [file join $block_cases wide_and.v]]]
+    close $channel
+    block_command check_trees $path
+} -result {1 {check_trees: static_and.level3 is missing; static_and.level3_1 (kolm__and3_static_1) is not in any tree
+child process exited abnormally}}
 
 # what drives the kolm data pins
 proc drivers_of {{changes {}}} {
@@ -266,6 +295,57 @@ test block-report-line {the report says when no slack is negative} -body {
     dict set figures trees footless footless_hold 0.000
     lindex [split [sta_report::markdown "make run of test" [list $figures]] \n] end
 } -result {No slack is negative.}
+
+# figures_ss.tcl has the keeper tree's latch hold negative
+test block-report-command {the command writes the report of both corners and prints it} -body {
+    set report [file join [make_scratch block] wide_and_sta.md]
+    lassign [block_command sta_report $report "make run of test" \
+        [file join $block_cases figures_tt.tcl] [file join $block_cases figures_ss.tcl]] status output
+    set lines [split $output \n]
+    list $status [string equal [string trimright [read_text $report]] $output] \
+        [regexp -all -line {^\| (?:tt|ss) \| } $output] [lsearch -inline $lines {| ss | keeper | 13 |*}] [lindex $lines end]
+} -result {0 1 16 {| ss | keeper | 13 | 195.19 | clk rise | 1.81 | +1.980 | none | none |} {Negative slack: hold_rising on the footless inputs of the footless tree at tt (-0.615 ns), hold at the latch of the keeper tree at ss (-0.040 ns).}}
+
+test block-report-command-missing {a missing figures file fails the command and writes no report} -body {
+    set report [file join [make_scratch block] wide_and_sta.md]
+    set result [block_command sta_report $report "make run of test" \
+        [file join $block_cases figures_tt.tcl] [file join $block_cases nosuch.tcl]]
+    list {*}$result [file exists $report]
+} -match glob -result {1 {sta_report: no figures *nosuch.tcl*} 0}
+
+# OpenSTA on the flat case netlist, which stands in for the routed block
+set pdk_root /opt/pdk
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk_root $env(PDK_ROOT)
+}
+
+test block-sta-corner {each corner gives every tree's edge, cells, area and the slacks its domino inputs have} -body {
+    set results [make_scratch block_results]
+    foreach {case name} {wide_and.v 6_final.v wide_and.sdc 6_final.sdc wide_and.spef 6_final.spef} {
+        file copy [file join $block_cases $case] [file join $results $name]
+    }
+    set found {}
+    foreach corner {tt ss} {
+        set path [file join $results figures_$corner.tcl]
+        # sta_corner.tcl finds our Liberty by a path from the project root
+        set saved [pwd]
+        cd $project_root
+        try {
+            exec env CORNER=$corner RESULTS=$results FIGURES=$path KOLM_ROOT=$project_root PDK_ROOT=$pdk_root \
+                timeout 120 sta -no_init -exit [file join $project_root scripts block sta_corner.tcl] < /dev/null 2>@1
+        } finally {
+            cd $saved
+        }
+        set figures [sta_report::read_figures $path]
+        set trees [dict get $figures trees]
+        lappend found [dict get $figures corner] [lmap tree [dict keys $trees] {
+            set row [dict get $trees $tree]
+            list $tree [dict get $row edge] [dict get $row cells] [dict get $row area] \
+                {*}[lmap key {footed_setup footless_setup footless_hold} {expr {[dict get $row $key] ne ""}}]
+        }]
+    }
+    set found
+} -result {tt {{static fall 13 130.12 0 0 0} {keeper rise 13 195.19 1 0 0} {{inner precharge} rise 13 260.25 1 0 0} {footless rise 15 285.27 1 1 1}} ss {{static fall 13 130.12 0 0 0} {keeper rise 13 195.19 1 0 0} {{inner precharge} rise 13 260.25 1 0 0} {footless rise 15 285.27 1 1 1}}}
 
 remove_scratch
 cleanupTests
