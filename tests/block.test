@@ -11,16 +11,7 @@ set block_cases [file join $cases_dir block]
 # Exit status and output of a block script run as a command
 proc block_command {name args} {
     global project_root
-    set script [file join $project_root scripts block $name.tcl]
-    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
+    script_command [file join $project_root scripts block $name.tcl] {*}$args
 }
 
 # A netlist of the block's kolm instances in the routed Verilog's form

@@ -129,16 +129,7 @@ proc with_grid {slews loads script} {
 # Exit status and output of a char script run as a command
 proc char_command {name args} {
     global project_root
-    set script [file join $project_root scripts char $name.tcl]
-    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        return [list [lindex $code 2] $output]
-    }
-    return [list 0 $output]
+    script_command [file join $project_root scripts char $name.tcl] {*}$args
 }
 
 # corners

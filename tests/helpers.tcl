@@ -37,3 +37,16 @@ proc read_text {path} {
     close $channel
     return $text
 }
+
+# Exit status and output of a script of ours run as a command
+proc script_command {script args} {
+    set status [catch {exec tclsh $script {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        return [list [lindex $code 2] $output]
+    }
+    return [list 0 $output]
+}
