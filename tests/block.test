@@ -318,15 +318,8 @@ test block-sta-corner {each corner gives every tree's edge, cells, area and the 
     set found {}
     foreach corner {tt ss} {
         set path [file join $results figures_$corner.tcl]
-        # sta_corner.tcl finds our Liberty by a path from the project root
-        set saved [pwd]
-        cd $project_root
-        try {
-            exec env CORNER=$corner RESULTS=$results FIGURES=$path KOLM_ROOT=$project_root PDK_ROOT=$pdk_root \
-                timeout 120 sta -no_init -exit [file join $project_root scripts block sta_corner.tcl] < /dev/null 2>@1
-        } finally {
-            cd $saved
-        }
+        exec env CORNER=$corner RESULTS=$results FIGURES=$path KOLM_ROOT=$project_root PDK_ROOT=$pdk_root \
+            timeout 120 sta -no_init -exit [file join $project_root scripts block sta_corner.tcl] < /dev/null 2>@1
         set figures [sta_report::read_figures $path]
         set trees [dict get $figures trees]
         lappend found [dict get $figures corner] [lmap tree [dict keys $trees] {

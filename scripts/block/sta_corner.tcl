@@ -7,7 +7,8 @@
 # of each tree's figures that scripts/block/sta_report.tcl turns into the
 # report. Each corner runs in a process of its own.
 
-source [file join [file dirname [file normalize [info script]]] sta_paths.tcl]
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir sta_paths.tcl]
 
 set results $::env(RESULTS)
 set corner $::env(CORNER)
@@ -27,7 +28,7 @@ set trees {
 
 define_corners $corner
 read_liberty -corner $corner [file join $kit_lib [lindex $libs 0]]
-read_liberty -corner $corner [lindex $libs 1]
+read_liberty -corner $corner [file join $script_dir .. .. [lindex $libs 1]]
 read_verilog [file join $results 6_final.v]
 link_design wide_and
 read_spef [file join $results 6_final.spef]
