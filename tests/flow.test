@@ -83,6 +83,7 @@ proc fragment_hooks {{after {}}} {
     global hook_variables
     sky130hd_probe [lmap variable $hook_variables {string cat KOLM_HOOK_ $variable}] {} $after
 }
+set fragment_environment [fragment_hooks]
 
 test flow-hook-values {each KOLM_HOOK_ variable holds our script and the variable's final value} -body {
     set values [fragment_hooks {"PRE_CTS_TCL = /design/pre_cts.tcl"}]
@@ -96,13 +97,13 @@ test flow-hook-values {each KOLM_HOOK_ variable holds our script and the variabl
 # The hooks' check, with PRE_CTS_TCL set to the given script
 source [file join $project_root flow kolm_instances.tcl]
 proc check_pre_cts {script} {
-    set environment [fragment_hooks]
+    set environment $::fragment_environment
     dict set environment KOLM_HOOK_PRE_CTS_TCL "[file join $::project_root flow pre_cts.tcl] $script"
     kolm_check_hooks $environment
 }
 
 test flow-hook-check-ours {the fragment's own hooks pass the check} -body {
-    kolm_check_hooks [fragment_hooks]
+    kolm_check_hooks $fragment_environment
 } -result 5
 
 test flow-hook-check-sourced {a design's script with a source line that names ours passes, as a path or a file join} -body {
@@ -246,7 +247,8 @@ proc hook_run {odb lines} {
     puts $channel "source [file join $project_root flow kolm_instances.tcl]"
     puts $channel [join $lines \n]
     close $channel
-    set hooks [dict map {name value} [fragment_hooks] {string cat $name = $value}]
+    global fragment_environment
+    set hooks [dict map {name value} $fragment_environment {string cat $name = $value}]
     set status [catch {exec env {*}[dict values $hooks] openroad -no_init -exit $script < /dev/null 2>@1} output]
     return [list [expr {$status ? "failure" : "success"}] $output]
 }

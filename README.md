@@ -625,8 +625,9 @@ for ours:
 kolm: PRE_CTS_TCL is set to /home/user/my_design/pre_cts.tcl, which does not source /path/to/kolm/flow/pre_cts.tcl; add "source /path/to/kolm/flow/pre_cts.tcl" to that script
 ```
 
-Without that check such a flow fails at CTS with `ODB-0370 Attempt to
-disconnect term CLK of dont_touch instance`, which names neither. ORFS
+Without that check such a flow failed at CTS with `ODB-0370 Attempt to
+disconnect term CLK of dont_touch instance`, which names neither (a user's
+trial at commit 5e151ae). ORFS
 erases the hook variables of the other stages before each step, so the
 fragment hands each variable's final value to the check as
 `KOLM_HOOK_<variable>`. The check reads only the named script, so a script
