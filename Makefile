@@ -106,7 +106,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(wildcard block/* flow/*) $(GDS) $(wildcard lef/*
 	mkdir -p build/block
 	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 		> build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
-	grep -E '^(dont_touch|pre_pdn|post_pdn|pre_cts)|PSM-0040|PSM-0069' build/block/flow.log
+	grep -E '^(dont_touch|pre_pdn|post_pdn|pre_cts|post_cts)|PSM-0040|PSM-0069' build/block/flow.log
 
 build/block/trees.txt: $(BLOCK_RESULTS)/6_final.odb scripts/block/check_trees.tcl scripts/block/netlist.tcl
 	$(TCLSH) scripts/block/check_trees.tcl $(BLOCK_RESULTS)/6_final.v > $@.part || { cat $@.part; exit 1; }
@@ -180,7 +180,8 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
 crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
-	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt build/crosscheck/constraints.txt
+	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt build/crosscheck/constraints.txt \
+	build/crosscheck/interface.txt
 
 $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
 	$(TCLSH) scripts/bench/charge_division.tcl $(KEEPERLESS)/project/build/extracted/kolm__and3_domino_keeper_1.spice \
@@ -218,6 +219,15 @@ build/crosscheck/constraints.txt: build/lib/kolm__tt_025C_1v80.lib scripts/char/
 	mkdir -p build/crosscheck/constraints
 	$(TCLSH) scripts/char/constraint_check.tcl tt build/lib/kolm__tt_025C_1v80.lib build/crosscheck/constraints > $@.part \
 		|| { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# The latch check's figures against report_checks on the same hold paths of
+# the routed block at ss
+build/crosscheck/interface.txt: $(BLOCK_RESULTS)/6_final.odb flow/kolm_interface.tcl scripts/block/interface_check.tcl \
+		scripts/block/interface_paths.tcl lib/kolm__ss_100C_1v60.lib
+	mkdir -p $(@D)
+	RESULTS=$(BLOCK_RESULTS) sta -no_init -no_splash -exit scripts/block/interface_check.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
 	cat $@
 

@@ -14,9 +14,13 @@ endif
 
 # Views. The platform's own corner is tt, so ADDITIONAL_LIBS takes the tt
 # Liberty; a design with CORNERS adds KOLM_TT_LIB and KOLM_SS_LIB to its
-# corners' lists.
+# corners' lists. The check after CTS reads the kit's ss Liberty with ours.
 export KOLM_TT_LIB := $(KOLM_ROOT)/lib/kolm__tt_025C_1v80.lib
 export KOLM_SS_LIB := $(KOLM_ROOT)/lib/kolm__ss_100C_1v60.lib
+export KOLM_KIT_SS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+ifeq ($(wildcard $(KOLM_KIT_SS_LIB)),)
+$(error kolm: no kit Liberty at $(KOLM_KIT_SS_LIB); set PDK_ROOT to the folder that holds sky130A)
+endif
 KOLM_GDS := $(foreach cell,$(KOLM_CELLS),$(KOLM_ROOT)/build/gds/$(cell).gds)
 ifneq ($(filter-out $(wildcard $(KOLM_GDS)),$(KOLM_GDS)),)
 $(error kolm: no GDS at $(firstword $(filter-out $(wildcard $(KOLM_GDS)),$(KOLM_GDS))); run "make views" in $(KOLM_ROOT) first)

@@ -8,9 +8,10 @@ set kolm_cells {kolm__and3_domino_keeper_1 kolm__and3_domino_inner_precharge_1
                 kolm__and3_domino_footless_1 kolm__and3_static_1 kolm__domino_pclk_1}
 
 # Read the fragment from a small makefile, with the given lines before and
-# after the include, and print the variables it names. Returns status and
-# make's output, or a dict of the variables' values.
-proc probe {fragment before after names} {
+# after the include, and print the variables it names, with the given
+# environment added. Returns status and make's output, or a dict of the
+# variables' values.
+proc probe {fragment before after names {environment {}}} {
     set folder [make_scratch flow]
     set makefile [file join $folder probe.mk]
     set channel [open $makefile w]
@@ -24,7 +25,7 @@ proc probe {fragment before after names} {
         puts $channel "\t@echo '$name=\$($name)'"
     }
     close $channel
-    set status [catch {exec env -u PRE_CTS_TCL -u DONT_USE_CELLS make -s -f $makefile show 2>@1} output]
+    set status [catch {exec env -u PRE_CTS_TCL -u DONT_USE_CELLS {*}$environment make -s -f $makefile show 2>@1} output]
     if {$status} {
         return [list failure $output]
     }
@@ -45,7 +46,7 @@ proc sky130hd_probe {names {before {}} {after {}}} {
 test flow-variables {the fragment adds the library's variables and no others} -body {
     dict get [sky130hd_probe {kolm_probe_added}] kolm_probe_added
 } -result [lsort [concat {ADDITIONAL_GDS ADDITIONAL_LEFS ADDITIONAL_LIBS ADDITIONAL_SITES DONT_USE_CELLS
-    KOLM_CELLS KOLM_GDS KOLM_ROOT KOLM_SS_LIB KOLM_TT_LIB kolm_hook} $hook_variables \
+    KOLM_CELLS KOLM_GDS KOLM_KIT_SS_LIB KOLM_ROOT KOLM_SS_LIB KOLM_TT_LIB kolm_hook} $hook_variables \
     [lmap variable $hook_variables {string cat KOLM_HOOK_ $variable}]]]
 
 test flow-root {KOLM_ROOT is the checkout that holds the fragment} -body {
@@ -147,6 +148,10 @@ test flow-no-platform {a design that sets PLATFORM after the include is refused}
     probe $fragment {} {"PLATFORM = sky130hd"} KOLM_ROOT
 } -match glob -result {failure {*PLATFORM is ""*}}
 
+test flow-no-kit-ss-lib {a machine without the kit's ss Liberty is refused, naming the file} -body {
+    probe $fragment {"PLATFORM = sky130hd"} {} KOLM_ROOT PDK_ROOT=/nokit
+} -match glob -result {failure {*kolm: no kit Liberty at /nokit/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib; set PDK_ROOT*}}
+
 test flow-no-gds {a checkout without built GDS names the first missing file} -body {
     set checkout [make_scratch checkout]
     file copy [file join $project_root flow] [file join $checkout flow]
@@ -155,7 +160,7 @@ test flow-no-gds {a checkout without built GDS names the first missing file} -bo
 
 # A user's small design (six flops, two static cells, a keeper cell and a
 # latch) through ORFS with the fragment alone, from Verilog to the final GDS
-test flow-user-design {a user's design routes with the fragment alone} -body {
+test flow-user-design {a user's design routes with the fragment and its CORNERS lines, and the latch check passes at ss} -body {
     set work [make_scratch user_and]
     set config [file join $cases_dir flow user_and config.mk]
     set log [file join $work flow.log]
@@ -171,8 +176,77 @@ test flow-user-design {a user's design routes with the fragment alone} -body {
         [regexp -all {PSM-0040\] All shapes on net V(DD|SS) are connected} $text] \
         [regexp -all -line {^\s*kolm__and3_(static|domino_keeper)_1 \S+ } $netlist] \
         [expr {[file exists $drc] && [file size $drc] == 0}] \
-        [file exists $results/6_final.gds]
-} -result {0 2 1 4 3 1 1}
+        [file exists $results/6_final.gds] \
+        [regexp -all -line {^post_cts: latch out\$_DLATCH_P_/GATE at \S+ ns, domino both/CLK at \S+ ns after clk fall: .*margin \+\S+ ns \(ss\)$} $text]
+} -result {0 2 1 4 3 1 1 1}
+
+# Final hold slack at the latch after the keeper cell: the routed netlist
+# and its parasitics timed by OpenSTA with the kit's Liberty and ours at
+# each corner
+test flow-user-latch-hold {the user's latch after the keeper cell holds at tt and at ss after routing} -body {
+    set results [file join $work results sky130hd user_and base]
+    lmap corner {tt ss} {
+        set status [catch {exec env CORNER=$corner RESULTS=$results DESIGN=user_and \
+            sta -no_init -no_splash -exit [file join $project_root scripts block latch_hold.tcl] < /dev/null 2>@1} output]
+        if {![regexp -line {^hold slack (\S+) ([-+][0-9.]+) ns \((?:tt|ss)\)$} $output -> pin slack]} {
+            error "no hold slack at $corner:\n$output"
+        }
+        puts "user_and: final hold slack at $pin $slack ns ($corner)"
+        list $status $pin [expr {$slack >= 0}]
+    }
+} -result {{0 {out$_DLATCH_P_/D} 1} {0 {out$_DLATCH_P_/D} 1}}
+
+# The check after CTS in OpenROAD on the user's CTS database, with the
+# latch gate moved behind clkbuf_1 cells placed on the latch
+proc late_gate_run {buffers} {
+    global project_root work fragment_environment
+    set folder [make_scratch late_gate]
+    set results [file join $work results sky130hd user_and base]
+    set libraries [sky130hd_probe {KOLM_TT_LIB KOLM_SS_LIB KOLM_KIT_SS_LIB}]
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel [join [list \
+        "read_liberty $::env(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
+        "read_liberty [dict get $libraries KOLM_TT_LIB]" \
+        "read_db [file join $results 4_1_cts.odb]" \
+        "read_sdc [file join $results 4_cts.sdc]" \
+        "source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl" \
+        "set buffers $buffers" \
+        {set block [ord::get_db_block]} \
+        {set master [[ord::get_db] findMaster sky130_fd_sc_hd__clkbuf_1]} \
+        {set latch [$block findInst {out$_DLATCH_P_}]} \
+        {set gate [$latch findITerm GATE]} \
+        {set net [$gate getNet]} \
+        {lassign [$latch getLocation] x y} \
+        {$gate disconnect} \
+        {for {set i 1} {$i <= $buffers} {incr i} {
+            set inst [odb::dbInst_create $block $master late_gate_$i]
+            $inst setLocation $x $y
+            $inst setPlacementStatus PLACED
+            [$inst findITerm A] connect $net
+            set net [odb::dbNet_create $block late_gate_net_$i]
+            [$inst findITerm X] connect $net
+        }} \
+        {$gate connect $net} \
+        "source [file join $project_root flow post_cts.tcl]"] \n]
+    close $channel
+    set hooks [dict map {name value} $fragment_environment {string cat $name = $value}]
+    set status [catch {exec env {*}[dict values $hooks] OBJECTS_DIR=$folder \
+        KOLM_SS_LIB=[dict get $libraries KOLM_SS_LIB] KOLM_KIT_SS_LIB=[dict get $libraries KOLM_KIT_SS_LIB] \
+        openroad -no_init -exit $script < /dev/null 2>@1} output]
+    list [expr {$status ? "failure" : "success"}] $output
+}
+
+test flow-post-cts-latch-inside {two clkbuf_1 before the latch gate stay inside the bound at ss} -body {
+    lassign [late_gate_run 2] status output
+    list $status [regexp -line {^post_cts: latch out\$_DLATCH_P_/GATE .* margin \+[0-9.]+ ns \(ss\)$} $output]
+} -result {success 1}
+
+test flow-post-cts-latch-late {three clkbuf_1 before the latch gate stop the flow, naming both pins} -body {
+    lassign [late_gate_run 3] status output
+    list $status [regexp -line {^post_cts: latch out\$_DLATCH_P_/GATE .* margin -[0-9.]+ ns \(ss\)$} $output] \
+        [regexp {kolm: a latch that captures a domino X closes too late at ss:\s+out\$_DLATCH_P_/GATE closes [0-9.]+ ns after both/CLK falls} $output]
+} -result {failure 1 1}
 
 # A design of ours through ORFS synthesis with its own don't-use list set
 # after the include. Synthesis must keep the kolm instances that its
