@@ -239,11 +239,13 @@ proc late_gate_run {buffers} {
 
 test flow-post-cts-latch-inside {two clkbuf_1 before the latch gate stay inside the bound at ss} -body {
     lassign [late_gate_run 2] status output
+    puts [join [regexp -all -inline -line {^post_cts: latch.*$} $output] \n]
     list $status [regexp -line {^post_cts: latch out\$_DLATCH_P_/GATE .* margin \+[0-9.]+ ns \(ss\)$} $output]
 } -result {success 1}
 
 test flow-post-cts-latch-late {three clkbuf_1 before the latch gate stop the flow, naming both pins} -body {
     lassign [late_gate_run 3] status output
+    puts [join [regexp -all -inline -line {^(?:post_cts: latch|.*kolm: a latch|  \S+/GATE closes).*$} $output] \n]
     list $status [regexp -line {^post_cts: latch out\$_DLATCH_P_/GATE .* margin -[0-9.]+ ns \(ss\)$} $output] \
         [regexp {kolm: a latch that captures a domino X closes too late at ss:\s+out\$_DLATCH_P_/GATE closes [0-9.]+ ns after both/CLK falls} $output]
 } -result {failure 1 1}
