@@ -147,26 +147,63 @@ proc kolm_interface::latch_inputs {output stops latch_data} {
     return $found
 }
 
-# Latency of a pin's edge under each clock edge at the clock's source, as
-# "clock edge" to latency. Early takes the least arrival, late the greatest.
-proc kolm_interface::latencies {pin pin_edge side} {
-    set index [expr {($pin_edge eq "fall" ? 2 : 0) + ($side eq "late" ? 1 : 0)}]
+# Latency of a pin's edge under each clock edge, from the arrivals at the
+# pin and at the clock's source (dicts of arrivals), as "clock edge" to
+# latency. Early takes the least arrival, late the greatest.
+proc kolm_interface::latency {pin_arrivals source_arrivals pin_edge side} {
+    set late [expr {$side eq "late" ? 1 : 0}]
     set found [dict create]
-    dict for {tag figures} [arrivals [report report_arrival $pin -digits 4]] {
-        set arrival [lindex $figures $index]
+    dict for {tag figures} $pin_arrivals {
+        set arrival [lindex $figures [expr {($pin_edge eq "fall" ? 2 : 0) + $late}]]
         if {$arrival eq ""} {
             continue
         }
-        lassign $tag clock edge
+        if {![dict exists $source_arrivals $tag]} {
+            error "the clock source sees no $tag edge"
+        }
+        set edge [lindex $tag 1]
+        set start [lindex [dict get $source_arrivals $tag] [expr {($edge eq "fall" ? 2 : 0) + $late}]]
+        dict set found $tag [format %.4f [expr {$arrival - $start}]]
+    }
+    return $found
+}
+
+# The same, from OpenSTA. Every clock at the pin must have one source.
+proc kolm_interface::latencies {pin pin_edge side} {
+    set pin_arrivals [arrivals [report report_arrival $pin -digits 4]]
+    set source_arrivals [dict create]
+    foreach clock [lsort -unique [lmap tag [dict keys $pin_arrivals] {lindex $tag 0}]] {
         set sources [get_property [get_clocks $clock] sources]
         if {[llength $sources] != 1} {
             error "clock $clock has [llength $sources] source pins, where the check takes one"
         }
-        set source [dict get [arrivals [report report_arrival $sources -digits 4]] $tag]
-        set start [lindex $source [expr {($edge eq "fall" ? 2 : 0) + ($side eq "late" ? 1 : 0)}]]
-        dict set found $tag [format %.4f [expr {$arrival - $start}]]
+        set source_arrivals [dict merge $source_arrivals [arrivals [report report_arrival $sources -digits 4]]]
     }
-    return $found
+    latency $pin_arrivals $source_arrivals $pin_edge $side
+}
+
+# The latch's hold time for a domino X that falls at precharge: the greater
+# of its hold checks on a falling gate, one for each edge at D, from
+# report_dcalc arcs (see dcalc). A latch without such a check closes on a
+# rising gate and cannot capture a domino X.
+proc kolm_interface::latch_hold {arcs gate_name data_name} {
+    set holds {}
+    set others {}
+    foreach arc $arcs {
+        lassign $arc type line figure
+        if {$type ne "hold"} {
+            continue
+        }
+        if {[string match "$gate_name v -> $data_name ?" $line]} {
+            lappend holds $figure
+        } else {
+            lappend others $line
+        }
+    }
+    if {[llength $holds] == 0} {
+        error "no hold check on $gate_name falling (hold arcs: [join $others {, }]); a latch that captures a domino X must be open while its clock is high"
+    }
+    tcl::mathfunc::max {*}$holds
 }
 
 # Every domino cell with the latch data pins that its X reaches, as
@@ -224,23 +261,10 @@ proc kolm_interface::gather {} {
             set gate [dict get $gates $latch]
             set gate_name [get_property $gate lib_pin_name]
             set data_name [get_property $data lib_pin_name]
-            set holds {}
-            set opening {}
-            foreach arc [dcalc [report report_dcalc -min -from $gate -to $data -digits 4]] {
-                lassign $arc type line figure
-                if {$type ne "hold"} {
-                    continue
-                }
-                if {[string match "$gate_name v -> $data_name ?" $line]} {
-                    lappend holds $figure
-                } else {
-                    lappend opening $line
-                }
+            set arcs [dcalc [report report_dcalc -min -from $gate -to $data -digits 4]]
+            if {[catch {latch_hold $arcs $gate_name $data_name} hold]} {
+                error "latch $latch after [get_full_name $cell]: $hold"
             }
-            if {[llength $holds] == 0} {
-                error "latch $latch has no hold check on $gate_name falling; it must be open while its clock is high to capture the domino X of [get_full_name $cell] ([join $opening {, }])"
-            }
-            set hold [tcl::mathfunc::max {*}$holds]
             set gate_latencies [latencies $gate fall late]
             set shared 0
             dict for {tag gate_latency} $gate_latencies {

@@ -90,6 +90,43 @@ test interface-dcalc-none {report_dcalc text without an arc fails} -body {
     kolm_interface::dcalc "Library: kolm__ss_100C_1v60\nCell: kolm__and3_domino_keeper_1\n"
 } -returnCodes error -result {no arc in the report_dcalc text}
 
+# latencies and hold from OpenSTA's figures
+set source_arrivals {{clk rise} {0.1000 0.2000 {} {}} {clk fall} {{} {} 2.6000 2.7000}}
+
+test interface-latency-early-late {early takes the least arrival and late the greatest, each against the source's own} -body {
+    set pin {{clk rise} {0.5000 0.9000 {} {}} {clk fall} {{} {} 3.0000 3.5000}}
+    list [kolm_interface::latency $pin $source_arrivals fall early] [kolm_interface::latency $pin $source_arrivals fall late] \
+        [kolm_interface::latency $pin $source_arrivals rise early] [kolm_interface::latency $pin $source_arrivals rise late]
+} -result {{{clk fall} 0.4000} {{clk fall} 0.8000} {{clk rise} 0.4000} {{clk rise} 0.7000}}
+
+test interface-latency-inverted {a pin that falls when the clock rises takes the rise at the source} -body {
+    kolm_interface::latency {{clk rise} {{} {} 0.6000 0.6000}} $source_arrivals fall late
+} -result {{clk rise} 0.4000}
+
+test interface-latency-no-source-edge {a pin edge that the source does not see fails} -body {
+    kolm_interface::latency {{gclk fall} {{} {} 3.0000 3.0000}} $source_arrivals fall late
+} -returnCodes error -result {the clock source sees no gclk fall edge}
+
+test interface-latency-block {the block's keeper CLK pin and its latch gate against clk at ss} -body {
+    set clock_source {{clk rise} {0.0000 0.0000 {} {}} {clk fall} {{} {} 2.5000 2.5000}}
+    list [kolm_interface::latency [kolm_interface::arrivals [case_text keeper_clock_arrival.txt]] $clock_source fall early] \
+        [kolm_interface::latency [kolm_interface::arrivals [case_text keeper_gate_arrival.txt]] $clock_source fall late]
+} -result {{{clk fall} 0.7969} {{clk fall} 0.7900}}
+
+test interface-hold-greater {the greater of the two hold checks on a falling gate is taken, in either order} -body {
+    set fall {hold {GATE v -> D v} -0.0660}
+    set rise {hold {GATE v -> D ^} -0.4129}
+    list [kolm_interface::latch_hold [list $fall $rise] GATE D] [kolm_interface::latch_hold [list $rise $fall] GATE D]
+} -result {-0.0660 -0.0660}
+
+test interface-hold-block {the block's latch from its report_dcalc text} -body {
+    kolm_interface::latch_hold [kolm_interface::dcalc [case_text latch_dcalc.txt]] GATE D
+} -result -0.0660
+
+test interface-hold-rising-gate {a latch that closes on a rising gate fails} -body {
+    kolm_interface::latch_hold {{hold {GATE_N ^ -> D v} 0.0500} {setup {GATE_N ^ -> D v} 0.2000}} GATE_N D
+} -returnCodes error -result {no hold check on GATE_N falling (hold arcs: GATE_N ^ -> D v); a latch that captures a domino X must be open while its clock is high}
+
 # The check's OpenSTA run on a case folder copied to scratch. Returns the
 # exit status and the figures, or the log when there are none.
 proc interface_run {name {remove {}} {environment {}}} {
@@ -140,6 +177,34 @@ test interface-run-no-ss-liberty {the check in the flow stops where the fragment
 } -cleanup {
     array set ::env $saved
 } -returnCodes error -result {kolm: no ss Liberty in KOLM_KIT_SS_LIB; the flow must run with flow/kolm.mk included}
+
+# The hold slack script on a routed design's folder
+proc latch_hold_run {results design} {
+    global project_root
+    set status [catch {exec env CORNER=ss RESULTS=$results DESIGN=$design \
+        sta -no_init -no_splash -exit [file join $project_root scripts block latch_hold.tcl] < /dev/null 2>@1} output]
+    list $status $output
+}
+
+test interface-latch-hold-no-results {the hold slack script fails on a folder without the routed files} -body {
+    lassign [latch_hold_run [make_scratch empty] user_and] status output
+    list $status [regexp {latch_hold: .*6_final\.v} $output]
+} -result {1 1}
+
+test interface-latch-hold-no-domino {the hold slack script fails on a design where no latch captures a domino X} -body {
+    set results [make_scratch no_domino_results]
+    foreach {from to} {design.v 6_final.v design.spef 6_final.spef design.sdc 6_final.sdc} {
+        file copy [file join $interface_cases no_domino $from] [file join $results $to]
+    }
+    lassign [latch_hold_run $results no_domino] status output
+    list $status [regexp -line {^latch_hold: no latch captures a domino X$} $output]
+} -result {1 1}
+
+test interface-check-no-results {the cross-check fails on a folder without the routed block} -body {
+    set status [catch {exec env RESULTS=[make_scratch empty] sta -no_init -no_splash -exit \
+        [file join $project_root scripts block interface_check.tcl] < /dev/null 2>@1} output]
+    list $status [regexp {interface_check: .*6_final\.v} $output]
+} -result {1 1}
 
 # The SPEF that the check reads, from the files that estimate_parasitics
 # wrote, with the environment's CORNERS and lists
