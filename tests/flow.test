@@ -170,6 +170,7 @@ test flow-user-design {a user's design routes with the fragment and its CORNERS 
     set results [file join $work results sky130hd user_and base]
     set netlist [expr {[file exists $results/6_final.v] ? [read_text $results/6_final.v] : ""}]
     set drc [file join $work reports sky130hd user_and base 5_route_drc.rpt]
+    puts [join [regexp -all -inline -line {^post_cts: latch.*$} $text] \n]
     list $status \
         [regexp -all -line {^dont_touch( before repair)?: 3 kolm instances$} $text] \
         [regexp -line {^pre_pdn: [1-9][0-9]* kolm_dbl rows set aside$} $text] \
