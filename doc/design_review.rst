@@ -321,8 +321,8 @@ after them.
        nets reached the 14 CLK pins of the footless tree and nothing else,
        the chain bench was written from the routed netlist, and latch hold
        was +0.17 ns at worst at tt and +0.30 ns at ss. The comparison of
-       each latch gate's latency with its domino CLK pins as a flow check
-       is R5-1's (``review:post_cts_interface``).
+       each latch gate's latency with its domino CLK pins became the
+       fragment's latch check after CTS (R5-1).
    * - R3-2
      - high
      - Summing the energy of ideal CLK and data sources counts twice the
@@ -528,9 +528,21 @@ placement.
      - The flow checks the interface after CTS: each latch gate's clock
        latency less its domino CLK pin's must stay below the precharge delay
        less the latch's hold, judged at ss.
-     - *Not built yet* (``review:post_cts_interface``). Hold at the latches
-       is timed on the routed block at tt and ss meanwhile (+0.17 ns and
-       +0.30 ns at worst in the CI run at commit 8836338).
+     - The check in ``flow/kolm_interface.tcl``, which the fragment's
+       ``POST_CTS_TCL`` runs for the block and every user design.
+       ``tests/interface.test`` holds cases 1 ps inside, 1 ps past and on
+       the bound, two latches with unequal margins in either order, two
+       domino cells before one latch, a design with no domino-fed latch,
+       and missing or garbled input. ``tests/flow.test`` moves the latch
+       gate of ``tests/cases/flow/user_and`` behind two ``clkbuf_1`` on its
+       CTS database, where the check passes (+0.056 ns at ss), and behind
+       three, where it stops the flow (-0.086 ns), in the test run of
+       2026-12-21 at commit 6dc8381. In the make run of
+       2026-12-21 at commit 84b0029 the block passed at ss with margins of
+       +0.410 ns (keeper), +0.303 ns (inner precharge) and +2.109 ns
+       (footless), and ``make crosscheck`` found the check's two latencies,
+       precharge delay and hold time of each latch within 0.1 ps of
+       OpenSTA's ``report_checks`` on the same paths of the routed block.
    * - R5-2
      - medium
      - With the edge arcs OpenSTA takes CLK as a register clock, and CTS
@@ -542,6 +554,13 @@ placement.
        and +0.29 ns at ss (inner precharge tree). With the pclk cells (the
        CI run at commit 8836338) CTS built a register tree of 57 sinks
        and a macro tree for the first pclk cell's CLK, as the plan expects.
+       ``tests/cases/flow/user_and`` routed on checkouts of the commits
+       around the edge arcs (flow runs of 2026-12-21, timed by
+       ``scripts/block/latch_hold.tcl``): at 70373da, before them, CTS put
+       the keeper cell's CLK alone on a macro tree and the latch on the
+       register tree, and the latch's final hold slack was +0.074 ns at tt
+       and +0.095 ns at ss. At 030bd21, with them, CTS built one tree of 8
+       sinks and the slack was +0.212 ns at tt and +0.350 ns at ss.
    * - R5-3
      - medium
      - A latch two ``clkbuf_8`` behind a domino CLK held by +7 ps at tt and
@@ -549,7 +568,15 @@ placement.
        Liberty.
      - The post-CTS check is judged at ss, and a design with a latch on
        another branch sets ``CORNERS`` with both kolm Liberty files.
-     - *Not built yet* (``review:post_cts_interface``).
+     - The check of R5-1 runs OpenSTA at ss with the kit's ss Liberty and
+       ours, whatever Liberty the flow loaded. ``tests/cases/flow/user_and``,
+       whose latch and keeper cell sit on different leaves, sets
+       ``CORNERS`` as the README shows, and ``tests/flow.test`` prints the
+       latch's final hold slack from the routed netlist and its parasitics:
+       +0.212 ns at tt and +0.350 ns at ss in the test run of 2026-12-21
+       at commit 6dc8381. The block's own ORFS run still loads the tt
+       Liberty alone. Its latches pass the check at ss and are timed at ss
+       after routing.
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

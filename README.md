@@ -323,6 +323,23 @@ of them:
 | `scripts/block/chain_bench.tcl` | the footless chain bench cannot be written from the routed netlist, SPEF and SDC, for example a net without parasitics or a pin without a Liberty capacitance |
 | `scripts/block/sta_corner.tcl` | a figure of the report is missing, for example a domino input without its check |
 
+The fragment's latch check (see "Latches after a domino cell") runs in the
+block's CTS step, so a latch that closes too late at ss stops `make block`
+before routing. In the make run of 2026-12-21 at commit 84b0029 it printed
+these figures, all at ss and in ns after clk falls:
+
+| latch gate | domino CLK pin | gate latency | CLK latency | precharge | hold | margin |
+|---|---|---|---|---|---|---|
+| `capture[1]` | `keeper_and.keeper.level3` | 0.821 | 0.829 | 0.336 | -0.066 | +0.410 |
+| `capture[2]` | `inner_and.inner.level3` | 0.825 | 0.829 | 0.246 | -0.052 | +0.303 |
+| `capture[3]` | `footless_and.level3` | 0.829 | 2.622 | 0.257 | -0.059 | +2.109 |
+
+The footless CLK latency runs through both pclk cells, whose PCLK falls
+late by design. `make crosscheck` reads the same four figures of every
+latch from the routed block at ss and holds them within 1 ps of OpenSTA's
+`report_checks` on the same path (`scripts/block/interface_check.tcl`). In
+the same run they agreed within 0.1 ps.
+
 `sta_corner.tcl` runs OpenSTA once for each corner, and
 `scripts/block/sta_report.tcl` writes the report from the two results. For
 each tree it gives the area of its kolm cells, the delay from its reference
@@ -601,6 +618,7 @@ stops the flow at that step, as for any ORFS design.
 | don't-touch | `PRE_FLOORPLAN_TCL` marks every kolm instance, so that no step resizes or replaces one |
 | power grid | `PRE_PDN_TCL` takes the `kolm_dbl` rows out while pdngen draws the follow-pin rails, and `POST_PDN_TCL` puts them back as R0 and runs `check_power_grid` on every supply net |
 | clock tree | `PRE_CTS_TCL` lifts the mark while CTS connects the domino CLK pins to its leaves, and `POST_CTS_TCL` sets it again |
+| latch check | `POST_CTS_TCL` times every latch that captures a domino X at ss and stops the flow when one closes too late (see "Latches after a domino cell") |
 | nets between our cells | `PRE_FLOORPLAN_TCL` also marks every net from a kolm X to a kolm A, B or C don't-touch for the whole flow, so that no repair puts a buffer into a tree |
 | precharge clock nets | `PRE_FLOORPLAN_TCL` marks every pclk cell's CLKD and PCLK nets don't-touch, and `PRE_CTS_TCL` hands them to `set_cts_config -skip_nets` |
 
@@ -654,8 +672,9 @@ The domino cells set rules that the design must keep.
   chain bench from it. The fragment keeps CTS and the repair off the CLKD
   and PCLK nets, and `scripts/block/check_cts.tcl` checks that nothing was
   put on them.
-- Domino outputs are captured by latches that close before the earliest X
-  falls, with their gates on the same clock leaves as the domino CLK pins.
+- Domino outputs are captured by latches that are open while the clock is
+  high and close before the earliest X falls. The fragment checks this
+  after CTS, as the next section describes.
 
 The Liberty states the input rules as setup and hold arcs against CLK, and
 OpenSTA times a domino cell as a register, with X launched by CLK. The
@@ -670,9 +689,72 @@ source $::env(KOLM_ROOT)/flow/kolm.sdc
 `flow/kolm.sdc` moves the footless inputs' fall check (`setup_falling`) to
 the same cycle, because OpenSTA pairs it with the next CLK fall otherwise.
 
+### Latches after a domino cell
+
+A domino X falls the precharge delay after its CLK falls, about 0.3 ns at
+ss, so the latch that captures it must close within that time. The Liberty
+gives CLK to X as edge arcs, so OpenSTA takes a domino CLK pin as a register
+clock pin and CTS puts it on the register tree beside the latch gates. The
+pclk cell's CLK pin is the only kolm pin that gets a macro tree of its own.
+A latch gate can still land on another leaf or deeper in the tree than the
+domino CLK pin, and the repair after CTS cannot mend the hold that this
+costs, because the latch borrows time and its setup slack is zero. In the
+fifth review's trial on a copy of the block (the design review, "Fifth
+review", R5-1) it put 27 delay cells on the input ports and left the latch
+slacks as they were.
+
+So `POST_CTS_TCL` checks every latch whose D is reached from a domino X
+through combinational cells. The gate's clock latency less the domino CLK
+pin's latency must be below the precharge delay (CLK fall to X fall at the
+X net's load) less the latch's hold time. The check runs OpenSTA at ss on
+the netlist, constraints and placement parasitics of the CTS step, with
+the kit's ss Liberty and ours, because clock buffers slow down more than
+the precharge does from tt to ss. A footless cell's CLK latency is taken
+through the pclk cell that drives it. The check prints a line for each
+latch, here for `tests/cases/flow/user_and` in the test run of 2026-12-21
+at commit 6dc8381:
+
+```
+post_cts: latch out$_DLATCH_P_/GATE at 0.484 ns, domino both/CLK at 0.478 ns after clk fall: precharge 0.299 ns, hold -0.057 ns, margin +0.350 ns (ss)
+```
+
+It stops the flow when a margin is zero or less, as it did in the same
+run with that latch gate moved three `clkbuf_1` further from the clock:
+
+```
+kolm: a latch that captures a domino X closes too late at ss:
+  out$_DLATCH_P_/GATE closes 0.454 ns after both/CLK falls, past its precharge delay of 0.299 ns less the latch's hold of -0.069 ns
+```
+
+The latch must close when its gate falls, as `sky130_fd_sc_hd__dlxtp_1`
+does. The check stops on a domino-fed latch that closes on a rising gate,
+and on a latch gate and domino CLK pin that share no clock edge. The
+fragment names the kit's ss Liberty as `KOLM_KIT_SS_LIB`, under
+`PDK_ROOT`. OpenSTA reads any other cell as a black box, so the check does
+not see a domino X that reaches a latch through a macro.
+
+A design whose latches sit on other leaves of the clock tree than its
+domino CLK pins should time both corners in every step after synthesis, so
+that the repair and the final report see ss too:
+
+```make
+export CORNERS      = tt ss
+export TT_LIB_FILES = $(PLATFORM_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(KOLM_TT_LIB)
+export SS_LIB_FILES = $(KOLM_KIT_SS_LIB) $(KOLM_SS_LIB)
+```
+
+With `CORNERS` set, the latch check reads the placement parasitics of the
+corner whose list holds `KOLM_SS_LIB`.
+
+### Test designs
+
 `tests/cases/flow/user_and/` is a small design of this kind (six flops, two
-static cells, a keeper cell and a latch), with the `source` line in its SDC,
-and `make test` routes it through the fragment. Beside it,
+static cells, a keeper cell and a latch), with the `source` line in its SDC
+and the `CORNERS` lines above, and `make test` routes it through the
+fragment. The test prints the latch's final hold slack at tt and ss, timed
+by `scripts/block/latch_hold.tcl` on the routed netlist and its parasitics,
+and moves the latch gate behind two and then three `clkbuf_1` on the CTS
+database, where the check must pass and then stop. Beside it,
 `tests/cases/flow/synth_and4/` sets its own don't-use list after the include
 and must synthesise without any kolm cell that its Verilog does not name,
 and `tests/cases/flow/own_hook/` has a `PRE_CTS_TCL` of its own that must
@@ -696,8 +778,8 @@ stop the flow at floorplan.
 | `doc/` | the design review table |
 | `tests/` | our own tests; inputs we wrote are in `tests/cases/` |
 | `tests/faults/` | deliberate test bugs that signoff's faults check plants in a copy |
-| `flow/` | the ORFS fragment `kolm.mk`, its hooks and the SDC exceptions `kolm.sdc`, for the block and any other design |
+| `flow/` | the ORFS fragment `kolm.mk`, its hooks, the latch check after CTS and the SDC exceptions `kolm.sdc`, for the block and any other design |
 | `block/` | the block wide_and: Verilog, constraints and its ORFS configuration |
-| `scripts/block/` | the post-route tree, CTS and load checks, the chain bench writer and the OpenSTA report |
+| `scripts/block/` | the post-route tree, CTS and load checks, the chain bench writer, the OpenSTA report, the latch hold slacks and the latch check's cross-check |
 | `scripts/study/` | the study report and its cross-checks |
 | `reports/` | generated reports, each naming the run that made it |
