@@ -140,7 +140,7 @@ build/block/footless_chain.sp: $(BLOCK_RESULTS)/6_final.odb scripts/block/chain_
 	mv $@.part $@
 
 # OpenSTA times one corner to a process
-build/block/figures_%.tcl: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_corner.tcl scripts/block/sta_paths.tcl \
+build/block/figures_%.tcl: $(BLOCK_RESULTS)/6_final.odb scripts/block/sta_corner.tcl scripts/block/sta_paths.tcl scripts/block/routed.tcl \
 		lib/kolm__tt_025C_1v80.lib lib/kolm__ss_100C_1v60.lib
 	CORNER=$* RESULTS=$(BLOCK_RESULTS) FIGURES=$@.part sta -no_init -exit scripts/block/sta_corner.tcl \
 		> build/block/sta_$*.log 2>&1 || { tail -20 build/block/sta_$*.log; exit 1; }
@@ -225,7 +225,7 @@ build/crosscheck/constraints.txt: build/lib/kolm__tt_025C_1v80.lib scripts/char/
 # The latch check's figures against report_checks on the same hold paths of
 # the routed block at ss
 build/crosscheck/interface.txt: $(BLOCK_RESULTS)/6_final.odb flow/kolm_interface.tcl scripts/block/interface_check.tcl \
-		scripts/block/interface_paths.tcl lib/kolm__ss_100C_1v60.lib
+		scripts/block/interface_paths.tcl scripts/block/routed.tcl lib/kolm__ss_100C_1v60.lib
 	mkdir -p $(@D)
 	RESULTS=$(BLOCK_RESULTS) sta -no_init -no_splash -exit scripts/block/interface_check.tcl > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@

@@ -197,20 +197,36 @@ test flow-user-latch-hold {the user's latch after the keeper cell holds at tt an
     }
 } -result {{0 {out$_DLATCH_P_/D} 1} {0 {out$_DLATCH_P_/D} 1}}
 
+# The hooks alone in OpenROAD, on databases of that run: before lines ahead
+# of reading the database, the given environment beside the fragment's
+# KOLM_HOOK_ values
+proc hook_run {odb lines {before {}} {environment {}}} {
+    global project_root fragment_environment
+    set folder [make_scratch openroad]
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel [join $before \n]
+    puts $channel "read_db $odb"
+    puts $channel "source [file join $project_root flow kolm_instances.tcl]"
+    puts $channel [join $lines \n]
+    close $channel
+    set hooks [dict map {name value} $fragment_environment {string cat $name = $value}]
+    set status [catch {exec env {*}[dict values $hooks] {*}$environment \
+        openroad -no_init -exit $script < /dev/null 2>@1} output]
+    return [list [expr {$status ? "failure" : "success"}] $output]
+}
+
+proc user_odb {stage} {
+    file join $::work results sky130hd user_and base $stage.odb
+}
+
 # The check after CTS in OpenROAD on the user's CTS database, with the
 # latch gate moved behind clkbuf_1 cells placed on the latch
 proc late_gate_run {buffers} {
-    global project_root work fragment_environment
-    set folder [make_scratch late_gate]
-    set results [file join $work results sky130hd user_and base]
+    global project_root
     set libraries [sky130hd_probe {KOLM_TT_LIB KOLM_SS_LIB KOLM_KIT_SS_LIB}]
-    set script [file join $folder run.tcl]
-    set channel [open $script w]
-    puts $channel [join [list \
-        "read_liberty $::env(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
-        "read_liberty [dict get $libraries KOLM_TT_LIB]" \
-        "read_db [file join $results 4_1_cts.odb]" \
-        "read_sdc [file join $results 4_cts.sdc]" \
+    hook_run [user_odb 4_1_cts] [list \
+        "read_sdc [file join $::work results sky130hd user_and base 4_cts.sdc]" \
         "source $::env(FLOW_HOME)/platforms/sky130hd/setRC.tcl" \
         "set buffers $buffers" \
         {set block [ord::get_db_block]} \
@@ -229,13 +245,11 @@ proc late_gate_run {buffers} {
             [$inst findITerm X] connect $net
         }} \
         {$gate connect $net} \
-        "source [file join $project_root flow post_cts.tcl]"] \n]
-    close $channel
-    set hooks [dict map {name value} $fragment_environment {string cat $name = $value}]
-    set status [catch {exec env {*}[dict values $hooks] OBJECTS_DIR=$folder \
-        KOLM_SS_LIB=[dict get $libraries KOLM_SS_LIB] KOLM_KIT_SS_LIB=[dict get $libraries KOLM_KIT_SS_LIB] \
-        openroad -no_init -exit $script < /dev/null 2>@1} output]
-    list [expr {$status ? "failure" : "success"}] $output
+        "source [file join $project_root flow post_cts.tcl]"] \
+    [list "read_liberty $::env(FLOW_HOME)/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" \
+        "read_liberty [dict get $libraries KOLM_TT_LIB]"] \
+    [list OBJECTS_DIR=[make_scratch late_gate] KOLM_SS_LIB=[dict get $libraries KOLM_SS_LIB] \
+        KOLM_KIT_SS_LIB=[dict get $libraries KOLM_KIT_SS_LIB]]
 }
 
 test flow-post-cts-latch-inside {two clkbuf_1 before the latch gate stay inside the bound at ss} -body {
@@ -313,27 +327,7 @@ test flow-own-hook-unsourced {a design's hook without ours stops the flow at flo
         [file exists [file join $hook_work results sky130hd user_and base 2_1_floorplan.odb]]
 } -result {1 1 0}
 
-# The hooks alone in OpenROAD, on databases of that run: before the PDN
-# step (supplies not connected yet) and after it
-proc hook_run {odb lines} {
-    global project_root
-    set folder [make_scratch openroad]
-    set script [file join $folder run.tcl]
-    set channel [open $script w]
-    puts $channel "read_db $odb"
-    puts $channel "source [file join $project_root flow kolm_instances.tcl]"
-    puts $channel [join $lines \n]
-    close $channel
-    global fragment_environment
-    set hooks [dict map {name value} $fragment_environment {string cat $name = $value}]
-    set status [catch {exec env {*}[dict values $hooks] openroad -no_init -exit $script < /dev/null 2>@1} output]
-    return [list [expr {$status ? "failure" : "success"}] $output]
-}
-
-proc user_odb {stage} {
-    file join $::work results sky130hd user_and base $stage.odb
-}
-
+# before the PDN step (supplies not connected yet) and after it
 test flow-post-pdn-open-supply {post_pdn.tcl refuses a kolm instance that no supply net reaches} -body {
     lassign [hook_run [user_odb 2_3_floorplan_tapcell] [list \
         {set ::kolm_rows {}} "source [file join $project_root flow post_pdn.tcl]"]] status output

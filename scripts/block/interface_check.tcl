@@ -9,17 +9,12 @@
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir .. .. flow kolm_interface.tcl]
 source [file join $script_dir interface_paths.tcl]
+source [file join $script_dir routed.tcl]
 
 set tolerance 0.001
 
 if {[catch {
-    set results $::env(RESULTS)
-    read_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_100C_1v60.lib]
-    read_liberty [file join $script_dir .. .. lib kolm__ss_100C_1v60.lib]
-    read_verilog [file join $results 6_final.v]
-    link_design wide_and
-    read_spef [file join $results 6_final.spef]
-    read_sdc [file join $results 6_final.sdc]
+    routed::load ss $::env(RESULTS) wide_and
     set_propagated_clock [all_clocks]
 
     set figures [kolm_interface::gather]

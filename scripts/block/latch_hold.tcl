@@ -7,20 +7,11 @@
 
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir .. .. flow kolm_interface.tcl]
+source [file join $script_dir routed.tcl]
 
 if {[catch {
     set corner $::env(CORNER)
-    set results $::env(RESULTS)
-    set libs [dict get {
-        tt {sky130_fd_sc_hd__tt_025C_1v80.lib kolm__tt_025C_1v80.lib}
-        ss {sky130_fd_sc_hd__ss_100C_1v60.lib kolm__ss_100C_1v60.lib}
-    } $corner]
-    read_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [lindex $libs 0]]
-    read_liberty [file join $script_dir .. .. lib [lindex $libs 1]]
-    read_verilog [file join $results 6_final.v]
-    link_design $::env(DESIGN)
-    read_spef [file join $results 6_final.spef]
-    read_sdc [file join $results 6_final.sdc]
+    routed::load $corner $::env(RESULTS) $::env(DESIGN)
 
     set pins {}
     foreach capture [kolm_interface::captures] {

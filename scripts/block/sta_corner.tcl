@@ -9,14 +9,10 @@
 
 set script_dir [file dirname [file normalize [info script]]]
 source [file join $script_dir sta_paths.tcl]
+source [file join $script_dir routed.tcl]
 
 set results $::env(RESULTS)
 set corner $::env(CORNER)
-set kit_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-set libs [dict get {
-    tt {sky130_fd_sc_hd__tt_025C_1v80.lib lib/kolm__tt_025C_1v80.lib}
-    ss {sky130_fd_sc_hd__ss_100C_1v60.lib lib/kolm__ss_100C_1v60.lib}
-} $corner]
 
 # tree, its cells' name prefix, its last cell and its reference clock edge
 set trees {
@@ -26,13 +22,7 @@ set trees {
     footless          footless_and. footless_and.level3      rise
 }
 
-define_corners $corner
-read_liberty -corner $corner [file join $kit_lib [lindex $libs 0]]
-read_liberty -corner $corner [file join $script_dir .. .. [lindex $libs 1]]
-read_verilog [file join $results 6_final.v]
-link_design wide_and
-read_spef [file join $results 6_final.spef]
-read_sdc [file join $results 6_final.sdc]
+routed::load $corner $results wide_and
 
 proc path_figures {args} {
     set scratch [file join $::results sta_path_$::corner.txt]
