@@ -310,17 +310,28 @@ if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
     set pdk_root $env(PDK_ROOT)
 }
 
-test block-sta-corner {each corner gives every tree's edge, cells, area and the slacks its domino inputs have} -body {
+# A results folder of the case block, with the given constraints
+proc sta_results {{sdc wide_and.sdc}} {
     set results [make_scratch block_results]
-    foreach {case name} {wide_and.v 6_final.v wide_and.sdc 6_final.sdc wide_and.spef 6_final.spef} {
-        file copy [file join $block_cases $case] [file join $results $name]
+    foreach {case name} [list wide_and.v 6_final.v $sdc 6_final.sdc wide_and.spef 6_final.spef] {
+        file copy [file join $::block_cases $case] [file join $results $name]
     }
+    return $results
+}
+
+proc run_sta_corner {corner results} {
+    global project_root pdk_root
+    exec env CORNER=$corner RESULTS=$results FIGURES=[file join $results figures_$corner.tcl] \
+        KOLM_ROOT=$project_root PDK_ROOT=$pdk_root \
+        timeout 120 sta -no_init -exit [file join $project_root scripts block sta_corner.tcl] < /dev/null 2>@1
+}
+
+test block-sta-corner {each corner gives every tree's edge, cells, area and the slacks its domino inputs have} -body {
+    set results [sta_results]
     set found {}
     foreach corner {tt ss} {
-        set path [file join $results figures_$corner.tcl]
-        exec env CORNER=$corner RESULTS=$results FIGURES=$path KOLM_ROOT=$project_root PDK_ROOT=$pdk_root \
-            timeout 120 sta -no_init -exit [file join $project_root scripts block sta_corner.tcl] < /dev/null 2>@1
-        set figures [sta_report::read_figures $path]
+        run_sta_corner $corner $results
+        set figures [sta_report::read_figures [file join $results figures_$corner.tcl]]
         set trees [dict get $figures trees]
         lappend found [dict get $figures corner] [lmap tree [dict keys $trees] {
             set row [dict get $trees $tree]
@@ -330,6 +341,12 @@ test block-sta-corner {each corner gives every tree's edge, cells, area and the 
     }
     set found
 } -result {tt {{static fall 13 130.12 0 0 0} {keeper rise 13 195.19 1 0 0} {{inner precharge} rise 13 260.25 1 0 0} {footless rise 15 285.27 1 1 1}} ss {{static fall 13 130.12 0 0 0} {keeper rise 13 195.19 1 0 0} {{inner precharge} rise 13 260.25 1 0 0} {footless rise 15 285.27 1 1 1}}}
+
+test block-sta-corner-unchecked {a domino input without its setup check fails the corner and writes no figures} -body {
+    set results [sta_results unchecked.sdc]
+    set status [catch {run_sta_corner tt $results} output]
+    list $status [lsearch -inline [split $output \n] Error:*] [file exists [file join $results figures_tt.tcl]]
+} -match glob -result {1 {Error: *1 of 39 pins have no max check} 0}
 
 remove_scratch
 cleanupTests

@@ -522,6 +522,22 @@ test char-liberty-capacitance-both-orders {pin capacitance is the mean of rise a
     }
 } -result {0.0020000 0.0020000}
 
+test char-liberty-pg-pins {each supply and bias pin carries a voltage_name equal to its name} -body {
+    set body [char::cell_body [fake_library] kolm__and3_domino_keeper_1]
+    lmap {match pin voltage} [regexp -all -inline {pg_pin \("(\w+)"\) \{[^\}]*?voltage_name : "(\w+)";} $body] {
+        list $pin $voltage
+    }
+} -result {{VGND VGND} {VNB VNB} {VPB VPB} {VPWR VPWR}}
+
+# A rise of 0.1 ns and a fall of 0.3 ns on a grid of one point
+test char-liberty-combinational-tables {a combinational arc's rise tables hold the rising arc and its fall tables the falling one} -body {
+    with_grid {0.05} {0.005} {
+        set text [char::output_arcs A {{0.1 0.04 0.01}} {{0.3 0.06 0.02}}]
+    }
+    set found [regexp -all -inline {(\w+) \("kolm_\w+"\) \{\s*index_1\([^)]*\);\s*index_2\([^)]*\);\s*values\("([0-9.]+)"\)} $text]
+    concat [regexp -inline {timing_type : "\w+";} $text] [lmap {match table value} $found {list $table $value}]
+} -result {{timing_type : "combinational";} {cell_rise 0.1000000} {rise_transition 0.0400000} {cell_fall 0.3000000} {fall_transition 0.0600000} {rise_power 0.0100000} {fall_power 0.0200000}}
+
 test char-liberty-missing-result {a run without its result is an error} -body {
     set folder [make_scratch char_results]
     fake_results $folder tt

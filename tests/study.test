@@ -61,6 +61,20 @@ test study-whole {a consistent set of figures gives both tables and no zero} -bo
         [regexp -all { 0\.0 } $text]
 } -result {2 2 0}
 
+test study-precharge-column {the precharge column gives each domino cell's CLK fall from the Liberty and a dash for the static cells} -body {
+    set lines [split [study_report] \n]
+    set heading [lmap title [split [lsearch -inline $lines {| cell |*}] |] {string trim $title}]
+    set column [lsearch -exact $heading {precharge (ps)}]
+    lmap {name bench cell kind} $study::cells {
+        set shown [string trim [lindex [split [lsearch -inline $lines "| $name |*"] |] $column]]
+        if {$kind eq "static"} {
+            set shown
+        } else {
+            expr {$shown eq [format %.1f [expr {1000.0 * [study::liberty_delay [dict get $liberties tt] $cell CLK cell_fall]}]]}
+        }
+    }
+} -result {1 1 1 - -}
+
 test study-missing-figure {a figure signoff did not give stops the report} -body {
     set values [study_values]
     dict unset values "study_footless_precharge ss"
@@ -123,6 +137,10 @@ test study-lowest-missing {a corner without its value is an error} -body {
 test study-misses {failed items and missed stretch rows are listed, pending rows left out} -body {
     study::misses [study::read_report [file join $study_cases report.json]]
 } -result {{spec: charge_sharing_footless_emptied: 0.219 V (at most 0.1) at tt} {spec: stretch row footless_chain_rise_margin, missed: -466.664 ps (at least 0) at ss}}
+
+test study-misses-section {the report ends with the misses under their heading} -body {
+    lrange [split [study_report] \n] end-4 end
+} -result {{} {## Misses} {} {- spec: charge_sharing_footless_emptied: 0.219 V (at most 0.1) at tt} {- spec: stretch row footless_chain_rise_margin, missed: -466.664 ps (at least 0) at ss}}
 
 test study-no-misses {a passing report lists none} -body {
     regexp -line {^None\.$} [study_report {} passing.json]
