@@ -29,7 +29,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract char block crosscheck signoff study review test lef cdl lib reports clean
+.PHONY: all views extract char char-reference char-bench block crosscheck signoff study review test lef cdl lib reports clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -67,27 +67,42 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: cells/$$*/$$*.mag cells/$$*/$$*.spice signoff/kolm.toml
 	signoff extract signoff/kolm.toml $*
 
-# Characterisation: one ngspice run for each corner, cell and arc (or the
-# cell's pins and leakage), then one Liberty file for each corner
-CHAR_RUNS    := $(shell $(TCLSH) scripts/char/characterise.tcl list | tr ' ' /)
-CHAR_RESULTS := $(CHAR_RUNS:%=build/char/%/result.tcl)
+# Characterisation: for each corner and cell one ngspice deck of its arcs,
+# pins and leakage and one of its setup and hold checks, each writing a
+# result for every run in it, then one Liberty file for each corner
+CHAR_DECKS   := $(shell $(TCLSH) scripts/char/characterise.tcl list | tr ' ' /)
+CHAR_DONE    := $(CHAR_DECKS:%=build/char/%/done)
 CHAR_SCRIPTS := scripts/char/characterise.tcl scripts/char/liberty.tcl scripts/bench/run_deck.tcl scripts/bench/figures.tcl
 LIBS         := build/lib/kolm__tt_025C_1v80.lib build/lib/kolm__ss_100C_1v60.lib
-CHAR_tt      := $(filter build/char/tt/%,$(CHAR_RESULTS))
-CHAR_ss      := $(filter build/char/ss/%,$(CHAR_RESULTS))
+CHAR_tt      := $(filter build/char/tt/%,$(CHAR_DONE))
+CHAR_ss      := $(filter build/char/ss/%,$(CHAR_DONE))
 
 MODELS       := $(foreach cell,$(CELLS),build/verilog/$(cell)/$(cell).v)
 
 char: $(LIBS) $(MODELS)
 
-build/char/%/result.tcl: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
-	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(@D)
+build/char/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(patsubst %/,%,$(dir $(@D)))
 
 build/lib/kolm__%.lib: $$(CHAR_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS) $(wildcard lef/kolm__*.lef)
 	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/char $@
 
 build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
 	$(TCLSH) scripts/char/characterise.tcl verilog build/char $(notdir $*) $@
+
+# Every deck again in the reference mode (a 3 ns lead-in, a window of 10 ns
+# or more and the 5 ps step), for reports/char_speed.md. Not part of make.
+build/char_reference/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(patsubst %/,%,$(dir $(@D))) -mode reference
+
+build/char_reference/kolm__%.lib: $$(patsubst build/char/%,build/char_reference/%,$$(CHAR_$$(firstword $$(subst _, ,$$*)))) $(CHAR_SCRIPTS)
+	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/char_reference $@
+
+char-reference: $(LIBS:build/lib/%=build/char_reference/%) scripts/char/compare_liberty.tcl
+	for lib in $(notdir $(LIBS)); do \
+		$(TCLSH) scripts/char/compare_liberty.tcl build/char_reference/$$lib build/lib/$$lib > build/char_reference/$$lib.txt; \
+		tail -n 1 build/char_reference/$$lib.txt; \
+	done
 
 # The block wide_and through ORFS on sky130hd, with the committed LEF and
 # Liberty and the GDS just built. Every run starts from an empty folder, and
@@ -180,7 +195,8 @@ build/crosscheck/%/figures.txt: tests/faults/%.patch benches/charge_sharing_foot
 # large part of the drop, so the bench is held to it at tt on the keeperless
 # copy.
 crosscheck: $(KEEPERLESS)/charge_division.txt build/crosscheck/remove_inner_precharge/figures.txt \
-	build/crosscheck/char_step/step.txt build/crosscheck/clock_capacitance.txt build/crosscheck/constraints.txt \
+	build/crosscheck/char_step.txt build/crosscheck/char_reference.txt build/crosscheck/clock_capacitance.txt \
+	build/crosscheck/constraints.txt \
 	build/crosscheck/interface.txt
 
 $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charge_division.tcl scripts/bench/figures.tcl
@@ -189,17 +205,56 @@ $(KEEPERLESS)/charge_division.txt: $(KEEPERLESS)/figures.txt scripts/bench/charg
 	mv $@.part $@
 	cat $@
 
-# One arc of the characterisation rerun at a 1 ps step. The footless CLK
-# fall arc is the one that signoff's arcs check cannot simulate.
-STEP_ARC := tt/kolm__and3_domino_footless_1/clk_fall
+# The CPU time of this characteriser against ecb0196's on the same runs, in
+# projects of their own under build/char_bench. A benchmark, not a test.
+char-bench: $(EXTRACTED) scripts/char/char_bench.tcl $(CHAR_SCRIPTS)
+	$(TCLSH) scripts/char/char_bench.tcl build/char_bench ecb0196 $(JOBS)
 
-build/crosscheck/char_step/step.txt: build/char/$(STEP_ARC)/result.tcl scripts/char/step_check.tcl
+# A CLK arc and a data arc of each kind of cell rerun at a 1 ps step in the
+# reference mode's window, at the fastest and slowest grid points, against
+# the tables at tt
+comma := ,
+STEP_RUNS_kolm__and3_domino_keeper_1   := clk_fall a_rise
+STEP_RUNS_kolm__and3_domino_footless_1 := clk_fall a_rise
+STEP_RUNS_kolm__and3_static_1          := a_rise
+STEP_RUNS_kolm__domino_pclk_1          := pclk_fall
+STEP_CELLS := $(patsubst STEP_RUNS_%,%,$(filter STEP_RUNS_%,$(.VARIABLES)))
+STEP_POINTS := 0,48
+
+build/crosscheck/char_step/%/step.txt: $(CHAR_tt) scripts/char/step_check.tcl
 	rm -rf $(@D)
-	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$(STEP_ARC)) $(@D)/run 1
-	$(TCLSH) scripts/char/step_check.tcl build/char/$(STEP_ARC)/result.tcl $(@D)/run/result.tcl > $@.part \
-		|| { cat $@.part; exit 1; }
+	$(TCLSH) scripts/char/characterise.tcl run tt $* leakage,$(subst $(eval) ,$(comma),$(STEP_RUNS_$*)) $(@D) \
+		-mode reference -step 1 -points $(STEP_POINTS)
+	for run in $(STEP_RUNS_$*); do \
+		$(TCLSH) scripts/char/step_check.tcl build/char/tt/$*/$$run/result.tcl $(@D)/$$run/result.tcl $(STEP_POINTS) || exit 1; \
+	done > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
+
+build/crosscheck/char_step.txt: $(STEP_CELLS:%=build/crosscheck/char_step/%/step.txt)
+	cat $^ > $@
 	cat $@
+
+# Every cell and corner runs its pins and one arc again in the reference
+# mode, and the Liberty that takes those runs from there and the rest from
+# build/char must agree with the one that make char wrote
+CHAR_GUARDS := $(shell $(TCLSH) scripts/char/characterise.tcl guards | tr ' ' /)
+GUARD_DONE  := $(foreach guard,$(CHAR_GUARDS),build/crosscheck/char_reference/$(dir $(guard))deck/done)
+GUARD_tt    := $(filter build/crosscheck/char_reference/tt/%,$(GUARD_DONE))
+GUARD_ss    := $(filter build/crosscheck/char_reference/ss/%,$(GUARD_DONE))
+
+build/crosscheck/char_reference/%/deck/done: $(CHAR_SCRIPTS) build/extracted/$$(notdir $$*).spice
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) \
+		$(notdir $(filter $*/%,$(CHAR_GUARDS))) build/crosscheck/char_reference/$* -mode reference
+
+build/crosscheck/char_reference/kolm__%.lib: $$(GUARD_$$(firstword $$(subst _, ,$$*))) \
+		$$(CHAR_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS)
+	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) "build/crosscheck/char_reference build/char" $@
+
+build/crosscheck/char_reference.txt: $(LIBS:build/lib/%=build/crosscheck/char_reference/%) $(LIBS) scripts/char/compare_liberty.tcl
+	status=0; for lib in $(notdir $(LIBS)); do \
+		$(TCLSH) scripts/char/compare_liberty.tcl build/lib/$$lib build/crosscheck/char_reference/$$lib || status=1; \
+	done > $@.part 2>&1; grep -E 'PAST|^compare_liberty' $@.part; [ $$status -eq 0 ] || exit 1
+	mv $@.part $@
 
 # The keeper cell's CLK capacitance in the tt Liberty against its gates on CLK
 build/crosscheck/clock_capacitance.txt: build/lib/kolm__tt_025C_1v80.lib build/extracted/kolm__and3_domino_keeper_1.spice \

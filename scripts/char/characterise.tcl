@@ -1,16 +1,18 @@
 # Characterisation of the kolm cells with ngspice, and the Liberty it writes
 #
-#   tclsh scripts/char/characterise.tcl list
-#   tclsh scripts/char/characterise.tcl run CORNER CELL RUN FOLDER ?STEP_PS?
+#   tclsh scripts/char/characterise.tcl list | guards
+#   tclsh scripts/char/characterise.tcl run CORNER CELL DECK FOLDER ?-mode fast|reference? ?-step PS? ?-points I,J?
 #   tclsh scripts/char/characterise.tcl liberty CORNER CHAR_FOLDER OUTPUT
 #   tclsh scripts/char/characterise.tcl verilog CHAR_FOLDER CELL OUTPUT
 #
-# "list" prints every run as CORNER CELL RUN. "run" writes FOLDER/run.sp for
-# one arc (or the cell's pins or leakage), runs ngspice there and writes the
-# checked results to FOLDER/result.tcl, with the largest time step given or
-# 5 ps. "liberty" reads the results of one
-# corner and writes the library, "verilog" a cell's model with specify delays
-# from the tt results. Each step exits 1 on any error.
+# "list" prints every deck as CORNER CELL DECK, "guards" the runs that make
+# crosscheck repeats in the reference mode as CORNER CELL RUNS. "run" writes FOLDER/DECK/run.sp
+# for a cell's arcs (with its pins and leakage) or its checks, or for a list
+# of runs joined by commas, runs ngspice there and writes each run's checked
+# results to FOLDER/RUN/result.tcl. "liberty" reads the results of one corner
+# (from the first of the folders in CHAR_FOLDER that holds each run) and
+# writes the library, "verilog" a cell's model with specify delays from
+# the tt results. Each step exits 1 on any error.
 
 package require Tcl 8.6
 
@@ -28,16 +30,47 @@ namespace eval char {
     # Pin capacitance is taken at this input transition (ns)
     variable capacitance_slew 0.1224745
 
-    # Measured edge, end of window and largest time step. Decks integrate
-    # with gear: trapezoidal steps of 5 ps left the supply charge of fast
-    # edges up to 36 % off a 1 ps run, and gear keeps it within 0.1 % with
-    # delays within 0.8 ps. The cross-check reruns one arc at 1 ps.
-    variable edge_ns 3.0
-    variable end_ns 10.0
+    # Decks integrate with gear at a largest step of 5 ps: trapezoidal steps
+    # of 5 ps left the supply charge of fast edges up to 36 % off a 1 ps run,
+    # and gear keeps it within 0.1 % with delays within 0.8 ps. Larger steps
+    # in a quiet tail moved delays by several ps, because measures
+    # interpolate between time points.
     variable step_ps 5
 
-    # Edges that set a cell up before the measured one: 50 ps from 20 % to 80 %
-    variable setup_ramp_ns 0.0833
+    # Energy window: the supply charge has settled once the current, less
+    # the final state's leakage, stays below settle_share of the charge so
+    # far per ns (or settle_floor_a) for settle_span_ns
+    variable settle_share 1e-3
+    variable settle_floor_a 2e-9
+    variable settle_span_ns 0.5
+    variable longest_ns 200.0
+
+    # Times (ns) of each mode. The reference mode keeps the measured edge at
+    # 3 ns and runs to 10 ns at least. The fast mode stops once the charge
+    # has settled, and starts an arc from its operating point where it can.
+    # Where set-up edges come first it keeps the reference's spacing, only
+    # 0.45 ns earlier, because a footless cell's floating nodes and a footed
+    # stack's inner nodes drift after them: a footless CLK fall 0.5 ns sooner
+    # after its inputs fell was 18 ps slower at tt. An arc's first settling
+    # check comes first_wait_ns after its ramp, and later ones chunk_ns apart.
+    variable modes {
+        reference {
+            edge_ns 3.0 data_edge_ns 3.0 clock_up_ns 0.5 inputs_up_ns 0.8 inputs_down_ns 1.3
+            setup_ramp_ns 0.0833 first_check_ns 10.0 first_wait_ns 0.5 chunk_ns 1.0
+            pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
+            pins_rise_check_ns 5.0 pins_fall_check_ns 9.0
+            constraint_start_ns 0.8 early_up_ns 0.2 inputs_start_ns 0.4 judge_ns 1.0
+            seed neighbour first_bracket_ns 0.5 next_bracket_ns 0.016 row_bracket_ns 0.016
+        }
+        fast {
+            edge_ns 0.6 data_edge_ns 2.55 clock_up_ns 0.05 inputs_up_ns 0.35 inputs_down_ns 0.85
+            setup_ramp_ns 0.0833 first_check_ns 0 first_wait_ns 0.5 chunk_ns 0.25
+            pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
+            pins_rise_check_ns 0 pins_fall_check_ns 0
+            constraint_start_ns 0.8 early_up_ns 0.2 inputs_start_ns 0.4 judge_ns 0.5
+            seed neighbour first_bracket_ns 0.5 next_bracket_ns 0.016 row_bracket_ns 0.016
+        }
+    }
 
     variable corner_names {tt kolm__tt_025C_1v80 ss kolm__ss_100C_1v60}
 
@@ -56,8 +89,6 @@ namespace eval char {
     variable constraint_slews {0.01 0.1224745 1.5}
     variable constraint_load 0.0005
     variable first_seed_ns 0
-    variable first_bracket_ns 0.5
-    variable next_bracket_ns 0.016
     variable resolution_ps 1
     variable most_tries 30
 
@@ -182,6 +213,21 @@ proc char::ns {value} {
     return "[format %.6g $value]n"
 }
 
+proc char::seconds {ns} {
+    format %.6ge-9 $ns
+}
+
+proc char::setting {mode name} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "unknown mode $mode"
+    }
+    dict get $modes $mode $name
+}
+
+# Every input is one source of two edges, each edge's start, ramp and
+# levels set by alterparam, so that one deck can run every arc, check and
+# state of a cell. An unused edge lies far beyond the run.
 proc char::header {corner cell title} {
     variable project_root
     set settings [corner $corner]
@@ -190,113 +236,268 @@ proc char::header {corner cell title} {
         error "no extracted netlist $netlist"
     }
     set vdd [dict get $settings vdd]
-    return [join [list \
+    set lines [list \
         "kolm characterisation: $cell $title at $corner" \
         "* written by scripts/char/characterise.tcl" \
         ".lib [file join [run_deck::pdk_root] sky130A libs.tech combined sky130.lib.spice] [dict get $settings section]" \
         ".temp [dict get $settings temp]" \
         ".option method=gear" \
         ".include $netlist" \
-        ".param vdd=$vdd slew=1e-11 load=5e-16" \
-        ".param ramp=\{slew/0.6\}" \
-        "Vpwr vpwr 0 \{vdd\}" \
-        "Xdut [string map {vgnd 0 vnb 0 vpb vpwr} [string tolower [ports $cell]]] $cell" \
-        ""] \n]
+        ".param vdd=$vdd"]
+    lappend lines "Vpwr vpwr 0 \{vdd\}" \
+        "Xdut [string map {vgnd 0 vnb 0 vpb vpwr} [string tolower [ports $cell]]] $cell"
+    foreach input [inputs $cell] {
+        set n [string tolower $input]
+        lappend lines "V$n $n 0 pwl(0 0 1e-6 0 1.000001e-6 0 2e-6 0 2.000001e-6 0)"
+    }
+    foreach output [outputs $cell] {
+        set n [string tolower $output]
+        lappend lines "Cload_$n $n 0 0"
+    }
+    if {[domino $cell]} {
+        # dyn starts high, as after a precharge, where the state leaves it
+        # floating
+        lappend lines ".nodeset v(xdut.dyn)=$vdd"
+    }
+    lappend lines ""
+    join $lines \n
 }
 
-# Source lines of an arc. Pins hold their side state from the start, set-up
-# edges come before the measured one at edge_ns, which takes {ramp}.
-proc char::arc_sources {cell name} {
-    variable edge_ns
-    variable setup_ramp_ns
+# Control lines that set one input's wave: level A, an edge at T1 over R1
+# to B, an edge at T2 over R2 to C. Values are numbers or control
+# expressions (seconds and volts), and an edge left out never comes. The
+# source is altered in place, never through reset, because reset would throw
+# every alter away and costs 50 ms a point.
+proc char::wave {input a {t1 ""} {r1 ""} {b ""} {t2 ""} {r2 ""} {c ""}} {
+    set name [string tolower $input]
+    if {$b eq ""} {set b $a}
+    if {$c eq ""} {set c $b}
+    if {$t1 eq ""} {set t1 1e-6; set r1 1e-12}
+    if {$t2 eq ""} {set t2 2e-6; set r2 1e-12}
+    set lines {}
+    set values {}
+    set e1 "$t1 + $r1"
+    set e2 "$t2 + $r2"
+    if {[string is double -strict $t1] && [string is double -strict $r1]} {
+        set e1 [format %.9g [expr {$t1 + $r1}]]
+    }
+    if {[string is double -strict $t2] && [string is double -strict $r2]} {
+        set e2 [format %.9g [expr {$t2 + $r2}]]
+    }
+    foreach parameter {a t1 e1 b t2 e2 c} value [list $a $t1 $e1 $b $t2 $e2 $c] {
+        if {[string is double -strict $value]} {
+            dict set values $parameter $value
+        } else {
+            lappend lines "let w_$parameter = $value"
+            dict set values $parameter "\$&w_$parameter"
+        }
+    }
+    dict with values {
+        lappend lines "alter @v$name\[pwl\] = \[ 0 $a $t1 $a $e1 $b $t2 $b $e2 $c \]"
+    }
+    return $lines
+}
+
+proc char::loads_lines {cell measured load} {
+    set lines {}
+    foreach output [outputs $cell] {
+        set value 0
+        if {$output eq $measured} {
+            set value $load
+        }
+        lappend lines "alter cload_[string tolower $output] $value"
+    }
+    return $lines
+}
+
+# The state a run ends in, as a leakage state
+proc char::state_index {cell state} {
+    set index 0
+    foreach candidate [leakage_states $cell] {
+        incr index
+        set same 1
+        dict for {input level} $candidate {
+            if {[dict get $state $input] != $level} {
+                set same 0
+            }
+        }
+        if {$same} {
+            return $index
+        }
+    }
+    error "cell $cell has no leakage state [when $state]"
+}
+
+# Lines that run a transient from the operating point until the supply
+# charge has settled, then find the end of the energy window. The charge
+# has settled once the supply current, less the final state's leakage
+# current (leak), has stayed below the settling current for settle_span_ns.
+# The settling current is settle_share of the charge drawn since the edge
+# (per ns), or settle_floor_a where that is more, and the window ends where
+# the current last fell below it. Sets tsettle and the charge of the window.
+proc char::settle_lines {mode edge_ns first_ns name} {
+    variable step_ps
+    variable settle_share
+    variable settle_floor_a
+    variable settle_span_ns
+    variable longest_ns
+    set chunk [setting $mode chunk_ns]
+    set edge [seconds $edge_ns]
+    set last [seconds [expr {$edge_ns + $longest_ns}]]
+    return [list \
+        "let tcheck = $first_ns" \
+        "let settled = 0" \
+        "stop when time > \$&tcheck" \
+        "tran 1p $last 0 ${step_ps}p" \
+        "while settled eq 0" \
+        "  let tnow = time\[length(time) - 1\]" \
+        "  let inet = abs(i(vpwr) + leak / vdd_v)" \
+        "  meas tran qabs integ inet from=$edge to=\$&tnow" \
+        "  let thr = $settle_share * qabs / 1e-9" \
+        "  if thr lt $settle_floor_a" \
+        "    let thr = $settle_floor_a" \
+        "  end" \
+        "  let tspan = tnow - [seconds $settle_span_ns]" \
+        "  meas tran ispan max inet from=\$&tspan to=\$&tnow" \
+        "  if ispan lt thr" \
+        "    let settled = 1" \
+        "  else" \
+        "    if tnow gt [seconds [expr {$edge_ns + $longest_ns - 2 * $chunk}]]" \
+        "      echo unsettled $name \$&tnow" \
+        "      let settled = 2" \
+        "    else" \
+        "      delete all" \
+        "      let tcheck = tnow + [seconds $chunk]" \
+        "      stop when time > \$&tcheck" \
+        "      resume" \
+        "    end" \
+        "  end" \
+        "end" \
+        "delete all" \
+        "meas tran tsettle when inet=\$&thr fall=last" \
+        "meas tran q_supply integ i(vpwr) from=$edge to=\$&tsettle" \
+        "let window = tsettle - $edge"]
+}
+
+# The measured edge of an arc: after the set-up edges of a domino cell's
+# data arc or a footless cell's CLK fall, otherwise from the operating point
+proc char::arc_edge {mode cell name} {
+    if {[domino $cell] && ([dict get [arc $cell $name] pin] ne "CLK" || [kind $cell] eq "footless")} {
+        return [setting $mode data_edge_ns]
+    }
+    setting $mode edge_ns
+}
+
+# Waves of an arc's set-up inputs and its measured pin, from the mode's
+# times: a domino CLK rises before a data edge, a footless cell's inputs
+# rise after it and fall again before a CLK fall
+proc char::arc_waves {mode cell name} {
     set arc [arc $cell $name]
     set pin [dict get $arc pin]
     set kind [kind $cell]
-    set edge [ns $edge_ns]
-    set ramp_end "\{[format %.6g $edge_ns]n+ramp\}"
-
-    set measured [dict create \
-        rise "pwl(0 0 $edge 0 $ramp_end \{vdd\})" \
-        fall "pwl(0 \{vdd\} $edge \{vdd\} $ramp_end 0)"]
-    set clock_up "pwl(0 0 0.5n 0 [ns [expr {0.5 + $setup_ramp_ns}]] \{vdd\})"
-    set inputs_up "pwl(0 0 0.8n 0 [ns [expr {0.8 + $setup_ramp_ns}]] \{vdd\})"
-
-    set sources {}
+    set ramp [seconds [setting $mode setup_ramp_ns]]
+    set edge [seconds [arc_edge $mode $cell $name]]
+    set clock_up [seconds [setting $mode clock_up_ns]]
+    set inputs_up [seconds [setting $mode inputs_up_ns]]
+    set inputs_down [seconds [setting $mode inputs_down_ns]]
+    set lines {}
+    set final {}
     foreach input [inputs $cell] {
         if {$input eq $pin} {
-            # a falling pin is high from the operating point, where X has
-            # settled high in a CLK fall arc
-            set wave [dict get $measured [dict get $arc input_edge]]
+            if {[dict get $arc input_edge] eq "rise"} {
+                lappend lines {*}[wave $input 0 $edge ramp_v vdd_v]
+                dict set final $input 1
+            } else {
+                lappend lines {*}[wave $input vdd_v $edge ramp_v 0]
+                dict set final $input 0
+            }
         } elseif {$input eq "CLK"} {
-            set wave $clock_up
+            lappend lines {*}[wave $input 0 $clock_up $ramp vdd_v]
+            dict set final $input 1
         } elseif {$kind eq "footless" && $pin eq "CLK"} {
-            # inputs fall before CLK does, and X stays high
-            set wave "pwl(0 \{vdd\} 1.3n \{vdd\} [ns [expr {1.3 + $setup_ramp_ns}]] 0)"
+            lappend lines {*}[wave $input 0 $inputs_up $ramp vdd_v $inputs_down $ramp 0]
+            dict set final $input 0
         } elseif {$kind eq "footless"} {
-            set wave $inputs_up
+            lappend lines {*}[wave $input 0 $inputs_up $ramp vdd_v]
+            dict set final $input 1
         } else {
-            set wave "dc \{vdd\}"
+            lappend lines {*}[wave $input vdd_v]
+            dict set final $input 1
         }
-        lappend sources "V[string tolower $input] [string tolower $input] 0 $wave"
     }
-    return $sources
+    list $lines $final
 }
 
-proc char::arc_deck {corner cell name} {
+# Grid points of a run: every point, or the listed indices, slew-major
+proc char::grid_points {points} {
     variable slews
     variable loads
-    variable edge_ns
-    variable end_ns
-    variable step_ps
+    set all {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend all [list $slew $load]
+        }
+    }
+    if {$points eq ""} {
+        return $all
+    }
+    lmap index $points {
+        if {![string is integer -strict $index] || $index < 0 || $index >= [llength $all]} {
+            error "no grid point $index"
+        }
+        lindex $all $index
+    }
+}
+
+proc char::arc_section {mode corner cell name points} {
     set arc [arc $cell $name]
     set vdd [dict get [corner $corner] vdd]
     set pin [string tolower [dict get $arc pin]]
     set in_edge [dict get $arc input_edge]
     set out_edge [dict get $arc output_edge]
-    set out [string tolower [dict get $arc output]]
+    set output [dict get $arc output]
+    set out [string tolower $output]
+    set edge_ns [arc_edge $mode $cell $name]
     set after [ns [expr {$edge_ns - 0.001}]]
     set half [expr {0.5 * $vdd}]
     if {$out_edge eq "rise"} {
         set first [expr {0.2 * $vdd}]
         set second [expr {0.8 * $vdd}]
-        set load_energy "\$load * [expr {$vdd * $vdd}]"
+        set load_energy "load_v * [expr {$vdd * $vdd}]"
     } else {
         set first [expr {0.8 * $vdd}]
         set second [expr {0.2 * $vdd}]
         set load_energy 0
     }
-    set duration [expr {($end_ns - $edge_ns) * 1e-9}]
+    lassign [arc_waves $mode $cell $name] waves final
 
-    set lines [list [header $corner $cell $name]]
-    lappend lines {*}[arc_sources $cell $name]
-    lappend lines "Cload $out 0 \{load\}" "" ".control" "set num_threads=1"
-    lappend lines "foreach slew [lmap value $slews {format %.7ge-9 $value}]"
-    lappend lines "  foreach load [lmap value $loads {format %.7ge-12 $value}]"
-    lappend lines \
-        "    alterparam slew=\$slew" \
-        "    alterparam load=\$load" \
-        "    reset" \
-        "    tran 1p [ns $end_ns] 0 ${step_ps}p" \
-        "    meas tran t_in when v($pin)=$half $in_edge=1 td=$after" \
-        "    meas tran t_out when v($out)=$half $out_edge=1 td=$after" \
-        "    meas tran t_first when v($out)=$first $out_edge=1 td=$after" \
-        "    meas tran t_second when v($out)=$second $out_edge=1 td=$after" \
-        "    meas tran q_supply integ i(vpwr) from=[ns $edge_ns] to=[ns $end_ns]" \
-        "    meas tran i_end find i(vpwr) at=[ns $end_ns]" \
-        "    let delay = t_out - t_in" \
-        "    let transition = t_second - t_first" \
-        "    let energy = -$vdd * q_supply + $vdd * i_end * $duration - $load_energy" \
-        "    echo point \$slew \$load \$&delay \$&transition \$&energy" \
-        "  end" \
-        "end" \
-        ".endc" \
-        ".end"
-    join $lines \n
+    set lines [list "echo run $name" "let leak = leak_[state_index $cell $final]"]
+    foreach point [grid_points $points] {
+        lassign $point slew load
+        set first_check [expr {max([setting $mode first_check_ns], $edge_ns + $slew / 0.6 + [setting $mode first_wait_ns])}]
+        lappend lines \
+            "let slew_v = [format %.7ge-9 $slew]" "let load_v = [format %.7ge-12 $load]" \
+            "let ramp_v = slew_v / 0.6" \
+            {*}$waves \
+            {*}[loads_lines $cell $output {$&load_v}] \
+            {*}[settle_lines $mode $edge_ns [seconds $first_check] $name] \
+            "meas tran t_in when v($pin)=$half $in_edge=1 td=$after" \
+            "meas tran t_out when v($out)=$half $out_edge=1 td=$after" \
+            "meas tran t_first when v($out)=$first $out_edge=1 td=$after" \
+            "meas tran t_second when v($out)=$second $out_edge=1 td=$after" \
+            "let delay = t_out - t_in" \
+            "let transition = t_second - t_first" \
+            "let energy = -$vdd * q_supply - leak * window - $load_energy" \
+            "echo point [format %.7ge-9 $slew] [format %.7ge-12 $load] \$&delay \$&transition \$&energy" \
+            "destroy all"
+    }
+    return $lines
 }
 
-# Each input toggles alone, up at 1 ns and down at 5 ns, in a legal side
-# state that leaves X unchanged. Domino inputs move in precharge, except a
-# footless cell's, which rise and fall while CLK is high.
+# Each input toggles alone in a legal side state that leaves X unchanged,
+# its rise from the operating point and its fall after a rise of its own.
+# Domino inputs move in precharge, except a footless cell's, which rise and
+# fall while CLK is high.
 proc char::side_state {cell pin} {
     set state {}
     foreach input [inputs $cell] {
@@ -312,49 +513,56 @@ proc char::side_state {cell pin} {
     return $state
 }
 
-proc char::pins_deck {corner cell} {
+proc char::pins_section {mode corner cell} {
     variable slews
-    variable step_ps
     set vdd [dict get [corner $corner] vdd]
-    set lines [list [header $corner $cell pins]]
+    set ramp [seconds [setting $mode setup_ramp_ns]]
+    set side_up [seconds [setting $mode pins_side_up_ns]]
+    set lines [list "echo run pins"]
     foreach input [inputs $cell] {
         set name [string tolower $input]
-        lappend lines ".param low_$name=0 high_$name=0"
-        lappend lines "V$name $name 0 pwl(0 0 0.3n 0 0.3833n \{low_$name\} 1n \{low_$name\} \{1n+ramp\} \{high_$name\} 5n \{high_$name\} \{5n+ramp\} \{low_$name\})"
-    }
-    lappend lines "" ".control" "set num_threads=1"
-    foreach input [inputs $cell] {
         set state [side_state $cell $input]
+        set side {}
         foreach other [inputs $cell] {
-            set name [string tolower $other]
             if {$other eq $input} {
-                lappend lines "alterparam low_$name=0" "alterparam high_$name=$vdd"
+                continue
+            }
+            if {[dict get $state $other]} {
+                lappend side {*}[wave $other 0 $side_up $ramp vdd_v]
             } else {
-                set level [expr {[dict get $state $other] * $vdd}]
-                lappend lines "alterparam low_$name=$level" "alterparam high_$name=$level"
+                lappend side {*}[wave $other 0]
             }
         }
-        set name [string tolower $input]
-        lappend lines \
-            "foreach slew [lmap value $slews {format %.7ge-9 $value}]" \
-            "  alterparam slew=\$slew" \
-            "  reset" \
-            "  tran 1p 9n 0 ${step_ps}p" \
-            "  meas tran q_rise integ i(vpwr) from=1n to=5n" \
-            "  meas tran q_fall integ i(vpwr) from=5n to=9n" \
-            "  meas tran i_high find i(vpwr) at=4.9n" \
-            "  meas tran i_low find i(vpwr) at=9n" \
-            "  meas tran q_pin_rise integ i(v$name) from=1n to=5n" \
-            "  meas tran q_pin_fall integ i(v$name) from=5n to=9n" \
-            "  let rise_energy = -$vdd * q_rise + $vdd * i_high * 4e-9" \
-            "  let fall_energy = -$vdd * q_fall + $vdd * i_low * 4e-9" \
-            "  let rise_capacitance = -q_pin_rise / $vdd" \
-            "  let fall_capacitance = q_pin_fall / $vdd" \
-            "  echo pin $input \$slew \$&rise_energy \$&fall_energy \$&rise_capacitance \$&fall_capacitance" \
-            "end"
+        set high [state_index $cell [dict merge $state [list $input 1]]]
+        set low [state_index $cell [dict merge $state [list $input 0]]]
+        lappend lines {*}$side
+        foreach slew $slews {
+            set ramp_ns [expr {$slew / 0.6}]
+            lappend lines "let slew_v = [format %.7ge-9 $slew]" "let ramp_v = slew_v / 0.6"
+            foreach edge {rise fall} {
+                set edge_ns [setting $mode pins_${edge}_ns]
+                set first_check [expr {max([setting $mode pins_${edge}_check_ns], $edge_ns + $ramp_ns + [setting $mode first_wait_ns])}]
+                set edge_time [seconds $edge_ns]
+                if {$edge eq "rise"} {
+                    lappend lines {*}[wave $input 0 $edge_time ramp_v vdd_v] "let leak = leak_$high"
+                } else {
+                    lappend lines {*}[wave $input 0 [seconds [setting $mode pins_up_ns]] ramp_v vdd_v $edge_time ramp_v 0] \
+                        "let leak = leak_$low"
+                }
+                lappend lines {*}[settle_lines $mode $edge_ns [seconds $first_check] pins] \
+                    "meas tran q_pin integ i(v$name) from=$edge_time to=\$&tsettle" \
+                    "let ${edge}_energy = -$vdd * q_supply - leak * window"
+                if {$edge eq "rise"} {
+                    lappend lines "let rise_capacitance = -q_pin / $vdd" "destroy all"
+                } else {
+                    lappend lines "let fall_capacitance = q_pin / $vdd"
+                }
+            }
+            lappend lines "echo pin $input [format %.7ge-9 $slew] \$&rise_energy \$&fall_energy \$&rise_capacitance \$&fall_capacitance" \
+                "destroy all"
+        }
     }
-    lappend lines ".endc" ".end"
-    join $lines \n
+    return $lines
 }
 
 # Input states the cell allows: a footless cell's inputs are all low while
@@ -383,33 +591,28 @@ proc char::when {state} {
 
 # Leakage is the operating point of each state. Floating inner nodes were
 # still drawing about 10 nW 5 ns into a transient, so the operating point
-# stands for a cell left in the state. dyn starts high, as after a precharge, and stays so unless
-# the stack conducts.
-proc char::leakage_deck {corner cell} {
+# stands for a cell left in the state. dyn starts high, as after a
+# precharge, and stays so unless the stack conducts. Each state's power
+# stays in leak_N, for the energy of the runs after it.
+proc char::leakage_section {corner cell {echo 1}} {
     set vdd [dict get [corner $corner] vdd]
-    set lines [list [header $corner $cell leakage]]
-    foreach input [inputs $cell] {
-        set name [string tolower $input]
-        lappend lines ".param level_$name=0" "V$name $name 0 dc \{level_$name\}"
+    set lines {}
+    if {$echo} {
+        lappend lines "echo run leakage"
     }
-    if {[domino $cell]} {
-        lappend lines ".nodeset v(xdut.dyn)=$vdd"
-    }
-    lappend lines "" ".control" "set num_threads=1"
     set index 0
     foreach state [leakage_states $cell] {
         incr index
         dict for {input level} $state {
-            lappend lines "alterparam level_[string tolower $input]=[expr {$level * $vdd}]"
+            lappend lines {*}[wave $input [expr {$level ? "vdd_v" : 0}]]
         }
-        lappend lines \
-            "reset" \
-            "op" \
-            "let leakage = -$vdd * i(vpwr)" \
-            "echo state $index \$&leakage"
+        lappend lines "op" "let leak_$index = -$vdd * i(vpwr)"
+        if {$echo} {
+            lappend lines "echo state $index \$&leak_$index"
+        }
+        lappend lines "destroy all"
     }
-    lappend lines ".endc" ".end"
-    join $lines \n
+    return $lines
 }
 
 # The grid points of a constraint table in the order they are run, each
@@ -433,53 +636,51 @@ proc char::constraint_order {} {
     return $order
 }
 
-# Sources of a constraint deck. CLK's measured edge is at t0 (50 %), the
-# pin's at t0 less the value for a setup and t0 plus it for a hold. Set-up
-# edges are over by 0.6 ns.
-proc char::constraint_sources {cell name} {
+# Waves of a constraint try. CLK's measured edge is at t0 (50 %), the
+# pin's at t0 less the value for a setup and t0 plus it for a hold.
+proc char::constraint_waves {mode cell name} {
     lassign [constraint $cell $name] pin type edge check
     set kind [kind $cell]
-    set centre [expr {$check eq "setup" ? "t0-offset" : "t0+offset"}]
-    set pin_start "\{$centre-ramp/2\}"
-    set pin_end "\{$centre+ramp/2\}"
-    set clock_start "\{t0-cramp/2\}"
-    set clock_end "\{t0+cramp/2\}"
-    set early_up "0.2n 0 0.2833n \{vdd\}"
+    set ramp [seconds [setting $mode setup_ramp_ns]]
+    set early [seconds [setting $mode early_up_ns]]
+    set inputs_start [seconds [setting $mode inputs_start_ns]]
+    set centre [expr {$check eq "setup" ? "t0 - offset" : "t0 + offset"}]
+    set pin_start "$centre - ramp_v / 2"
+    set clock_start "t0 - cramp_v / 2"
 
     switch -- $kind/$check {
         footed/setup {
-            set clock "pwl(0 0 $clock_start 0 $clock_end \{vdd\})"
-            set wave "pwl(0 \{vdd\} $pin_start \{vdd\} $pin_end 0)"
-            set side "dc \{vdd\}"
+            set clock [list 0 $clock_start cramp_v vdd_v]
+            set wave [list vdd_v $pin_start ramp_v 0]
+            set side [list vdd_v]
         }
         footed/hold {
-            set clock "pwl(0 0 $early_up $clock_start \{vdd\} $clock_end 0)"
-            set wave "pwl(0 0 $pin_start 0 $pin_end \{vdd\})"
-            set side "dc \{vdd\}"
+            set clock [list 0 $early $ramp vdd_v $clock_start cramp_v 0]
+            set wave [list 0 $pin_start ramp_v vdd_v]
+            set side [list vdd_v]
         }
         footless/hold {
-            set clock "pwl(0 0 $clock_start 0 $clock_end \{vdd\})"
-            set wave "pwl(0 0 $pin_start 0 $pin_end \{vdd\})"
-            set side "dc \{vdd\}"
+            set clock [list 0 $clock_start cramp_v vdd_v]
+            set wave [list 0 $pin_start ramp_v vdd_v]
+            set side [list vdd_v]
         }
         footless/setup {
-            set clock "pwl(0 0 $early_up $clock_start \{vdd\} $clock_end 0)"
-            set wave "pwl(0 0 0.4n 0 0.4833n \{vdd\} $pin_start \{vdd\} $pin_end 0)"
-            set side "pwl(0 0 0.4n 0 0.4833n \{vdd\})"
+            set clock [list 0 $early $ramp vdd_v $clock_start cramp_v 0]
+            set wave [list 0 $inputs_start $ramp vdd_v $pin_start ramp_v 0]
+            set side [list 0 $inputs_start $ramp vdd_v]
         }
     }
-    set sources {}
+    set lines {}
     foreach input [inputs $cell] {
         if {$input eq $pin} {
-            set source $wave
+            lappend lines {*}[wave $input {*}$wave]
         } elseif {$input eq "CLK"} {
-            set source $clock
+            lappend lines {*}[wave $input {*}$clock]
         } else {
-            set source $side
+            lappend lines {*}[wave $input {*}$side]
         }
-        lappend sources "V[string tolower $input] [string tolower $input] 0 $source"
     }
-    return $sources
+    return $lines
 }
 
 # Control lines that run the cell at the value offset and set ok to 1 when
@@ -487,19 +688,20 @@ proc char::constraint_sources {cell name} {
 # a footless cell's until CLK is half way up after an early rise. After a
 # late fall a footless X must be down to 10 % of its swing within 10 % more
 # time after CLK than with the input long low (tref).
-proc char::constraint_try {cell check vdd} {
+proc char::constraint_try {mode cell name vdd} {
     variable step_ps
+    lassign [constraint $cell $name] pin type edge check
     set low [expr {0.1 * $vdd}]
     set start [expr {$check eq "setup" ? "+ offset" : "- offset"}]
     set centre [expr {$check eq "setup" ? "- offset" : "+ offset"}]
+    set base [seconds [setting $mode constraint_start_ns]]
+    set judge [seconds [setting $mode judge_ns]]
     set lines [list \
-        "let t0 = 0.8e-9 + cramp_v / 2" \
-        "if t0 lt 0.8e-9 $start + ramp_v / 2" \
-        "  let t0 = 0.8e-9 $start + ramp_v / 2" \
+        "let t0 = $base + cramp_v / 2" \
+        "if t0 lt $base $start + ramp_v / 2" \
+        "  let t0 = $base $start + ramp_v / 2" \
         "end" \
-        "alterparam offset=\$&offset" \
-        "alterparam t0=\$&t0" \
-        "reset"]
+        {*}[constraint_waves $mode $cell $name]]
     switch -- [kind $cell]/$check {
         footless/hold {
             lappend lines \
@@ -517,9 +719,9 @@ proc char::constraint_try {cell check vdd} {
         }
         default {
             lappend lines \
-                "let tend = t0 + cramp_v / 2 + 1e-9" \
-                "if tend lt t0 $centre + ramp_v / 2 + 1e-9" \
-                "  let tend = t0 $centre + ramp_v / 2 + 1e-9" \
+                "let tend = t0 + cramp_v / 2 + $judge" \
+                "if tend lt t0 $centre + ramp_v / 2 + $judge" \
+                "  let tend = t0 $centre + ramp_v / 2 + $judge" \
                 "end" \
                 "tran 1p \$&tend 0 ${step_ps}p" \
                 "meas tran xmax max v(x) from=0 to=\$&tend" \
@@ -529,53 +731,66 @@ proc char::constraint_try {cell check vdd} {
     return $lines
 }
 
-# One deck bisects the value at every grid point, in the order of
-# constraint_order, from a bracket around the neighbouring point's value
-# that widens until X is right at its top and wrong at its bottom. Each
-# point prints "constraint SLEW CLOCK_SLEW VALUE BELOW TRIES", VALUE being
-# the least value tried at which X was right and BELOW the greatest at
-# which it was wrong.
-proc char::constraint_deck {corner cell name} {
+# The seed and bracket of a point from the points run before it: the
+# neighbour's value, and in the fast mode, along a row, the neighbour's value
+# plus the step between the same two columns of the row above, which brackets
+# the value more tightly
+proc char::constraint_seed {mode row column} {
+    variable first_seed_ns
+    set done {}
+    foreach {r c} [constraint_order] {
+        if {$r == $row && $c == $column} {
+            break
+        }
+        lappend done $r $c
+    }
+    if {[llength $done] == 0} {
+        return [list [seconds $first_seed_ns] [seconds [setting $mode first_bracket_ns]]]
+    }
+    lassign [lrange $done end-1 end] r c
+    set above [expr {$row - 1}]
+    if {[setting $mode seed] eq "extrapolate" && $r == $row && $above >= 0} {
+        return [list "v_${r}_$c + v_${above}_$column - v_${above}_$c" [seconds [setting $mode row_bracket_ns]]]
+    }
+    list "v_${r}_$c" [seconds [setting $mode next_bracket_ns]]
+}
+
+# One deck section bisects the value at every grid point, in the order of
+# constraint_order, from a bracket around its seed that widens until X is
+# right at its top and wrong at its bottom. Each point prints "constraint
+# SLEW CLOCK_SLEW VALUE BELOW TRIES", VALUE being the least value tried at
+# which X was right and BELOW the greatest at which it was wrong.
+proc char::constraint_section {mode corner cell name} {
     variable constraint_slews
     variable constraint_load
-    variable first_seed_ns
-    variable first_bracket_ns
-    variable next_bracket_ns
     variable resolution_ps
     variable most_tries
+    variable step_ps
     lassign [constraint $cell $name] pin type edge check
     set vdd [dict get [corner $corner] vdd]
     set low [expr {0.1 * $vdd}]
 
-    set lines [list [header $corner $cell $name]]
-    lappend lines ".param cslew=1e-11 offset=0 t0=1e-9" ".param cramp=\{cslew/0.6\}"
-    lappend lines {*}[constraint_sources $cell $name]
-    lappend lines "Cload x 0 [format %.7ge-12 $constraint_load]" "" ".control" "set num_threads=1"
-    # vectors made before the first run live on through every later one
-    foreach vector {offset t0 tend tjudge tref_v tref_t0 high low step high_known low_known tries
-            slew_v cslew_v ramp_v cramp_v} {
-        lappend lines "let $vector = 0"
-    }
-    lappend lines "let seed = [format %g [expr {$first_seed_ns * 1e-9}]]" "let width = [format %g [expr {$first_bracket_ns * 1e-9}]]"
+    set lines [list "echo run $name" {*}[loads_lines $cell X [format %.7ge-12 $constraint_load]]]
     foreach {row column} [constraint_order] {
         set slew [format %.7ge-9 [lindex $constraint_slews $row]]
         set clock_slew [format %.7ge-9 [lindex $constraint_slews $column]]
+        lassign [constraint_seed $mode $row $column] seed width
         lappend lines "" "* point $row $column" \
             "let slew_v = $slew" "let cslew_v = $clock_slew" \
-            "let ramp_v = slew_v / 0.6" "let cramp_v = cslew_v / 0.6" \
-            "alterparam slew=$slew" "alterparam cslew=$clock_slew"
+            "let ramp_v = slew_v / 0.6" "let cramp_v = cslew_v / 0.6"
         if {[kind $cell] eq "footless" && $check eq "setup"} {
             # the input long low before CLK falls
             lappend lines \
                 "let offset = cramp_v / 2 + ramp_v / 2 + 0.2e-9" \
-                "let t0 = 0.8e-9 + offset + ramp_v / 2" \
-                "alterparam offset=\$&offset" "alterparam t0=\$&t0" "reset" \
+                "let t0 = [seconds [setting $mode constraint_start_ns]] + offset + ramp_v / 2" \
+                {*}[constraint_waves $mode $cell $name] \
                 "let tend = t0 + cramp_v / 2 + 2e-9" \
-                "tran 1p \$&tend 0 ${::char::step_ps}p" \
+                "tran 1p \$&tend 0 ${step_ps}p" \
                 "meas tran tref when v(x)=$low fall=1 td=\$&t0" \
-                "let tref_v = tref" "let tref_t0 = t0"
+                "let tref_v = tref" "let tref_t0 = t0" "destroy all"
         }
         lappend lines \
+            "let seed = $seed" "let width = $width" \
             "let high = seed + width" "let low = seed - width" "let step = width" \
             "let high_known = 0" "let low_known = 0" "let tries = 0" \
             "while tries lt $most_tries" \
@@ -588,12 +803,13 @@ proc char::constraint_deck {corner cell name} {
             "      let offset = (high + low) / 2" \
             "    end" \
             "  end"
-        foreach line [constraint_try $cell $check $vdd] {
+        foreach line [constraint_try $mode $cell $name $vdd] {
             lappend lines "  $line"
         }
         lappend lines \
             "  let tries = tries + 1" \
             "  echo try \$&offset \$&ok" \
+            "  destroy all" \
             "  if high_known eq 0" \
             "    if ok eq 1" \
             "      let high_known = 1" \
@@ -622,23 +838,84 @@ proc char::constraint_deck {corner cell name} {
             "  end" \
             "end" \
             "echo constraint $slew $clock_slew \$&high \$&low \$&tries" \
-            "let seed = high" "let width = [format %g [expr {$next_bracket_ns * 1e-9}]]"
+            "let v_${row}_$column = high"
     }
-    lappend lines ".endc" ".end"
-    join $lines \n
+    return $lines
 }
 
-proc char::deck {corner cell name} {
-    switch -- $name {
-        pins {return [pins_deck $corner $cell]}
-        leakage {return [leakage_deck $corner $cell]}
-        default {
-            if {$name in [constraint_runs $cell]} {
-                return [constraint_deck $corner $cell $name]
-            }
-            return [arc_deck $corner $cell $name]
+# The runs of one deck, in the order they go: leakage first, because the
+# energy of every arc and pin subtracts its final state's leakage
+proc char::deck_runs {cell runs} {
+    foreach name $runs {
+        if {$name ni [char::runs $cell]} {
+            error "cell $cell has no run $name"
         }
     }
+    set ordered {}
+    if {"leakage" in $runs} {
+        lappend ordered leakage
+    }
+    foreach name $runs {
+        if {$name ne "leakage"} {
+            lappend ordered $name
+        }
+    }
+    return $ordered
+}
+
+proc char::deck {corner cell runs {mode fast} {points {}}} {
+    set runs [deck_runs $cell $runs]
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list [header $corner $cell "[join $runs {, }] ($mode)"]]
+    lappend lines ".control" "set num_threads=1"
+    foreach vector {wave leak tcheck settled tnow thr tspan window offset t0 tend tjudge tref_v tref_t0
+            seed width high low step high_known low_known tries slew_v load_v cslew_v ramp_v cramp_v
+            rise_energy fall_energy rise_capacitance fall_capacitance ok} {
+        lappend lines "let $vector = 0"
+    }
+    # Every analysis leaves a plot that later commands search, which made a
+    # deck of 300 runs twice as slow, so each run's plot is destroyed once it
+    # has been read. Vectors made here, before any analysis, are kept.
+    lappend lines "let vdd_v = $vdd"
+    for {set index 1} {$index <= [llength [leakage_states $cell]]} {incr index} {
+        lappend lines "let leak_$index = 0"
+    }
+    foreach {row column} [constraint_order] {
+        lappend lines "let v_${row}_$column = 0"
+    }
+    set needs_leakage 0
+    foreach name $runs {
+        if {$name ni [constraint_runs $cell]} {
+            set needs_leakage 1
+        }
+    }
+    if {$needs_leakage && "leakage" ni $runs} {
+        lappend lines {*}[leakage_section $corner $cell 0]
+    }
+    foreach name $runs {
+        switch -- $name {
+            leakage {lappend lines {*}[leakage_section $corner $cell]}
+            pins {lappend lines {*}[pins_section $mode $corner $cell]}
+            default {
+                if {$name in [constraint_runs $cell]} {
+                    lappend lines {*}[constraint_section $mode $corner $cell $name]
+                } else {
+                    lappend lines {*}[arc_section $mode $corner $cell $name $points]
+                }
+            }
+        }
+    }
+    lappend lines "echo run end" ".endc" ".end"
+
+    # each run's start in seconds of the clock, for the benchmark
+    set timed {}
+    foreach line $lines {
+        lappend timed $line
+        if {[string match "echo run *" $line]} {
+            lappend timed "echo clock `date +%s.%N`"
+        }
+    }
+    join $timed \n
 }
 
 # Results
@@ -661,6 +938,9 @@ proc char::log_lines {log word count} {
         if {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]} {
             error "ngspice: [string trim $line]"
         }
+        if {[lindex [split $line] 0] eq "unsettled"} {
+            error "the supply charge of [lindex $line 1] has not settled by [lindex $line 2] s"
+        }
         if {[lindex [split $line] 0] ne $word} {
             continue
         }
@@ -673,35 +953,37 @@ proc char::log_lines {log word count} {
 }
 
 # Arc points: one line "point SLEW LOAD DELAY TRANSITION ENERGY" for each grid
-# point in grid order, each echoing the slew and load it was run at. Returns
-# a list of {delay transition energy} in ns and pJ, slew-major.
-proc char::read_points {log} {
-    variable slews
-    variable loads
+# point in grid order (or for each of the listed grid indices), each echoing
+# the slew and load it was run at. Returns a list of {delay transition
+# energy} in ns and pJ, slew-major.
+proc char::read_points {log {indices {}}} {
+    set grid [grid_points $indices]
     set points [log_lines $log point 6]
-    set expected [expr {[llength $slews] * [llength $loads]}]
+    set expected [llength $grid]
     if {[llength $points] != $expected} {
-        error "[llength $points] points where the grid has $expected"
+        if {$indices eq ""} {
+            error "[llength $points] points where the grid has $expected"
+        }
+        error "[llength $points] points where $expected were run"
     }
     set results {}
     set index 0
-    foreach slew $slews {
-        foreach load $loads {
-            lassign [lindex $points $index] run_slew run_load delay transition energy
-            incr index
-            set where "point $index"
-            if {![same [number $run_slew $where] [expr {$slew * 1e-9}]]
-                    || ![same [number $run_load $where] [expr {$load * 1e-12}]]} {
-                error "$where was run at $run_slew and $run_load, not at $slew ns and $load pF"
-            }
-            set delay [expr {[number $delay $where] * 1e9}]
-            set transition [expr {[number $transition $where] * 1e9}]
-            set energy [expr {[number $energy $where] * 1e12}]
-            if {$delay <= 0 || $transition <= 0} {
-                error "$where: delay $delay ns and transition $transition ns must be positive"
-            }
-            lappend results [list $delay $transition $energy]
+    foreach point $grid {
+        lassign $point slew load
+        lassign [lindex $points $index] run_slew run_load delay transition energy
+        incr index
+        set where "point $index"
+        if {![same [number $run_slew $where] [expr {$slew * 1e-9}]]
+                || ![same [number $run_load $where] [expr {$load * 1e-12}]]} {
+            error "$where was run at $run_slew and $run_load, not at $slew ns and $load pF"
         }
+        set delay [expr {[number $delay $where] * 1e9}]
+        set transition [expr {[number $transition $where] * 1e9}]
+        set energy [expr {[number $energy $where] * 1e12}]
+        if {$delay <= 0 || $transition <= 0} {
+            error "$where: delay $delay ns and transition $transition ns must be positive"
+        }
+        lappend results [list $delay $transition $energy]
     }
     return $results
 }
@@ -809,7 +1091,7 @@ proc char::read_constraint {log} {
     return $table
 }
 
-proc char::read_result {cell name log} {
+proc char::read_result {cell name log {points {}}} {
     switch -- $name {
         pins {return [read_pins $log [inputs $cell]]}
         leakage {return [read_leakage $log [leakage_states $cell]]}
@@ -817,29 +1099,111 @@ proc char::read_result {cell name log} {
             if {$name in [constraint_runs $cell]} {
                 return [read_constraint $log]
             }
-            return [read_points $log]
+            return [read_points $log $points]
         }
     }
 }
 
-proc char::run {corner cell name folder {step ""}} {
+# The log of a deck split at its "run NAME" lines: a dict of run to its
+# text, each run once and in the deck's order, ending at "run end"
+proc char::split_log {log runs} {
+    set sections {}
+    set current ""
+    set ended 0
+    foreach line [split $log \n] {
+        if {[regexp {^run (\S+)\s*$} $line -> name]} {
+            if {$ended} {
+                error "a run after the end of the deck: $line"
+            }
+            if {$name eq "end"} {
+                set ended 1
+                set current ""
+                continue
+            }
+            if {[dict exists $sections $name]} {
+                error "run $name twice in the log"
+            }
+            set current $name
+            dict set sections $name ""
+            continue
+        }
+        if {$current ne ""} {
+            dict append sections $current $line\n
+        } elseif {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]
+                || [lindex [split $line] 0] eq "unsettled"} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    if {!$ended} {
+        error "the deck stopped before its end"
+    }
+    if {[dict keys $sections] ne $runs} {
+        error "runs [dict keys $sections] in the log where the deck has $runs"
+    }
+    return $sections
+}
+
+# One deck of a cell's runs, in one ngspice process: writes FOLDER/run.sp
+# and run.log, and each run's checked result to RESULTS/RUN/result.tcl.
+# Options: -mode fast or reference, -step PS (at most 5), -points for an
+# arc run at some grid indices only. Returns a dict of run to result.
+proc char::run_deck {corner cell runs folder results args} {
     variable step_ps
+    set options [dict merge {-mode fast -step "" -points ""} $args]
+    if {[dict size $options] != 3} {
+        error "unknown option in $args"
+    }
+    set mode [dict get $options -mode]
+    setting $mode edge_ns
+    set step [dict get $options -step]
+    set points [dict get $options -points]
+    set saved $step_ps
     if {$step ne ""} {
         if {![string is double -strict $step] || $step <= 0 || $step > 5} {
             error "a time step of $step ps is outside 0 to 5 ps"
         }
         set step_ps $step
     }
+    set runs [deck_runs $cell $runs]
+    try {
+        set text [deck $corner $cell $runs $mode $points]
+    } finally {
+        set step_ps $saved
+    }
     file mkdir $folder
     set channel [open [file join $folder run.sp] w]
-    puts $channel [deck $corner $cell $name]
+    puts $channel $text
     close $channel
-    set log [run_deck::run $folder]
-    set result [read_result $cell $name [figures::read_input $log "ngspice log"]]
-    set channel [open [file join $folder result.tcl] w]
-    puts $channel [list $corner $cell $name $result]
-    close $channel
-    return $result
+    set log [figures::read_input [run_deck::run $folder] "ngspice log"]
+    set found {}
+    dict for {name section} [split_log $log $runs] {
+        dict set found $name [read_result $cell $name $section $points]
+    }
+    dict for {name result} $found {
+        set target [file join $results $name]
+        file mkdir $target
+        set channel [open [file join $target result.tcl] w]
+        puts $channel [list $corner $cell $name $result]
+        close $channel
+    }
+    return $found
+}
+
+# One run in a folder of its own, its result in FOLDER/result.tcl
+proc char::run {corner cell name folder {step ""}} {
+    set found [run_deck $corner $cell [list $name] $folder [file join $folder results] -step $step]
+    file copy -force [file join $folder results $name result.tcl] [file join $folder result.tcl]
+    dict get $found $name
+}
+
+# The decks of a cell: its arcs with pins and leakage, and its timing
+# checks
+proc char::groups {cell} {
+    set groups [list arcs [concat leakage pins [dict keys [dict get $char::arcs [kind $cell]]]]]
+    if {[constraint_runs $cell] ne ""} {
+        lappend groups checks [constraint_runs $cell]
+    }
+    return $groups
 }
 
 proc char::read_result_file {path} {
@@ -850,13 +1214,43 @@ proc char::read_result_file {path} {
     return $text
 }
 
-proc char::load_result {folder corner cell name} {
-    set path [file join $folder $corner $cell $name result.tcl]
+# A run's result from the first of the folders that holds it
+proc char::load_result {folders corner cell name} {
+    foreach folder $folders {
+        set path [file join $folder $corner $cell $name result.tcl]
+        if {[file exists $path]} {
+            break
+        }
+    }
     lassign [read_result_file $path] run_corner run_cell run_name result
     if {$run_corner ne $corner || $run_cell ne $cell || $run_name ne $name} {
         error "$path holds $run_corner $run_cell $run_name"
     }
     return $result
+}
+
+# The runs that make crosscheck repeats in the reference mode for each cell
+# and corner: the pins, the leakage they need, and the CLK fall of a domino
+# cell or the first arc of another
+proc char::guard_runs {cell} {
+    set names [dict keys [dict get $char::arcs [kind $cell]]]
+    set arc [lindex $names 0]
+    if {[domino $cell]} {
+        set arc clk_fall
+    } elseif {"pclk_fall" in $names} {
+        set arc pclk_fall
+    }
+    list leakage pins $arc
+}
+
+# The runs named on the command line: a deck of char::groups or a list of
+# runs joined by commas
+proc char::named_runs {cell name} {
+    set groups [groups $cell]
+    if {[dict exists $groups $name]} {
+        return [dict get $groups $name]
+    }
+    split $name ,
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -866,17 +1260,32 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             list {
                 foreach corner [dict keys $run_deck::corners] {
                     foreach cell [dict keys $char::cells] {
-                        foreach name [char::runs $cell] {
+                        foreach name [dict keys [char::groups $cell]] {
                             puts "$corner $cell $name"
                         }
                     }
                 }
             }
-            run {
-                if {[llength $argv] ni {5 6}} {
-                    error "usage: run CORNER CELL RUN FOLDER ?STEP_PS?"
+            guards {
+                foreach corner [dict keys $run_deck::corners] {
+                    foreach cell [dict keys $char::cells] {
+                        puts "$corner $cell [join [char::guard_runs $cell] ,]"
+                    }
                 }
-                char::run {*}[lrange $argv 1 end]
+            }
+            run {
+                if {[llength $argv] < 5 || [llength $argv] % 2 == 0} {
+                    error "usage: run CORNER CELL DECK FOLDER ?-mode fast|reference? ?-step PS? ?-points I,J,...?"
+                }
+                lassign $argv - corner cell name folder
+                set options [lrange $argv 5 end]
+                if {[dict exists $options -points]} {
+                    dict set options -points [split [dict get $options -points] ,]
+                }
+                set deck [expr {[dict exists [char::groups $cell] $name] ? $name : "deck"}]
+                file delete -force [file join $folder $deck done]
+                char::run_deck $corner $cell [char::named_runs $cell $name] [file join $folder $deck] $folder {*}$options
+                close [open [file join $folder $deck done] w]
             }
             liberty {
                 if {[llength $argv] != 4} {
@@ -891,7 +1300,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 char::write_verilog {*}[lrange $argv 1 end]
             }
             default {
-                error "usage: characterise.tcl list | run CORNER CELL RUN FOLDER ?STEP_PS? | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
+                error "usage: characterise.tcl list | guards | run CORNER CELL DECK FOLDER ?OPTIONS? | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
             }
         }
     } message]

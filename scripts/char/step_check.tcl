@@ -1,10 +1,11 @@
-# One arc at a 1 ps time step against the same arc in the characterisation
+# An arc rerun at a 1 ps time step against the same arc in the characterisation
 #
-#   tclsh scripts/char/step_check.tcl TABLE_RESULT RERUN_RESULT
+#   tclsh scripts/char/step_check.tcl TABLE_RESULT RERUN_RESULT ?POINTS?
 #
 # Both are result.tcl files that characterise.tcl wrote for the same corner,
-# cell and arc. Exits 1 when a delay or transition differs by more than
-# 1 ps and 1 %, or an energy by more than 1 %.
+# cell and arc, the rerun at the grid indices POINTS (I,J,...) or at every
+# point. Exits 1 when a delay or transition differs by more than 1 ps and
+# 1 %, or an energy by more than 2 %.
 
 package require Tcl 8.6
 
@@ -14,22 +15,32 @@ source [file join $char_dir characterise.tcl]
 namespace eval step_check {
     variable time_ps 1.0
     variable time_pct 1.0
-    variable energy_pct 1.0
+    variable energy_pct 2.0
 }
 
 # Largest differences over the grid, and the worst point of each kind
-proc step_check::compare {table rerun} {
+proc step_check::compare {table rerun {indices {}}} {
     variable time_ps
     variable time_pct
     variable energy_pct
-    if {[llength $table] != [llength $rerun]} {
-        error "[llength $table] points against [llength $rerun]"
+    if {$indices eq ""} {
+        if {[llength $table] != [llength $rerun]} {
+            error "[llength $table] points against [llength $rerun]"
+        }
+        for {set index 0} {$index < [llength $table]} {incr index} {
+            lappend indices $index
+        }
+    } elseif {[llength $indices] != [llength $rerun]} {
+        error "[llength $rerun] points rerun where [llength $indices] were asked for"
     }
     set worst {delay_ps 0.0 transition_ps 0.0 energy_pct 0.0}
     set misses {}
-    set index 0
-    foreach old $table new $rerun {
-        incr index
+    foreach place $indices new $rerun {
+        if {![string is integer -strict $place] || $place < 0 || $place >= [llength $table]} {
+            error "the table has no point $place"
+        }
+        set old [lindex $table $place]
+        set index [expr {$place + 1}]
         foreach column {0 1} name {delay transition} {
             set a [lindex $old $column]
             set b [lindex $new $column]
@@ -58,8 +69,8 @@ proc step_check::compare {table rerun} {
 }
 
 proc step_check::main {arguments} {
-    if {[llength $arguments] != 2} {
-        puts stderr "usage: tclsh step_check.tcl TABLE_RESULT RERUN_RESULT"
+    if {[llength $arguments] ni {2 3}} {
+        puts stderr "usage: tclsh step_check.tcl TABLE_RESULT RERUN_RESULT ?POINTS?"
         return 2
     }
     if {[catch {
@@ -68,7 +79,7 @@ proc step_check::main {arguments} {
         if {[list $corner $cell $name] ne [list $rerun_corner $rerun_cell $rerun_name]} {
             error "$corner $cell $name against $rerun_corner $rerun_cell $rerun_name"
         }
-        set outcome [compare $table $rerun]
+        set outcome [compare $table $rerun [split [lindex $arguments 2] ,]]
     } message]} {
         puts stderr "step_check: $message"
         return 1

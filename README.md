@@ -410,13 +410,18 @@ other choice comes closest.
 precharge clock cell at tt
 (1.80 V, 25 C) and ss (1.60 V, 100 C) on the netlists that `signoff extract`
 writes, and `make` writes `lib/kolm__tt_025C_1v80.lib` and
-`lib/kolm__ss_100C_1v60.lib` from the results. Each arc is one ngspice deck
-that sweeps the 7 x 7 grid in one process, setting each point with
-`alterparam` before `reset`. Every point's line echoes the slew and load it
-was run at, and the script checks them against the grid. A failed measure,
-an ngspice error or a missing point stops the run. Each deck runs in its own
-folder under `build/char/CORNER/CELL/ARC/` with one ngspice thread, and make
-spreads the decks over the cores.
+`lib/kolm__ss_100C_1v60.lib` from the results. Each cell and corner has two
+ngspice decks: one with its leakage, its pins and every delay arc, and one
+with its setup and hold checks (domino cells only). Loading the kit's models
+takes about 5 s, so a deck runs many runs in one process. Every input is one
+PWL source of two edges that the deck alters in place for each run and grid
+point, and the deck never calls `reset`, which would throw the alters away and
+costs 50 ms a point. Every point's line echoes the slew and load it was run
+at, and the script checks them against the grid. A failed measure, an ngspice
+error, a missing point or a supply charge that has not settled stops the deck.
+Each deck runs in `build/char/CORNER/CELL/DECK/` with one ngspice thread, writes
+a result for each of its runs to `build/char/CORNER/CELL/RUN/result.tcl`, and
+make spreads the 16 decks over the cores.
 
 | item | value |
 |---|---|
@@ -424,10 +429,40 @@ spreads the decks over the cores.
 | output load | 0.5, 1.21, 2.92, 7.07, 17.1, 41.4, 100 fF |
 | thresholds | delay 50 %, transition 20 % to 80 % |
 | driver | straight ramp over transition / 0.6 |
-| time step | 5 ps at most, gear integration, 10 ns window |
-| energy | supply energy less leakage, and less the load's C V^2 on a rising X |
-| pin capacitance | charge from the driver over the swing, mean of rise and fall at 0.122 ns |
+| time step | 5 ps at most, gear integration |
+| energy | supply energy over the settled window, less the final state's leakage and, on a rising X, the load's C V^2 |
+| pin capacitance | charge from the driver over the same window and the swing, mean of rise and fall at 0.122 ns |
 | leakage | operating point of every state the cell allows |
+
+The energy of an arc or a pin edge is vdd times the supply charge from the
+measured edge until that charge has settled, less the final state's leakage
+power over the same window. The leakage comes from the operating point of
+that state in the same deck, never from the supply current at the end of the
+window: in the keeper cell's CLK fall the inner nodes still charge through
+the stack 7 ns after the edge (20.8 nA against 16.5 pA of leakage at tt), so
+that current is part of the arc. The charge has settled once the supply
+current, less the leakage current, has stayed below 0.1 % of the charge
+drawn so far per nanosecond (or 2 nA, where that is more) for 0.5 ns. The
+window ends where the current last fell below that bound. The Liberty's
+header states the same definition. `tests/char.test` holds it to a
+stand-in cell that charges 10 fF through 200 kohm (32.4 fJ): the earlier
+term, which subtracted vdd times the current at a 10 ns window's end times
+the window, read 28.0 fJ there and moved with the window, and both modes of
+the characteriser read it within 0.5 %.
+
+The characteriser has two modes. The reference mode keeps the measured edge
+at 3 ns and runs each point until 10 ns or later, as the decks of ecb0196 did.
+The fast mode, which `make` uses, stops each point once its charge has
+settled (checked every 0.25 ns after the first 0.5 ns past the ramp) and
+starts an arc from its operating point where it can: a footed CLK arc, a
+static arc and a pclk arc. Where set-up edges come first (a domino data arc,
+a footless CLK fall, the pins) it keeps the reference's spacing, only 0.45 ns
+earlier, because floating and inner nodes drift after those edges. A
+footless CLK fall 0.5 ns sooner after its inputs fell came out 18 ps slower
+at tt, and pin edges 0.25 ns earlier moved the fall capacitance by 2.5 %. The
+timing checks judge a footed X over 0.5 ns after the later edge, where the
+reference mode takes 1 ns. No run reads an earlier table or result, so a new
+cell or corner costs what these do.
 
 The domino arcs are CLK rise to X rise (A = B = C = 1), CLK fall to X fall,
 and A, B, C rise to X rise with CLK and the other inputs high. A footless
@@ -461,10 +496,14 @@ table of input transition by CLK transition (0.01, 0.122 and 1.5 ns) with
 0.5 fF on X. X is right when it stays within 10 % of ground (for a footless
 hold, until CLK is half way up), and after a late fall on a footless input X
 must be down to 10 % within 10 % more time after CLK falls than with the
-input long low. One ngspice deck runs the whole table. The first point
-starts from a 1 ns bracket, and every later point starts 16 ps either side
-of its neighbour's value, widening the bracket until X is right at its top
-and wrong at its bottom, then halving it to 1 ps. The value is the side
+input long low. One ngspice deck runs all six tables of a cell. The first
+point starts from a 1 ns bracket, and every later point starts 16 ps either
+side of its neighbour's value, widening the bracket until X is right at its
+top and wrong at its bottom, then halving it to 1 ps. X against the offset
+is not always monotonic: in the footless cell's A hold at 1.5 ns on A and
+0.122 ns on CLK (tt), X was right at -810 ps, wrong at -793 ps and right
+again at -792 ps, so a bracket that starts elsewhere finds the other edge,
+18 ps away. Both modes therefore start every point the same way. The value is the side
 where X was right, moved one more picosecond to the safe side, because
 another deck's time points can shift the edge by most of a picosecond. All
 values are negative: a footed input can fall well after CLK rises before the
