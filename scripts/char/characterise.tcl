@@ -55,7 +55,8 @@ namespace eval char {
     # check comes first_wait_ns after its ramp, and later ones chunk_ns apart.
     variable modes {
         reference {
-            edge_ns 3.0 data_edge_ns 3.0 clock_up_ns 0.5 inputs_up_ns 0.8 inputs_down_ns 1.3
+            edge_ns 3.0 data_edge_ns 3.0 footless_clock_edge_ns 6.0
+            clock_up_ns 0.5 inputs_up_ns 0.8 inputs_down_ns 4.3
             setup_ramp_ns 0.0833 first_check_ns 10.0 first_wait_ns 0.5 chunk_ns 1.0
             pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
             pins_rise_check_ns 5.0 pins_fall_check_ns 9.0
@@ -63,7 +64,8 @@ namespace eval char {
             seed neighbour first_bracket_ns 0.5 next_bracket_ns 0.016 row_bracket_ns 0.016
         }
         fast {
-            edge_ns 0.6 data_edge_ns 2.55 clock_up_ns 0.05 inputs_up_ns 0.35 inputs_down_ns 0.85
+            edge_ns 0.6 data_edge_ns 2.55 footless_clock_edge_ns 5.55
+            clock_up_ns 0.05 inputs_up_ns 0.35 inputs_down_ns 3.85
             setup_ramp_ns 0.0833 first_check_ns 0 first_wait_ns 0.5 chunk_ns 0.25
             pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
             pins_rise_check_ns 0 pins_fall_check_ns 0
@@ -380,9 +382,17 @@ proc char::settle_lines {mode edge_ns first_ns name} {
 }
 
 # The measured edge of an arc: after the set-up edges of a domino cell's
-# data arc or a footless cell's CLK fall, otherwise from the operating point
+# data arc or a footless cell's CLK fall, otherwise from the operating point.
+# A footless X rises into 100 fF for about 3 ns at ss. With its inputs high
+# for only 0.5 ns and CLK falling at 3 ns, X had not reached its rail and the
+# CLK fall came out 163 ps early, so every arc also checks that its output
+# sits within 1 % of its rail just before the edge.
 proc char::arc_edge {mode cell name} {
-    if {[domino $cell] && ([dict get [arc $cell $name] pin] ne "CLK" || [kind $cell] eq "footless")} {
+    set pin [dict get [arc $cell $name] pin]
+    if {[kind $cell] eq "footless" && $pin eq "CLK"} {
+        return [setting $mode footless_clock_edge_ns]
+    }
+    if {[domino $cell] && $pin ne "CLK"} {
         return [setting $mode data_edge_ns]
     }
     setting $mode edge_ns
@@ -460,6 +470,7 @@ proc char::arc_section {mode corner cell name points} {
     set edge_ns [arc_edge $mode $cell $name]
     set after [ns [expr {$edge_ns - 0.001}]]
     set half [expr {0.5 * $vdd}]
+    set start [expr {$out_edge eq "rise" ? 0 : $vdd}]
     if {$out_edge eq "rise"} {
         set first [expr {0.2 * $vdd}]
         set second [expr {0.8 * $vdd}]
@@ -481,6 +492,10 @@ proc char::arc_section {mode corner cell name points} {
             {*}$waves \
             {*}[loads_lines $cell $output {$&load_v}] \
             {*}[settle_lines $mode $edge_ns [seconds $first_check] $name] \
+            "meas tran x_start find v($out) at=$after" \
+            "if abs(x_start - $start) gt [expr {0.01 * $vdd}]" \
+            "  echo unready $name \$&x_start" \
+            "end" \
             "meas tran t_in when v($pin)=$half $in_edge=1 td=$after" \
             "meas tran t_out when v($out)=$half $out_edge=1 td=$after" \
             "meas tran t_first when v($out)=$first $out_edge=1 td=$after" \
@@ -941,6 +956,9 @@ proc char::log_lines {log word count} {
         if {[lindex [split $line] 0] eq "unsettled"} {
             error "the supply charge of [lindex $line 1] has not settled by [lindex $line 2] s"
         }
+        if {[lindex [split $line] 0] eq "unready"} {
+            error "the output of [lindex $line 1] is at [lindex $line 2] V, not within 1 % of its rail, before the measured edge"
+        }
         if {[lindex [split $line] 0] ne $word} {
             continue
         }
@@ -1130,7 +1148,7 @@ proc char::split_log {log runs} {
         if {$current ne ""} {
             dict append sections $current $line\n
         } elseif {[regexp -nocase {^\s*error\M} $line] || [string match "*failed!*" $line]
-                || [lindex [split $line] 0] eq "unsettled"} {
+                || [lindex [split $line] 0] in {unsettled unready}} {
             error "ngspice: [string trim $line]"
         }
     }

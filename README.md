@@ -457,9 +457,12 @@ settled (checked every 0.25 ns after the first 0.5 ns past the ramp) and
 starts an arc from its operating point where it can: a footed CLK arc, a
 static arc and a pclk arc. Where set-up edges come first (a domino data arc,
 a footless CLK fall, the pins) it keeps the reference's spacing, only 0.45 ns
-earlier, because floating and inner nodes drift after those edges. A
-footless CLK fall 0.5 ns sooner after its inputs fell came out 18 ps slower
-at tt, and pin edges 0.25 ns earlier moved the fall capacitance by 2.5 %. The
+earlier, because inner nodes drift after those edges: pin edges 0.25 ns
+earlier moved the fall capacitance by 2.5 %. Every arc checks that its
+output sits within 1 % of its rail just before the measured edge. A footless
+CLK fall whose inputs had been high for only 0.5 ns failed that check into
+100 fF, and its delay came out 163 ps early at ss, so the footless inputs
+now stay high for 3.5 ns and CLK falls 1.7 ns after them. The
 timing checks judge a footed X over 0.5 ns after the later edge, where the
 reference mode takes 1 ns. No run reads an earlier table or result, so a new
 cell or corner costs what these do.
