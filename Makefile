@@ -98,11 +98,17 @@ build/char_reference/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst 
 build/char_reference/kolm__%.lib: $$(patsubst build/char/%,build/char_reference/%,$$(CHAR_$$(firstword $$(subst _, ,$$*)))) $(CHAR_SCRIPTS)
 	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/char_reference $@
 
-char-reference: $(LIBS:build/lib/%=build/char_reference/%) scripts/char/compare_liberty.tcl
-	for lib in $(notdir $(LIBS)); do \
-		$(TCLSH) scripts/char/compare_liberty.tcl build/char_reference/$$lib build/lib/$$lib > build/char_reference/$$lib.txt; \
-		tail -n 1 build/char_reference/$$lib.txt; \
-	done
+build/char_reference/char_speed.md: $(LIBS:build/lib/%=build/char_reference/%) $(LIBS) \
+		scripts/char/compare_liberty.tcl scripts/char/speed_report.tcl
+	status=0; for lib in $(notdir $(LIBS)); do \
+		$(TCLSH) scripts/char/compare_liberty.tcl build/char_reference/$$lib build/lib/$$lib \
+			> build/char_reference/$$lib.txt 2>&1 || status=1; \
+	done; \
+	$(TCLSH) scripts/char/speed_report.tcl "$(RUN_NAME)" $(foreach lib,$(notdir $(LIBS)),build/char_reference/$(lib).txt) > $@.part \
+		|| exit 1; \
+	mv $@.part $@; cat $@; exit $$status
+
+char-reference: build/char_reference/char_speed.md
 
 # The block wide_and through ORFS on sky130hd, with the committed LEF and
 # Liberty and the GDS just built. Every run starts from an empty folder, and
@@ -327,9 +333,9 @@ cdl: $(CDL)
 
 # copy the block's timing report and the study over the committed ones, and
 # the footless chain bench built from the routed block over benches/
-reports: build/block/wide_and_sta.md build/study/and3_study.md build/block/footless_chain.sp
+reports: build/block/wide_and_sta.md build/study/and3_study.md build/block/footless_chain.sp build/char_reference/char_speed.md
 	mkdir -p reports
-	cp build/block/wide_and_sta.md build/study/and3_study.md reports/
+	cp build/block/wide_and_sta.md build/study/and3_study.md build/char_reference/char_speed.md reports/
 	cp build/block/footless_chain.sp benches/footless_chain.sp
 
 # copy the rebuilt Liberty and Verilog models over the committed ones after

@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan has had five reviews. The first two came before any cell existed.
+The plan has had six reviews. The first two came before any cell existed.
 The first (DR-1 to DR-11) used schematic netlists with assumed parasitics and
 short OpenROAD runs, and the second (R2-1 to R2-4) read the plan and the
 specification only. The third (R3-1 to R3-5) read the plan's changes after the
 first cell, with a short OpenSTA run on a two-cell library beside it. The
 fourth (R4-1 to R4-7) read the plan's changes after the four central cells,
-and the fifth (R5-1 to R5-3) its changes after a user's design. These
+the fifth (R5-1 to R5-3) its changes after a user's design, and the sixth
+(R6-1 to R6-5) the change that cut the cost of characterisation. These
 tables keep each finding, what we changed because of it, and the test or run
 that covers it now. A row marked *not built yet* waits for the part it
 concerns, and that part is listed in ``signoff/pending``.
@@ -577,6 +578,85 @@ placement.
        at commit 6dc8381. The block's own ORFS run still loads the tt
        Liberty alone. Its latches pass the check at ss and are timed at ss
        after routing.
+
+Sixth review
+------------
+
+Characterisation took 254 CPU-s a cell and corner at ecb0196, most of CI on
+2 cores, before CPL, GDI and the ``_2`` drives add seven cells. The plan cut
+the cost of a deck and held the result to the old tables and to one point
+at a 1 ps step. This review read that change with the characteriser and ran
+the keeper cell's CLK fall deck at other windows and steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R6-1
+     - high
+     - The energy subtracted vdd times the supply current at the window's
+       end times the window, and in the keeper cell's CLK fall at tt that
+       current is the inner nodes still charging through the stack (20.8 nA
+       at 10 ns against 16.5 pA of leakage). The figure moved with the
+       window: 29.87 fJ at 10 ns and 7.37 fJ at 6 ns (1.5 ns, 100 fF).
+     - The leakage comes from the operating point of the arc's final state,
+       and the window ends once the supply charge has settled: the current
+       less that leakage stays below 0.1 % of the charge so far per ns (or
+       2 nA) for 0.5 ns. The README and the Liberty's header state it.
+     - ``char-energy-old-term`` and ``char-energy-settled`` in
+       ``tests/char.test``: a stand-in cell charging 10 fF through 200 kohm
+       (32.4 fJ). The old term reads 28.0 fJ with a 10 ns window and
+       32.4 fJ with a 60 ns one. Both modes of the characteriser read it
+       within 0.5 %. The keeper cell's CLK fall at tt: KEEPER_ENERGY.
+   * - R6-2
+     - high
+     - A 1 ps rerun inside the fast window agrees with the fast result
+       (7.375 against 7.372 fJ at 6 ns), so it cannot see a window error.
+     - The 1 ps rerun keeps the reference mode's window (10 ns or more), at
+       the fastest and slowest points of a CLK arc and a data arc of each
+       kind of cell, held to 1 % or 1 ps and 2 %.
+     - ``build/crosscheck/char_step.txt`` in ``make crosscheck``: the keeper
+       cell's CLK fall and A rise, the footless cell's CLK fall and A rise,
+       the static cell's A rise and the pclk cell's PCLK fall at tt.
+       STEP_FIGURES
+   * - R6-3
+     - high
+     - A new cell or corner has no old table to be held to, and signoff
+       re-simulates one point of each delay table and judges energy only
+       as a pin's rise plus fall within 1.35 times, so a 4x energy or a
+       swapped rise and fall passes.
+     - The characteriser keeps a reference mode. ``make crosscheck`` runs
+       every cell's pins and one arc at each corner in it, writes a Liberty
+       with those tables in place of the fast ones, and holds it to the
+       fast Liberty with ``scripts/char/compare_liberty.tcl``.
+     - ``build/crosscheck/char_reference.txt``, over the guard runs that
+       ``characterise.tcl guards`` lists for every cell, so a new cell gets
+       one without a change to the Makefile. GUARD_FIGURES
+   * - R6-4
+     - medium
+     - A 2 % tolerance on each entry fails on energy tables that cross zero
+       (the keeper cell's A pin rise energy runs from 0.034 to -0.069 fJ).
+     - Energy is held to 2 % of the entry or of the table's largest
+       magnitude, whichever is larger.
+     - ``tests/compare.test``: cases just inside and just past every
+       tolerance in both orders, on tables that cross zero, and missing or
+       garbled input. Note that 2 % of the table's largest magnitude is
+       never less than 2 % of an entry, so the rule reduces to the first.
+   * - R6-5
+     - medium
+     - Seeding each constraint point from the committed tables met the
+       speed target and passed the comparison by construction, but saves
+       nothing on a new cell or corner, and the benchmark left out ss and
+       the footless cell.
+     - No run reads an earlier table or result. The benchmark runs both
+       methods in projects of their own that hold only their scripts and
+       the netlists, and adds the footless cell at ss.
+     - ``make char-bench``. BENCH_FIGURES
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

@@ -528,7 +528,8 @@ chain bench, not STA, judges the edge rules.
 
 Signoff's logic, liberty and arcs checks pass for all five cells at both
 corners. Its arcs check cannot simulate the footless cell's CLK fall arc, so
-`make crosscheck` reruns that arc at a 1 ps step against its table. Nor
+`make crosscheck` reruns that arc in the reference mode over the whole grid
+and at a 1 ps step at two points, as below. Nor
 does it simulate any domino constraint. It leaves the footed cells' checks
 out because `precharge = "!CLK"` allows no input edge while CLK is high,
 where those checks lie, and the footless cell's because it is judged by its
@@ -540,6 +541,32 @@ must be right at each value and wrong 5 ps past it. It also
 compares the keeper cell's CLK capacitance with the oxide and overlaps of
 its precharge PMOS and foot from their sizes
 (`scripts/char/clock_capacitance.tcl`).
+
+### Cost of characterisation and its checks
+
+`make char-bench` runs the same characterisation with this commit's scripts
+and with those of ecb0196, each in a project of its own under
+`build/char_bench` that holds only its scripts and the extracted netlists, so
+that no run can read an earlier table or result. Each method runs every tt
+run of the keeper and pclk cells and every ss run of the footless cell, one
+ngspice thread a run. The old runs each load the models, so their loading is
+inside each kind; the new decks' time is shared over their runs by the clock
+times they print, and their loading is a row of its own.
+
+BENCH_TABLE
+
+Signoff re-simulates one grid point of each delay and transition table and
+judges energy only as a pin's rise plus fall within 1.35 times, so a window
+error or a swapped rise and fall energy would pass it. The fast tables are
+therefore held to the reference mode's in three ways:
+
+| check | what runs | limits |
+|---|---|---|
+| `make char-reference` | every deck of every cell and corner in the reference mode, compared with `scripts/char/compare_liberty.tcl` into `reports/char_speed.md` | delay and transition 1 % or 1 ps, energy 2 % of the table's largest magnitude, constraints 2 ps, pin capacitance 1 %, leakage 2 % |
+| `make crosscheck`, `char_reference.txt` | the pins and one arc of every cell at tt and ss in the reference mode (the runs that `characterise.tcl guards` lists), put in place of the fast ones in a Liberty that must pass the same comparison | as above |
+| `make crosscheck`, `char_step.txt` | a CLK arc and a data arc of each kind of cell at tt, at the fastest and slowest grid points, in the reference mode's window at a 1 ps step | 1 % or 1 ps, energy 2 % |
+
+REFERENCE_RESULT
 
 ## Set-up
 
