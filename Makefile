@@ -95,7 +95,10 @@ build/verilog/%.v: $(CHAR_tt) $(CHAR_SCRIPTS) cells/$$*.v
 build/char_reference/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
 	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(patsubst %/,%,$(dir $(@D))) -mode reference
 
-build/char_reference/kolm__%.lib: $$(patsubst build/char/%,build/char_reference/%,$$(CHAR_$$(firstword $$(subst _, ,$$*)))) $(CHAR_SCRIPTS)
+REFERENCE_tt := $(patsubst build/char/%,build/char_reference/%,$(CHAR_tt))
+REFERENCE_ss := $(patsubst build/char/%,build/char_reference/%,$(CHAR_ss))
+
+build/char_reference/kolm__%.lib: $$(REFERENCE_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS)
 	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/char_reference $@
 
 build/char_reference/char_speed.md: $(LIBS:build/lib/%=build/char_reference/%) $(LIBS) \

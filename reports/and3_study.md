@@ -1,6 +1,6 @@
 # AND3 study
 
-Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 8836338.
+Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 1ba1ae1.
 Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on
 the netlists that signoff extract writes, the kit's and3_1 included. A dash
 marks a figure the cell does not have: the static cells have no clock, and
@@ -75,14 +75,14 @@ transition, against the Liberty's rise_capacitance (within 10 %).
 | static | tt | data_fall | 175.4 ps | table 174.5 ps | 1.005 |
 | static | ss | data | 219.2 ps | table 218.3 ps | 1.004 |
 | static | ss | data_fall | 280.2 ps | table 278.8 ps | 1.005 |
-| keeper | tt | A pin at 122.5 ps | 0.764 fF | rise_capacitance 0.753 fF | 1.014 |
-| keeper | ss | A pin at 122.5 ps | 0.766 fF | rise_capacitance 0.751 fF | 1.019 |
-| inner precharge | tt | A pin at 122.5 ps | 0.744 fF | rise_capacitance 0.742 fF | 1.003 |
-| inner precharge | ss | A pin at 122.5 ps | 0.730 fF | rise_capacitance 0.728 fF | 1.003 |
-| footless | tt | A pin at 122.5 ps | 0.765 fF | rise_capacitance 0.754 fF | 1.014 |
-| footless | ss | A pin at 122.5 ps | 0.768 fF | rise_capacitance 0.754 fF | 1.019 |
-| static | tt | A pin at 122.5 ps | 1.409 fF | rise_capacitance 1.398 fF | 1.008 |
-| static | ss | A pin at 122.5 ps | 1.393 fF | rise_capacitance 1.377 fF | 1.011 |
+| keeper | tt | A pin at 122.5 ps | 0.764 fF | rise_capacitance 0.750 fF | 1.018 |
+| keeper | ss | A pin at 122.5 ps | 0.766 fF | rise_capacitance 0.745 fF | 1.028 |
+| inner precharge | tt | A pin at 122.5 ps | 0.744 fF | rise_capacitance 0.744 fF | 1.000 |
+| inner precharge | ss | A pin at 122.5 ps | 0.730 fF | rise_capacitance 0.730 fF | 1.000 |
+| footless | tt | A pin at 122.5 ps | 0.765 fF | rise_capacitance 0.751 fF | 1.018 |
+| footless | ss | A pin at 122.5 ps | 0.768 fF | rise_capacitance 0.747 fF | 1.028 |
+| static | tt | A pin at 122.5 ps | 1.409 fF | rise_capacitance 1.396 fF | 1.009 |
+| static | ss | A pin at 122.5 ps | 1.393 fF | rise_capacitance 1.373 fF | 1.015 |
 
 ## The lesson's gates
 

@@ -1,7 +1,7 @@
 # wide_and: timing of the routed block
 
 Written by scripts/block/sta_report.tcl from the OpenSTA runs of
-scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 8836338. The routed netlist and
+scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 1ba1ae1. The routed netlist and
 its tt parasitics are timed with the kit's Liberty and ours at a 5 ns
 clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
