@@ -612,7 +612,10 @@ the keeper cell's CLK fall deck at other windows and steps.
        ``tests/char.test``: a stand-in cell charging 10 fF through 200 kohm
        (32.4 fJ). The old term reads 28.0 fJ with a 10 ns window and
        32.4 fJ with a 60 ns one. Both modes of the characteriser read it
-       within 0.5 %. The keeper cell's CLK fall at tt: KEEPER_ENERGY.
+       within 0.5 %. The keeper cell's CLK fall at tt went from 28.72 to
+       28.88 fJ at 0.01 ns and 0.5 fF, and from 29.87 to 30.16 fJ at 1.5 ns
+       and 100 fF, with the delays unchanged (the make run of 2026-12-21 at
+       commit 096ffa2 against the CI run at 660571c).
    * - R6-2
      - high
      - A 1 ps rerun inside the fast window agrees with the fast result
@@ -622,8 +625,10 @@ the keeper cell's CLK fall deck at other windows and steps.
        kind of cell, held to 1 % or 1 ps and 2 %.
      - ``build/crosscheck/char_step.txt`` in ``make crosscheck``: the keeper
        cell's CLK fall and A rise, the footless cell's CLK fall and A rise,
-       the static cell's A rise and the pclk cell's PCLK fall at tt.
-       STEP_FIGURES
+       the static cell's A rise and the pclk cell's PCLK fall at tt. In the
+       make run of 2026-12-21 at commit 096ffa2 all six held, the largest
+       differences being 0.71 ps in delay (keeper CLK fall), 0.68 ps in
+       transition and 1.26 % in energy (static A rise).
    * - R6-3
      - high
      - A new cell or corner has no old table to be held to, and signoff
@@ -636,7 +641,11 @@ the keeper cell's CLK fall deck at other windows and steps.
        fast Liberty with ``scripts/char/compare_liberty.tcl``.
      - ``build/crosscheck/char_reference.txt``, over the guard runs that
        ``characterise.tcl guards`` lists for every cell, so a new cell gets
-       one without a change to the Makefile. GUARD_FIGURES
+       one without a change to the Makefile. In the make run of 2026-12-21
+       at commit 096ffa2 all 226 tables held at tt and at ss. The full
+       comparison of every deck (``make char-reference``, the make run at
+       commit 1ba1ae1) is ``reports/char_speed.md``: at most 0.05 ps in delay and
+       transition, 0.033 fJ in energy and no difference in the constraints.
    * - R6-4
      - medium
      - A 2 % tolerance on each entry fails on energy tables that cross zero
@@ -656,7 +665,9 @@ the keeper cell's CLK fall deck at other windows and steps.
      - No run reads an earlier table or result. The benchmark runs both
        methods in projects of their own that hold only their scripts and
        the netlists, and adds the footless cell at ss.
-     - ``make char-bench``. BENCH_FIGURES
+     - ``make char-bench``. In its run of 2026-12-21 at commit 5689247
+       (two runs at a time) ecb0196's scripts took 644 CPU-s and the fast
+       method 231 CPU-s, 0.36 times as much.
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

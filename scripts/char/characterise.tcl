@@ -49,10 +49,12 @@ namespace eval char {
     # 3 ns and runs to 10 ns at least. The fast mode stops once the charge
     # has settled, and starts an arc from its operating point where it can.
     # Where set-up edges come first it keeps the reference's spacing, only
-    # 0.45 ns earlier, because a footless cell's floating nodes and a footed
-    # stack's inner nodes drift after them: a footless CLK fall 0.5 ns sooner
-    # after its inputs fell was 18 ps slower at tt. An arc's first settling
+    # 0.45 ns earlier, because inner nodes drift after them: pin edges 0.25 ns
+    # earlier moved the fall capacitance by 2.5 %. An arc's first settling
     # check comes first_wait_ns after its ramp, and later ones chunk_ns apart.
+    # Both modes seed each constraint point from its neighbour alone, because
+    # X against the offset is not always monotonic and another seed can land
+    # on another edge.
     variable modes {
         reference {
             edge_ns 3.0 data_edge_ns 3.0 footless_clock_edge_ns 6.0
@@ -61,7 +63,7 @@ namespace eval char {
             pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
             pins_rise_check_ns 5.0 pins_fall_check_ns 9.0
             constraint_start_ns 0.8 early_up_ns 0.2 inputs_start_ns 0.4 judge_ns 1.0
-            seed neighbour first_bracket_ns 0.5 next_bracket_ns 0.016 row_bracket_ns 0.016
+            first_bracket_ns 0.5 next_bracket_ns 0.016
         }
         fast {
             edge_ns 0.6 data_edge_ns 2.55 footless_clock_edge_ns 5.55
@@ -70,7 +72,7 @@ namespace eval char {
             pins_side_up_ns 0.3 pins_up_ns 1.0 pins_rise_ns 1.0 pins_fall_ns 5.0
             pins_rise_check_ns 0 pins_fall_check_ns 0
             constraint_start_ns 0.8 early_up_ns 0.2 inputs_start_ns 0.4 judge_ns 0.5
-            seed neighbour first_bracket_ns 0.5 next_bracket_ns 0.016 row_bracket_ns 0.016
+            first_bracket_ns 0.5 next_bracket_ns 0.016
         }
     }
 
@@ -746,27 +748,21 @@ proc char::constraint_try {mode cell name vdd} {
     return $lines
 }
 
-# The seed and bracket of a point from the points run before it: the
-# neighbour's value, and in the fast mode, along a row, the neighbour's value
-# plus the step between the same two columns of the row above, which brackets
-# the value more tightly
+# The seed and bracket of a point: the neighbour run before it, or the
+# first seed for the first point
 proc char::constraint_seed {mode row column} {
     variable first_seed_ns
-    set done {}
+    set previous {}
     foreach {r c} [constraint_order] {
         if {$r == $row && $c == $column} {
             break
         }
-        lappend done $r $c
+        set previous [list $r $c]
     }
-    if {[llength $done] == 0} {
+    if {$previous eq ""} {
         return [list [seconds $first_seed_ns] [seconds [setting $mode first_bracket_ns]]]
     }
-    lassign [lrange $done end-1 end] r c
-    set above [expr {$row - 1}]
-    if {[setting $mode seed] eq "extrapolate" && $r == $row && $above >= 0} {
-        return [list "v_${r}_$c + v_${above}_$column - v_${above}_$c" [seconds [setting $mode row_bracket_ns]]]
-    }
+    lassign $previous r c
     list "v_${r}_$c" [seconds [setting $mode next_bracket_ns]]
 }
 
