@@ -451,18 +451,21 @@ the window, read 28.0 fJ there and moved with the window, and both modes of
 the characteriser read it within 0.5 %.
 
 The characteriser has two modes. The reference mode keeps the measured edge
-at 3 ns and runs each point until 10 ns or later, as the decks of ecb0196 did.
+at 3 ns (6 ns for a footless CLK fall) and runs each point until 10 ns or
+later, as the decks of ecb0196 did.
 The fast mode, which `make` uses, stops each point once its charge has
 settled (checked every 0.25 ns after the first 0.5 ns past the ramp) and
 starts an arc from its operating point where it can: a footed CLK arc, a
 static arc and a pclk arc. Where set-up edges come first (a domino data arc,
-a footless CLK fall, the pins) it keeps the reference's spacing, only 0.45 ns
-earlier, because inner nodes drift after those edges: pin edges 0.25 ns
-earlier moved the fall capacitance by 2.5 %. Every arc checks that its
-output sits within 1 % of its rail just before the measured edge. A footless
-CLK fall whose inputs had been high for only 0.5 ns failed that check into
-100 fF, and its delay came out 163 ps early at ss, so the footless inputs
-now stay high for 3.5 ns and CLK falls 1.7 ns after them. The
+a footless CLK fall) it keeps the reference's spacing, only 0.45 ns earlier,
+and the pins keep the reference's times, because inner nodes drift after
+those edges: pin edges 0.25 ns earlier moved the fall capacitance by 2.5 %.
+Every arc checks that its output sits within 1 % of its rail just before the
+measured edge. In a first form of these decks a footless CLK fall whose
+inputs had been high for only 0.5 ns failed that check into 100 fF, and its
+delay came out 163 ps early at ss. The footless inputs now stay high for
+3.5 ns and CLK falls 1.7 ns after them, and the table agrees with ecb0196's
+within 0.6 ps. The
 timing checks judge a footed X over 0.5 ns after the later edge, where the
 reference mode takes 1 ns. No run reads an earlier table or result, so a new
 cell or corner costs what these do.
