@@ -629,16 +629,17 @@ both commands. They need nothing from the environment but PATH, so
 `env -i PATH="$PATH" HOME="$(mktemp -d)" .ci/run` runs on a fresh clone.
 
 CI must end within 60 minutes on a machine with 2 cores, and `make`
-prints each stage's time. In the CI run of 2026-12-21 at commit 8836338 on
-2 cores the stages took 2 s (views), 9 s (extraction), 1131 s
-(characterisation), 124 s (block), 90 s (cross-checks), 139 s (signoff),
-18 s (study) and 248 s (tests), about 29 minutes in all. Characterisation
-is 68 delay, pin and leakage runs, 12 of them the precharge clock cell's,
-and 36 constraint decks. Signoff's chain bench, the whole footless tree of
-the routed block, ran 31 s (tt) and 40 s (ss) side by side in that run,
-from the times of its deck and log files. One seeded
-constraint deck (the keeper's A setup at tt, 9 points and 90 ngspice runs)
-takes 24 s on one core.
+prints each stage's time. In the CI run of 2026-12-21 at commit 0da7f3f on
+2 cores the stages took 2 s (views), 6 s (extraction), 327 s
+(characterisation), 91 s (block), 181 s (cross-checks), 102 s (signoff),
+12 s (study) and 234 s (tests), 956 s in all. Characterisation is 16 decks,
+10 of arcs, pins and leakage and 6 of checks, each 25 to 56 s in that run
+(the keeper cell's checks at tt took 33 s). At 8836338, with a deck a run,
+it had taken 1131 s of 29 minutes. The cross-checks now include the
+reference-mode guard of every cell and corner and the six 1 ps reruns.
+Signoff's chain bench, the whole footless tree of the routed block, ran 31 s
+(tt) and 40 s (ss) side by side in the CI run at 8836338, from the times of
+its deck and log files.
 
 GDS is built, not committed. `make views` writes `build/gds/CELL.gds`
 together with the LEF and the CDL, which are committed and held equal to the
