@@ -156,7 +156,16 @@ proc char_bench::run_method {folder method jobs parallel} {
     return $totals
 }
 
+# An error in a file event would leave vwait waiting for ever, so any
+# failure of a finished job ends the benchmark
 proc char_bench::finished {channel method job target log launch} {
+    if {[catch {collect $channel $method $job $target $log $launch} message]} {
+        puts stderr "char_bench: $method [join $job]: $message"
+        exit 1
+    }
+}
+
+proc char_bench::collect {channel method job target log launch} {
     variable totals
     variable running
     variable output
@@ -169,8 +178,7 @@ proc char_bench::finished {channel method job target log launch} {
     set text $output($channel)
     unset output($channel)
     if {$status} {
-        puts stderr "char_bench: $method [join $job] failed, see $log"
-        exit 1
+        error "failed, see $log"
     }
     set seconds [child_seconds $text]
     lassign $job corner cell name
