@@ -413,10 +413,12 @@ writes, and `make` writes `lib/kolm__tt_025C_1v80.lib` and
 `lib/kolm__ss_100C_1v60.lib` from the results. Each cell and corner has two
 ngspice decks: one with its leakage, its pins and every delay arc, and one
 with its setup and hold checks (domino cells only). Loading the kit's models
-takes about 5 s, so a deck runs many runs in one process. Every input is one
+takes about 5 s (5.3 s for the tt section alone in an ngspice run of
+2026-12-21), so a deck runs many runs in one process. Every input is one
 PWL source of two edges that the deck alters in place for each run and grid
 point, and the deck never calls `reset`, which would throw the alters away and
-costs 50 ms a point. Every point's line echoes the slew and load it was run
+costs 50 ms a point (53 ms over 49 resets of the keeper cell's deck, the same
+day). Every point's line echoes the slew and load it was run
 at, and the script checks them against the grid. A failed measure, an ngspice
 error, a missing point or a supply charge that has not settled stops the deck.
 Each deck runs in `build/char/CORNER/CELL/DECK/` with one ngspice thread, writes
@@ -459,11 +461,13 @@ starts an arc from its operating point where it can: a footed CLK arc, a
 static arc and a pclk arc. Where set-up edges come first (a domino data arc,
 a footless CLK fall) it keeps the reference's spacing, only 0.45 ns earlier,
 and the pins keep the reference's times, because inner nodes drift after
-those edges: pin edges 0.25 ns earlier moved the fall capacitance by 2.5 %.
+those edges: pin edges 0.25 ns earlier moved the fall capacitance by 2.5 %
+(the static cell at tt, in deck runs of 2026-12-21 before commit 096ffa2).
 Every arc checks that its output sits within 1 % of its rail just before the
 measured edge. In a first form of these decks a footless CLK fall whose
 inputs had been high for only 0.5 ns failed that check into 100 fF, and its
-delay came out 163 ps early at ss. The footless inputs now stay high for
+delay came out 163 ps early at ss (deck runs of 2026-12-21 before commit
+096ffa2). The footless inputs now stay high for
 3.5 ns and CLK falls 1.7 ns after them, and the table agrees with ecb0196's
 within 0.6 ps. The
 timing checks judge a footed X over 0.5 ns after the later edge, where the
@@ -507,7 +511,8 @@ point starts from a 1 ns bracket, and every later point starts 16 ps either
 side of its neighbour's value, widening the bracket until X is right at its
 top and wrong at its bottom, then halving it to 1 ps. X against the offset
 is not always monotonic: in the footless cell's A hold at 1.5 ns on A and
-0.122 ns on CLK (tt), X was right at -810 ps, wrong at -793 ps and right
+0.122 ns on CLK (tt, deck runs of 2026-12-21 before commit e8b37ad), X was
+right at -810 ps, wrong at -793 ps and right
 again at -792 ps, so a bracket that starts elsewhere finds the other edge,
 18 ps away. Both modes therefore start every point the same way. The value is the side
 where X was right, moved one more picosecond to the safe side, because
