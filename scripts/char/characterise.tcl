@@ -2,6 +2,7 @@
 #
 #   tclsh scripts/char/characterise.tcl list | guards
 #   tclsh scripts/char/characterise.tcl run CORNER CELL DECK FOLDER ?-mode fast|reference? ?-step PS? ?-points I,J?
+#   tclsh scripts/char/characterise.tcl judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ...
 #   tclsh scripts/char/characterise.tcl liberty CORNER CHAR_FOLDER OUTPUT
 #   tclsh scripts/char/characterise.tcl verilog CHAR_FOLDER CELL OUTPUT
 #
@@ -12,7 +13,9 @@
 # results to FOLDER/RUN/result.tcl. "liberty" reads the results of one corner
 # (from the first of the folders in CHAR_FOLDER that holds each run) and
 # writes the library, "verilog" a cell's model with specify delays from
-# the tt results. Each step exits 1 on any error.
+# the tt results. "judge" tries a constraint run at fixed offsets (s) at one
+# input and CLK transition (ns) and prints whether X was right at each.
+# Each step exits 1 on any error.
 
 package require Tcl 8.6
 
@@ -705,6 +708,11 @@ proc char::constraint_waves {mode cell name} {
 # a footless cell's until CLK is half way up after an early rise. After a
 # late fall a footless X must be down to 10 % of its swing within 10 % more
 # time after CLK than with the input long low (tref).
+#
+# Every try runs 10 ps past the moment it is judged at (tjudge), and X is
+# judged on the larger of its peak before tjudge and its value there. A
+# max measure that ends where the run ends can leave out the last point,
+# which let a footless hold pass 19 ps past its edge.
 proc char::constraint_try {mode cell name vdd} {
     variable step_ps
     lassign [constraint $cell $name] pin type edge check
@@ -721,10 +729,7 @@ proc char::constraint_try {mode cell name vdd} {
         {*}[constraint_waves $mode $cell $name]]
     switch -- [kind $cell]/$check {
         footless/hold {
-            lappend lines \
-                "tran 1p \$&t0 0 ${step_ps}p" \
-                "meas tran xmax max v(x) from=0 to=\$&t0" \
-                "let ok = xmax lt $low"
+            lappend lines "let tjudge = t0"
         }
         footless/setup {
             lappend lines \
@@ -736,14 +741,19 @@ proc char::constraint_try {mode cell name vdd} {
         }
         default {
             lappend lines \
-                "let tend = t0 + cramp_v / 2 + $judge" \
-                "if tend lt t0 $centre + ramp_v / 2 + $judge" \
-                "  let tend = t0 $centre + ramp_v / 2 + $judge" \
-                "end" \
-                "tran 1p \$&tend 0 ${step_ps}p" \
-                "meas tran xmax max v(x) from=0 to=\$&tend" \
-                "let ok = xmax lt $low"
+                "let tjudge = t0 + cramp_v / 2 + $judge" \
+                "if tjudge lt t0 $centre + ramp_v / 2 + $judge" \
+                "  let tjudge = t0 $centre + ramp_v / 2 + $judge" \
+                "end"
         }
+    }
+    if {"[kind $cell]/$check" ne "footless/setup"} {
+        lappend lines \
+            "let tend = tjudge + 10e-12" \
+            "tran 1p \$&tend 0 ${step_ps}p" \
+            "meas tran xmax max v(x) from=0 to=\$&tjudge" \
+            "meas tran xend find v(x) at=\$&tjudge" \
+            "let ok = (xmax lt $low) and (xend lt $low)"
     }
     return $lines
 }
@@ -852,6 +862,61 @@ proc char::constraint_section {mode corner cell name} {
             "let v_${row}_$column = high"
     }
     return $lines
+}
+
+# A deck that judges one constraint run at fixed offsets (s) at one point
+# of its grid, each offset once, without bisection
+proc char::judge_deck {mode corner cell name slew clock_slew offsets} {
+    variable constraint_load
+    if {[kind $cell] eq "footless" && [lindex [constraint $cell $name] 3] eq "setup"} {
+        error "the footless setup is judged against its own long-low run, which the bisection makes"
+    }
+    set vdd [dict get [corner $corner] vdd]
+    set lines [list [header $corner $cell "$name judged at fixed offsets ($mode)"] ".control" "set num_threads=1"]
+    foreach vector {wave offset t0 tend tjudge tref_v tref_t0 slew_v load_v cslew_v ramp_v cramp_v ok} {
+        lappend lines "let $vector = 0"
+    }
+    lappend lines "let vdd_v = $vdd" {*}[loads_lines $cell X [format %.7ge-12 $constraint_load]] \
+        "let slew_v = [seconds $slew]" "let cslew_v = [seconds $clock_slew]" \
+        "let ramp_v = slew_v / 0.6" "let cramp_v = cslew_v / 0.6"
+    foreach offset $offsets {
+        if {![string is double -strict $offset]} {
+            error "offset \"$offset\" is not a number"
+        }
+        lappend lines "let offset = [format %.9g $offset]" {*}[constraint_try $mode $cell $name $vdd] \
+            "echo try \$&offset \$&ok" "destroy all"
+    }
+    lappend lines "echo run end" ".endc" ".end"
+    join $lines \n
+}
+
+# The verdict (1 right, 0 wrong) at each offset of a judge deck's log
+proc char::read_tries {log offsets} {
+    set lines [log_lines $log try 3]
+    if {[llength $lines] != [llength $offsets]} {
+        error "[llength $lines] tries where [llength $offsets] offsets were judged"
+    }
+    set verdicts {}
+    foreach words $lines offset $offsets {
+        lassign $words run_offset ok
+        set where "try at $offset s"
+        if {![same [number $run_offset $where] $offset]} {
+            error "$where was run at $run_offset"
+        }
+        if {$ok ni {0 1}} {
+            error "$where: verdict \"$ok\" is neither 0 nor 1"
+        }
+        lappend verdicts $ok
+    }
+    return $verdicts
+}
+
+proc char::judge {corner cell name slew clock_slew folder offsets} {
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [judge_deck fast $corner $cell $name $slew $clock_slew $offsets]
+    close $channel
+    read_tries [figures::read_input [run_deck::run $folder] "ngspice log"] $offsets
 }
 
 # The runs of one deck, in the order they go: leakage first, because the
@@ -1301,6 +1366,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 char::run_deck $corner $cell [char::named_runs $cell $name] [file join $folder $deck] $folder {*}$options
                 close [open [file join $folder $deck done] w]
             }
+            judge {
+                if {[llength $argv] < 8} {
+                    error "usage: judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ..."
+                }
+                lassign $argv - corner cell name slew clock_slew folder
+                foreach offset [lrange $argv 7 end] verdict [char::judge $corner $cell $name $slew $clock_slew $folder [lrange $argv 7 end]] {
+                    puts "$offset [expr {$verdict ? "right" : "wrong"}]"
+                }
+            }
             liberty {
                 if {[llength $argv] != 4} {
                     error "usage: liberty CORNER CHAR_FOLDER OUTPUT"
@@ -1314,7 +1388,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 char::write_verilog {*}[lrange $argv 1 end]
             }
             default {
-                error "usage: characterise.tcl list | guards | run CORNER CELL DECK FOLDER ?OPTIONS? | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
+                error "usage: characterise.tcl list | guards | run CORNER CELL DECK FOLDER ?OPTIONS? | judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ... | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
             }
         }
     } message]
