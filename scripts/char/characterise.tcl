@@ -37,8 +37,12 @@ namespace eval char {
     # of 5 ps left the supply charge of fast edges up to 36 % off a 1 ps run,
     # and gear keeps it within 0.1 % with delays within 0.8 ps. Larger steps
     # in a quiet tail moved delays by several ps, because measures
-    # interpolate between time points.
+    # interpolate between time points. The charge tolerance is cut from
+    # the default 10 fC, more than a whole edge of a small cell draws, to
+    # 1e-17 C, so that the step shrinks where charge moves: at 5 ps alone the
+    # static A rise's energy at its fastest point was 1.26 % off a 1 ps run.
     variable step_ps 5
+    variable charge_tolerance 1e-17
 
     # Energy window: the supply charge has settled once the current, less
     # the final state's leakage, stays below settle_share of the charge so
@@ -237,6 +241,7 @@ proc char::setting {mode name} {
 # state of a cell. An unused edge lies far beyond the run.
 proc char::header {corner cell title} {
     variable project_root
+    variable charge_tolerance
     set settings [corner $corner]
     set netlist [file join $project_root build extracted $cell.spice]
     if {![file readable $netlist]} {
@@ -248,7 +253,7 @@ proc char::header {corner cell title} {
         "* written by scripts/char/characterise.tcl" \
         ".lib [file join [run_deck::pdk_root] sky130A libs.tech combined sky130.lib.spice] [dict get $settings section]" \
         ".temp [dict get $settings temp]" \
-        ".option method=gear" \
+        ".option method=gear chgtol=$charge_tolerance" \
         ".include $netlist" \
         ".param vdd=$vdd"]
     lappend lines "Vpwr vpwr 0 \{vdd\}" \

@@ -5,7 +5,7 @@
 # Both are result.tcl files that characterise.tcl wrote for the same corner,
 # cell and arc, the rerun at the grid indices POINTS (I,J,...) or at every
 # point. Exits 1 when a delay or transition differs by more than 1 ps and
-# 1 %, or an energy by more than 2 %.
+# 1 %, or an energy by more than 1 %.
 
 package require Tcl 8.6
 
@@ -15,7 +15,7 @@ source [file join $char_dir characterise.tcl]
 namespace eval step_check {
     variable time_ps 1.0
     variable time_pct 1.0
-    variable energy_pct 2.0
+    variable energy_pct 1.0
 }
 
 # Largest differences over the grid, and the worst point of each kind
