@@ -348,6 +348,10 @@ test compare-garbled-empty-index {an empty index is an error} -body {
     compare_liberty::read_library [edited $small {"index_1(\"0.0100000, 0.1500000\");\n                    values(\"0.0010000" "index_1(\"\");\n                    values(\"0.0010000"}]
 } -returnCodes error -match glob -result {*: index_1 of gate A - internal_power fall_power is empty}
 
+test compare-garbled-no-values {a table with an index and no values is an error} -body {
+    compare_liberty::read_library [edited $small {"\n                    values(\"0.0010000, 0.0012000\");" ""}]
+} -returnCodes error -match glob -result {*: the gate A - internal_power fall_power table has no index_1 or no values}
+
 test compare-no-library {a file without a library group is an error} -body {
     compare_liberty::read_library [edited $small {"library (\"compare_small\")" "cell (\"compare_small\")"}]
 } -returnCodes error -match glob -result {*: no library group}
