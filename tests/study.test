@@ -104,6 +104,11 @@ test study-swapped-edge {a static cell's rise and fall swapped fails the delay c
     study_report [dict create "study_static_data tt" $fall "study_static_data_fall tt" $rise]
 } -returnCodes error -match glob -result {cross-check failed: static data_ps at tt*}
 
+test study-footless-precharge {a footless precharge 20 % over its CLK fall table fails the delay check} -body {
+    set table [expr {1000.0 * [study::liberty_delay [dict get $liberties tt] kolm__and3_domino_footless_1 CLK cell_fall]}]
+    study_report [dict create "study_footless_precharge tt" [expr {1.2 * $table}]]
+} -returnCodes error -match glob -result {cross-check failed: footless precharge_ps at tt*}
+
 test study-liberty-clock-edges {a domino CLK's rise comes from its rising_edge arc and its fall from its falling_edge arc} -body {
     set text [dict get $liberties tt]
     set rise [study::liberty_delay $text kolm__and3_domino_keeper_1 CLK cell_rise]
