@@ -55,11 +55,11 @@ module kolm__and3_domino_footless_1 (
     // 7.07 fF load, written by scripts/char/characterise.tcl
     specify
         (A => X) = 0.1707;
-        (B => X) = 0.1761;
+        (B => X) = 0.1762;
         (C => X) = 0.1781;
         (CLK => X) = 0.1849;
         // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
-        $setup(negedge A, negedge CLK, -0.1041);
+        $setup(negedge A, negedge CLK, -0.1040);
         $hold(posedge CLK, posedge A, -0.1377);
         $setup(negedge B, negedge CLK, -0.1119);
         $hold(posedge CLK, posedge B, -0.1395);

@@ -51,8 +51,8 @@ module kolm__and3_domino_keeper_1 (
     specify
         (A => X) = 0.1943;
         (B => X) = 0.2053;
-        (C => X) = 0.2132;
-        (CLK => X) = (0.2205, 0.2241);
+        (C => X) = 0.2131;
+        (CLK => X) = (0.2203, 0.2241);
         // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
         $setup(negedge A, posedge CLK, -0.1638);
         $hold(negedge CLK, posedge A, -0.1044);

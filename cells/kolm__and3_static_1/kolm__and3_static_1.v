@@ -33,7 +33,7 @@ module kolm__and3_static_1 (
     specify
         (A => X) = (0.1549, 0.1870);
         (B => X) = (0.1621, 0.2127);
-        (C => X) = (0.1649, 0.2350);
+        (C => X) = (0.1647, 0.2350);
     endspecify
 endmodule
 `endcelldefine

@@ -32,8 +32,8 @@ module kolm__domino_pclk_1 (
     // Delays at tt from the Liberty tables at 53.1 ps input transition and
     // 7.07 fF load, written by scripts/char/characterise.tcl
     specify
-        (CLK => CLKD) = (0.1236, 0.1396);
-        (CLK => PCLK) = (0.1145, 0.6984);
+        (CLK => CLKD) = (0.1235, 0.1396);
+        (CLK => PCLK) = (0.1144, 0.6982);
     endspecify
 endmodule
 `endcelldefine
