@@ -29,7 +29,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 REVIEW    := $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 KEEPERLESS := build/crosscheck/remove_keeper
 
-.PHONY: all views extract char char-reference char-bench block crosscheck signoff study review test lef cdl lib reports clean
+.PHONY: all views extract char char-reference char-bench block crosscheck signoff kit kit-reference study review test lef cdl lib reports clean
 .SECONDEXPANSION:
 
 # one stage at a time, each timed
@@ -45,8 +45,10 @@ all:
 	$(call stage,block)
 	$(call stage,crosscheck)
 	$(call stage,signoff)
+	$(call stage,kit)
 	$(call stage,study)
 	@tail -n 1 build/log/signoff.log
+	@tail -n 1 build/log/kit_and3.log
 
 views: $(GDS) $(LEF) $(CDL)
 
@@ -112,6 +114,67 @@ build/char_reference/char_speed.md: $(LIBS:build/lib/%=build/char_reference/%) $
 	mv $@.part $@; cat $@; exit $$status
 
 char-reference: build/char_reference/char_speed.md
+
+# The kit's and3_1, and3_2 and and3_4 through the same characteriser, on
+# the netlists that signoff extracts from the kit's layouts, into a
+# Liberty of their own for each corner, which signoff holds to the kit's
+# tables. They never join lib/, the models or the block.
+KIT_CELLS     := sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__and3_2 sky130_fd_sc_hd__and3_4
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_DECKS     := $(shell $(TCLSH) scripts/char/characterise.tcl list kit | tr ' ' /)
+KIT_DONE      := $(KIT_DECKS:%=build/kit_and3/char/%/done)
+KIT_tt        := $(filter build/kit_and3/char/tt/%,$(KIT_DONE))
+KIT_ss        := $(filter build/kit_and3/char/ss/%,$(KIT_DONE))
+KIT_LIBS      := build/kit_and3/lib/kit_and3__tt_025C_1v80.lib build/kit_and3/lib/kit_and3__ss_100C_1v60.lib
+
+$(KIT_EXTRACTED): build/extracted/%.spice: signoff/kit_and3.toml
+	signoff extract signoff/kit_and3.toml $*
+
+build/kit_and3/char/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /, ,$$*)).spice
+	$(TCLSH) scripts/char/characterise.tcl run $(subst /, ,$*) $(patsubst %/,%,$(dir $(@D)))
+
+build/kit_and3/lib/kit_and3__%.lib: $$(KIT_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS)
+	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/kit_and3/char $@ kit
+
+KIT_LIB_tt    := build/kit_and3/lib/kit_and3__tt_025C_1v80.lib
+KIT_LIB_ss    := build/kit_and3/lib/kit_and3__ss_100C_1v60.lib
+KIT_TRACES    := build/kit_and3/trace/extracted/run.log build/kit_and3/trace/schematic/run.log
+
+# signoff/kit_and3.toml leaves the ss Liberty out (signoff/pending says
+# why). The study holds the kit's and3_1 to both.
+kit: $(KIT_LIBS) scripts/char/kit_reference.tcl
+	@mkdir -p build/log
+	signoff run signoff/kit_and3.toml > build/log/kit_and3.log 2>&1; status=$$?; cat build/log/kit_and3.log; \
+		[ $$status -eq 0 ] || exit $$status
+	$(TCLSH) scripts/char/kit_reference.tcl "$(RUN_NAME)" build/signoff/kit_and3 > build/kit_and3/kit_reference.md.part
+	mv build/kit_and3/kit_reference.md.part build/kit_and3/kit_reference.md
+	cat build/kit_and3/kit_reference.md
+
+# The largest error of the reference run again with the other driver
+# waveform and on the kit's schematic
+build/kit_and3/trace/extracted/run.log: benches/kit_trace.sp build/extracted/sky130_fd_sc_hd__and3_4.spice scripts/bench/run_deck.tcl
+	$(TCLSH) scripts/bench/run_deck.tcl ss build/extracted/sky130_fd_sc_hd__and3_4.spice $< $(@D)
+
+build/kit_and3/trace/schematic/run.log: benches/kit_trace.sp scripts/bench/run_deck.tcl
+	$(TCLSH) scripts/bench/run_deck.tcl ss $(KIT_SPICE) $< $(@D)
+
+# reports/kit_reference.md, from a run at both corners: a copy of
+# signoff/kit_and3.toml with the ss Liberty added, whose reference check
+# fails at ss. Not part of make.
+kit-reference: $(KIT_LIBS) $(KIT_TRACES) scripts/char/kit_reference.tcl signoff/kit_and3.toml
+	rm -rf build/kit_and3/with_ss
+	mkdir -p build/kit_and3/with_ss
+	sed 's|^# The ss Liberty is left out.*|[[corner]]\nname = "ss"\nlib = ["$(KIT_LIB_ss)"]|' \
+		signoff/kit_and3.toml > build/kit_and3/with_ss/kit_and3.toml
+	grep -q '$(KIT_LIB_ss)' build/kit_and3/with_ss/kit_and3.toml
+	-signoff run build/kit_and3/with_ss/kit_and3.toml > build/kit_and3/with_ss/signoff.log 2>&1
+	tail -n 1 build/kit_and3/with_ss/signoff.log
+	cp -r build/signoff/kit_and3 build/kit_and3/with_ss/signoff
+	mkdir -p reports
+	$(TCLSH) scripts/char/kit_reference.tcl "$(subst make run,make kit-reference,$(RUN_NAME)), on a copy of signoff/kit_and3.toml with the ss Liberty added" \
+		build/kit_and3/with_ss/signoff $(dir $(KIT_TRACES)) > reports/kit_reference.md.part
+	mv reports/kit_reference.md.part reports/kit_reference.md
+	cat reports/kit_reference.md
 
 # The block wide_and through ORFS on sky130hd, with the committed LEF and
 # Liberty and the GDS just built. Every run starts from an empty folder, and
@@ -313,7 +376,7 @@ build/study/contention.txt: build/signoff/kolm/report.json scripts/bench/content
 build/study/lesson_tt/run.log: benches/lesson_domino.sp benches/lesson_domino_cells.spice scripts/bench/run_deck.tcl
 	$(TCLSH) scripts/bench/run_deck.tcl tt benches/lesson_domino_cells.spice benches/lesson_domino.sp $(@D)
 
-build/study/and3_study.md: build/study/lesson_tt/run.log scripts/study/report.tcl build/signoff/kolm/report.json
+build/study/and3_study.md: build/study/lesson_tt/run.log scripts/study/report.tcl build/signoff/kolm/report.json $(KIT_LIBS)
 	$(TCLSH) scripts/study/report.tcl build/signoff/kolm/spec/values.csv build/signoff/kolm/report.json \
 		build/study/lesson_tt/run.log $@ "$(RUN_NAME)" > build/study/report.out || { cat build/study/report.out; exit 1; }
 

@@ -5,8 +5,8 @@ source [file join $project_root scripts study report.tcl]
 
 set study_cases [file join $cases_dir study]
 set liberties [dict create \
-    tt [read_text [file join $project_root lib kolm__tt_025C_1v80.lib]] \
-    ss [read_text [file join $project_root lib kolm__ss_100C_1v60.lib]]]
+    tt "[read_text [file join $project_root lib kolm__tt_025C_1v80.lib]]\n[read_text [file join $study_cases kit_and3_1.lib]]" \
+    ss "[read_text [file join $project_root lib kolm__ss_100C_1v60.lib]]\n[read_text [file join $study_cases kit_and3_1.lib]]"]
 
 # Figures that agree with the committed Liberty and with C V^2, which the
 # changes (a dict of "row corner" to value) then override
@@ -28,7 +28,7 @@ proc study_values {{changes {}}} {
                     [study::liberty_capacitance [dict get $liberties $corner] $cell A]
             }
             dict set values "[study::row_name $bench clock_energy_idle_fj] $corner" [expr {2.0 * $vdd * $vdd}]
-            if {[string match kolm__* $cell]} {
+            if {[string match kolm__* $cell] || $cell eq "sky130_fd_sc_hd__and3_1"} {
                 set arcs {data_ps {A cell_rise}}
                 switch -- $kind {
                     footed {lappend arcs evaluate_ps {CLK cell_rise} precharge_ps {CLK cell_fall}}
@@ -108,6 +108,23 @@ test study-footless-precharge {a footless precharge 20 % over its CLK fall table
     set table [expr {1000.0 * [study::liberty_delay [dict get $liberties tt] kolm__and3_domino_footless_1 CLK cell_fall]}]
     study_report [dict create "study_footless_precharge tt" [expr {1.2 * $table}]]
 } -returnCodes error -match glob -result {cross-check failed: footless precharge_ps at tt*}
+
+test study-kit-delay {the kit's and3_1 rise and fall are held to the Liberty that our characteriser wrote for it} -body {
+    set text [study_report]
+    list [regexp -all -line {^\| kit and3_1 \| (tt|ss) \| data(_fall)? \| [0-9.]+ ps \| table 1[57]0.0 ps \| 1.000 \|$} $text] \
+        [format %.1f [expr {1000.0 * [study::liberty_delay [dict get $liberties tt] sky130_fd_sc_hd__and3_1 A cell_fall]}]]
+} -result {4 170.0}
+
+foreach {factor pass} {1.09 1 1.11 0 0.915 1 0.905 0} {
+    test study-kit-delay-limit-$factor "the kit's data fall $factor times its table" -body {
+        set code [catch {study_report [dict create "study_and3_kit_data_fall tt" [expr {$factor * 170.0}]]} message]
+        expr {!$code}
+    } -result $pass
+}
+
+test study-kit-swapped-edge {the kit's rise and fall swapped fail the delay check} -body {
+    study_report [dict create "study_and3_kit_data ss" 170.0 "study_and3_kit_data_fall ss" 150.0]
+} -returnCodes error -match glob -result {cross-check failed: kit and3_1 data_ps at ss*}
 
 test study-liberty-clock-edges {a domino CLK's rise comes from its rising_edge arc and its fall from its falling_edge arc} -body {
     set text [dict get $liberties tt]

@@ -1,9 +1,9 @@
 # Characterisation of the kolm cells with ngspice, and the Liberty it writes
 #
-#   tclsh scripts/char/characterise.tcl list | guards
+#   tclsh scripts/char/characterise.tcl list ?kolm|kit? | guards
 #   tclsh scripts/char/characterise.tcl run CORNER CELL DECK FOLDER ?-mode fast|reference? ?-step PS? ?-points I,J?
 #   tclsh scripts/char/characterise.tcl judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ...
-#   tclsh scripts/char/characterise.tcl liberty CORNER CHAR_FOLDER OUTPUT
+#   tclsh scripts/char/characterise.tcl liberty CORNER CHAR_FOLDER OUTPUT ?kolm|kit?
 #   tclsh scripts/char/characterise.tcl verilog CHAR_FOLDER CELL OUTPUT
 #
 # "list" prints every deck as CORNER CELL DECK, "guards" the runs that make
@@ -111,6 +111,17 @@ namespace eval char {
         kolm__domino_pclk_1                 clock
     }
 
+    # The kit's AND3 cells, characterised only to hold this characteriser
+    # to the kit's own tables (signoff/kit_and3.toml). Each runs on the grid
+    # of its tables in the kit's Liberty of the same corner, so that every
+    # entry is compared with the kit's at the same point.
+    variable kit_cells {
+        sky130_fd_sc_hd__and3_1 static
+        sky130_fd_sc_hd__and3_2 static
+        sky130_fd_sc_hd__and3_4 static
+    }
+    variable kit_grids {}
+
     # Timing arcs of each kind: input pin, its edge, the output's edge, and
     # the output where it is not X. A footless cell has no CLK rise arc,
     # because its inputs must be low while CLK is low, and no domino cell has
@@ -137,10 +148,83 @@ namespace eval char {
 
 proc char::kind {cell} {
     variable cells
-    if {![dict exists $cells $cell]} {
-        error "unknown cell $cell"
+    variable kit_cells
+    if {[dict exists $cells $cell]} {
+        return [dict get $cells $cell]
     }
-    dict get $cells $cell
+    if {[dict exists $kit_cells $cell]} {
+        return [dict get $kit_cells $cell]
+    }
+    error "unknown cell $cell"
+}
+
+proc char::kit_cell {cell} {
+    dict exists $char::kit_cells $cell
+}
+
+# The cells of a set: kolm, our library, or kit, the kit's AND3 cells
+proc char::cell_set {name} {
+    switch -- $name {
+        kolm {return [dict keys $char::cells]}
+        kit {return [dict keys $char::kit_cells]}
+    }
+    error "unknown cell set $name"
+}
+
+# The kit's Liberty of a corner, named as ours is
+proc char::kit_liberty {corner} {
+    variable corner_names
+    if {![dict exists $corner_names $corner]} {
+        error "unknown corner $corner"
+    }
+    set conditions [string range [dict get $corner_names $corner] [string length kolm__] end]
+    file join [run_deck::pdk_root] sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$conditions.lib
+}
+
+# A kit cell's grid at a corner: index_1 (ns) and index_2 (pF) of its
+# first cell_rise table in the kit's Liberty of that corner. The kit's ss
+# grid differs from its tt grid (input transitions to 5 ns, and3_4's loads
+# to 1.14 pF), so each corner reads its own.
+proc char::kit_grid {corner cell} {
+    variable kit_grids
+    if {[dict exists $kit_grids $corner $cell]} {
+        return [dict get $kit_grids $corner $cell]
+    }
+    set path [kit_liberty $corner]
+    set body [cell_body [figures::read_input $path "kit Liberty"] $cell]
+    set start [string first "cell_rise (" $body]
+    set grid {}
+    foreach name {index_1 index_2} {
+        if {$start < 0 || ![regexp -start $start "$name\\(\"(\[^\"\]*)\"\\)" $body -> text]} {
+            error "$path: $cell has no cell_rise $name"
+        }
+        set values [lmap value [split $text ,] {string trim $value}]
+        foreach value $values {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$path: $cell has a cell_rise $name of \"$text\""
+            }
+        }
+        lappend grid $values
+    }
+    dict set kit_grids $corner $cell $grid
+    return $grid
+}
+
+# Run a script with a cell's grid at a corner as the grid: ours, or a kit
+# cell's own
+proc char::with_cell_grid {corner cell script} {
+    variable slews
+    variable loads
+    if {![kit_cell $cell]} {
+        return [uplevel 1 $script]
+    }
+    set saved [list $slews $loads]
+    lassign [kit_grid $corner $cell] slews loads
+    try {
+        uplevel 1 $script
+    } finally {
+        lassign $saved slews loads
+    }
 }
 
 proc char::inputs {cell} {
@@ -1249,19 +1333,21 @@ proc char::run_deck {corner cell runs folder results args} {
         set step_ps $step
     }
     set runs [deck_runs $cell $runs]
-    try {
-        set text [deck $corner $cell $runs $mode $points]
-    } finally {
-        set step_ps $saved
-    }
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts $channel $text
-    close $channel
-    set log [figures::read_input [run_deck::run $folder] "ngspice log"]
-    set found {}
-    dict for {name section} [split_log $log $runs] {
-        dict set found $name [read_result $cell $name $section $points]
+    with_cell_grid $corner $cell {
+        try {
+            set text [deck $corner $cell $runs $mode $points]
+        } finally {
+            set step_ps $saved
+        }
+        file mkdir $folder
+        set channel [open [file join $folder run.sp] w]
+        puts $channel $text
+        close $channel
+        set log [figures::read_input [run_deck::run $folder] "ngspice log"]
+        set found {}
+        dict for {name section} [split_log $log $runs] {
+            dict set found $name [read_result $cell $name $section $points]
+        }
     }
     dict for {name result} $found {
         set target [file join $results $name]
@@ -1343,7 +1429,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -- [lindex $argv 0] {
             list {
                 foreach corner [dict keys $run_deck::corners] {
-                    foreach cell [dict keys $char::cells] {
+                    foreach cell [char::cell_set [lindex [concat [lrange $argv 1 end] kolm] 0]] {
                         foreach name [dict keys [char::groups $cell]] {
                             puts "$corner $cell $name"
                         }
@@ -1352,7 +1438,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             guards {
                 foreach corner [dict keys $run_deck::corners] {
-                    foreach cell [dict keys $char::cells] {
+                    foreach cell [char::cell_set kolm] {
                         puts "$corner $cell [join [char::guard_runs $cell] ,]"
                     }
                 }
@@ -1381,8 +1467,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 }
             }
             liberty {
-                if {[llength $argv] != 4} {
-                    error "usage: liberty CORNER CHAR_FOLDER OUTPUT"
+                if {[llength $argv] ni {4 5}} {
+                    error "usage: liberty CORNER CHAR_FOLDER OUTPUT ?kolm|kit?"
                 }
                 char::write_liberty {*}[lrange $argv 1 end]
             }
@@ -1393,7 +1479,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 char::write_verilog {*}[lrange $argv 1 end]
             }
             default {
-                error "usage: characterise.tcl list | guards | run CORNER CELL DECK FOLDER ?OPTIONS? | judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ... | liberty CORNER CHAR_FOLDER OUTPUT | verilog CHAR_FOLDER CELL OUTPUT"
+                error "usage: characterise.tcl list | guards | run CORNER CELL DECK FOLDER ?OPTIONS? | judge CORNER CELL RUN SLEW CLOCK_SLEW FOLDER OFFSET ... | liberty CORNER CHAR_FOLDER OUTPUT ?kolm|kit? | verilog CHAR_FOLDER CELL OUTPUT"
             }
         }
     } message]

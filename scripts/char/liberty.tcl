@@ -100,9 +100,21 @@ proc char::constraint_values {text cell pin type} {
 
 proc char::cell_size {cell} {
     variable project_root
-    set lef [figures::read_input [file join $project_root lef $cell.lef] LEF]
+    if {[kit_cell $cell]} {
+        set path [file join [run_deck::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+        set lef [figures::read_input $path "kit LEF"]
+        set start [string first "\nMACRO $cell\n" $lef]
+        set end [string first "\nEND $cell\n" $lef]
+        if {$start < 0 || $end < 0} {
+            error "$path has no macro $cell"
+        }
+        set lef [string range $lef $start $end]
+    } else {
+        set path lef/$cell.lef
+        set lef [figures::read_input [file join $project_root $path] LEF]
+    }
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $lef -> width height]} {
-        error "lef/$cell.lef has no SIZE"
+        error "$path has no SIZE for $cell"
     }
     list $width $height
 }
@@ -138,17 +150,28 @@ proc char::pg_pins {} {
         }}
 }
 
-proc char::input_pin {cell pin rows {constraints {}}} {
+# The grid's input transition nearest the one pin capacitance is taken at
+proc char::capacitance_index {} {
     variable slews
     variable capacitance_slew
-    set index [lsearch -real $slews $capacitance_slew]
-    lassign [lindex $rows $index] - - rise_cap fall_cap
+    set best 0
+    for {set index 1} {$index < [llength $slews]} {incr index} {
+        if {abs([lindex $slews $index] - $capacitance_slew) < abs([lindex $slews $best] - $capacitance_slew)} {
+            set best $index
+        }
+    }
+    return $best
+}
+
+proc char::input_pin {cell pin rows {constraints {}}} {
+    variable slews
+    lassign [lindex $rows [capacitance_index]] - - rise_cap fall_cap
     set lines [list "        pin (\"$pin\") \{" \
         "            direction : \"input\";" \
         "            capacitance : [liberty_number [expr {($rise_cap + $fall_cap) / 2.0}]];" \
         "            rise_capacitance : [liberty_number $rise_cap];" \
         "            fall_capacitance : [liberty_number $fall_cap];" \
-        "            max_transition : 1.5000000;" \
+        "            max_transition : [liberty_number [lindex $slews end]];" \
         "            related_power_pin : \"VPWR\";" \
         "            related_ground_pin : \"VGND\";"]
     if {$pin eq "CLK" && [domino $cell]} {
@@ -237,6 +260,13 @@ proc char::output_arcs {pin rise fall {edges 0}} {
 }
 
 proc char::cell_group {folder corner cell} {
+    with_cell_grid $corner $cell {
+        set text [cell_text $folder $corner $cell]
+    }
+    return $text
+}
+
+proc char::cell_text {folder corner cell} {
     lassign [cell_size $cell] width height
     set leakage [load_result $folder $corner $cell leakage]
     set pins [load_result $folder $corner $cell pins]
@@ -305,14 +335,25 @@ proc char::output_results {folder corner cell pin output} {
     return $edges
 }
 
-proc char::write_liberty {corner folder output} {
+# The library of a cell set at a corner: kolm, or the kit's AND3 cells
+# (kit_and3), which are only compared with the kit's own tables
+proc char::write_liberty {corner folder output {set kolm}} {
     variable constraint_slews
     variable corner_names
-    variable cells
     variable slews
     variable loads
     set settings [corner $corner]
     set name [dict get $corner_names $corner]
+    set cells [cell_set $set]
+    if {$set eq "kit"} {
+        set name kit_and3__[string range $name [string length kolm__] end]
+    }
+    set longest 0
+    foreach cell $cells {
+        with_cell_grid $corner $cell {
+            set longest [expr {max($longest, [lindex $slews end])}]
+        }
+    }
     set vdd [dict get $settings vdd]
     set temp [dict get $settings temp]
     set conditions "[dict get $settings section]_[format %03d $temp]C_[string map {. v} [format %.2f $vdd]]"
@@ -354,7 +395,7 @@ proc char::write_liberty {corner folder output} {
         "    slew_upper_threshold_pct_rise : 80;" \
         "    slew_upper_threshold_pct_fall : 80;" \
         "    slew_derate_from_library : 1;" \
-        "    default_max_transition : 1.5;" \
+        "    default_max_transition : [format %g $longest];" \
         "    voltage_map (\"VPWR\", $vdd);" \
         "    voltage_map (\"VPB\", $vdd);" \
         "    voltage_map (\"VGND\", 0);" \
@@ -381,7 +422,7 @@ proc char::write_liberty {corner folder output} {
         "        variable_1 : input_transition_time;" \
         "        index_1([liberty_list $slews]);" \
         "    \}"]
-    foreach cell [dict keys $cells] {
+    foreach cell $cells {
         lappend lines [cell_group $folder $corner $cell]
     }
     lappend lines "\}"

@@ -8,9 +8,10 @@
 # Three cross-checks run on the way, and each can stop the report: every
 # domino cell's idle clock energy against C V^2 from its measured CLK
 # capacitance, every study delay against the Liberty table at 50 ps and
-# 5 fF, and A's capacitance at the Liberty's transition against its
-# rise_capacitance. Exits 1 on a missing or garbled input or a failed
-# cross-check.
+# 5 fF (the kit's and3_1 against the Liberty that our characteriser wrote
+# for it under build/kit_and3), and A's capacitance at the Liberty's
+# transition against its rise_capacitance. Exits 1 on a missing or garbled
+# input or a failed cross-check.
 
 package require Tcl 8.6
 package require json
@@ -309,7 +310,7 @@ proc study::misses {report} {
     return $found
 }
 
-# Delay of one arc at the study's point from a Liberty of kolm's layout,
+# Delay of one arc at the study's point from a Liberty that our characteriser wrote,
 # interpolated in the table
 proc study::liberty_delay {text cell pin table} {
     variable slew_ns
@@ -390,9 +391,6 @@ proc study::cross_checks {values liberties} {
         }
     }
     foreach {name bench cell kind} $cells {
-        if {![string match kolm__* $cell]} {
-            continue
-        }
         set arcs {data_ps {A cell_rise}}
         switch -- $kind {
             footed {lappend arcs evaluate_ps {CLK cell_rise} precharge_ps {CLK cell_fall}}
@@ -488,7 +486,9 @@ proc study::write {values report liberties lesson_log run} {
         "Idle clock energy against C V^2 from the measured CLK capacitance (within" \
         "$energy_band times), each delay against the Liberty table at the same point (within" \
         "$delay_pct %), and A's capacitance with A rising in 122.5 ps, the Liberty's pin" \
-        "transition, against the Liberty's rise_capacitance (within $capacitance_pct %)." "" "| cell | corner | figure | bench | against | ratio |" "|---|---|---|---|---|---|"
+        "transition, against the Liberty's rise_capacitance (within $capacitance_pct %)." \
+        "The kit's and3_1 is held to the Liberty that our characteriser writes for it" \
+        "from the same extracted netlist, not to the kit's own tables." "" "| cell | corner | figure | bench | against | ratio |" "|---|---|---|---|---|---|"
     lappend lines {*}[cross_checks $values $liberties]
 
     set measured [lesson_figures $lesson_log]
@@ -538,8 +538,9 @@ proc study::main {arguments} {
         set values [figures::read_values $values_path]
         set report [read_report $report_path]
         set liberties {}
-        foreach {corner file} {tt kolm__tt_025C_1v80.lib ss kolm__ss_100C_1v60.lib} {
-            dict set liberties $corner [figures::read_input [file join $project_root lib $file] Liberty]
+        foreach {corner file} {tt tt_025C_1v80.lib ss ss_100C_1v60.lib} {
+            dict set liberties $corner "[figures::read_input [file join $project_root lib kolm__$file] Liberty]\n[
+                figures::read_input [file join $project_root build kit_and3 lib kit_and3__$file] "kit cells' Liberty"]"
         }
         set text [write $values $report $liberties $lesson_log $run]
     } message]} {
