@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan has had six reviews. The first two came before any cell existed.
+The plan has had seven reviews. The first two came before any cell existed.
 The first (DR-1 to DR-11) used schematic netlists with assumed parasitics and
 short OpenROAD runs, and the second (R2-1 to R2-4) read the plan and the
 specification only. The third (R3-1 to R3-5) read the plan's changes after the
 first cell, with a short OpenSTA run on a two-cell library beside it. The
 fourth (R4-1 to R4-7) read the plan's changes after the four central cells,
-the fifth (R5-1 to R5-3) its changes after a user's design, and the sixth
-(R6-1 to R6-5) the change that cut the cost of characterisation. These
+the fifth (R5-1 to R5-3) its changes after a user's design, the sixth
+(R6-1 to R6-5) the change that cut the cost of characterisation, and the
+seventh (R7-1 to R7-3) the constraint judge and the kit's own tables. These
 tables keep each finding, what we changed because of it, and the test or run
 that covers it now. A row marked *not built yet* waits for the part it
 concerns, and that part is listed in ``signoff/pending``.
@@ -668,6 +669,76 @@ the keeper cell's CLK fall deck at other windows and steps.
      - ``make char-bench``. In its run of 2026-12-21 at commit 5689247
        (two runs at a time) ecb0196's scripts took 644 CPU-s and the fast
        method 231 CPU-s, 0.36 times as much.
+
+Seventh review
+--------------
+
+X against the offset looked non-monotonic at one constraint point, and the
+plan added a scan of the allowed side after each bisection. It also added a
+second signoff configuration of kind models that holds the characteriser to
+the kit's tables for and3_1, and3_2 and and3_4. This review read both
+changes, reran the footless checks deck at tt over 161 offsets, and ran the
+characteriser on the kit cells that ``signoff extract`` wrote.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R7-1
+     - high
+     - The non-monotonic point was the judge's. ``meas max v(x) from=0
+       to=t0`` on a run that ended at t0 left out the run's last point at
+       some offsets, and in the footless A hold (A 1.5 ns, CLK 0.122 ns, tt)
+       eight of 161 offsets passed with X above 0.18 V at t0, the deepest
+       at -809.922 ps, 19 ps past the true edge. A scan with the same judge
+       would not have seen it.
+     - Every try but the footless setup runs 10 ps past the moment it is
+       judged at, and X is judged on the larger of its peak before that
+       moment and its value there (``meas find ... at=``). The footless
+       setup was judged that way already. The scan is dropped.
+     - ``tests/char.test``, ``char-judge-footless-hold-past-edge`` and
+       ``char-judge-old-measure-planted``: -809.922 ps and -809.172 ps must
+       come out wrong on the extracted netlist, and a copy with
+       ``tests/cases/char/old_judge.patch`` takes -809.172 ps for right.
+       With the 1e-17 C charge tolerance of the same change the time points
+       moved, so the old measure is no longer fooled at -809.922 ps but at
+       -809.172 ps, the deepest of its eight false passes there. A scan of
+       160 offsets with ``characterise.tcl judge`` (2026-12-21 at commit
+       82f5a86) put the edge between -790.922 and -790.672 ps, X wrong at
+       every offset below it. Every constraint table was rebuilt at tt and
+       ss (make char at commit c8c1add), and the entries that moved by more
+       than 2 ps are listed under "Constraint tables" in
+       ``doc/characterisation.md``.
+   * - R7-2
+     - medium
+     - The scan adds 25 runs to a bisection of 9.4 to 11 runs a point, 34 to
+       82 CPU-s a domino cell and corner, which takes the benchmark to 0.53
+       to 0.62 of ecb0196 against the 0.4 bound.
+     - Dropped with R7-1.
+     - ``make char-bench``: CHAR_BENCH_FIGURES.
+   * - R7-3
+     - medium
+     - The kit reference passed only just in a trial (pooled medians 8.4 %
+       at tt and 8.9 % at ss, and3_4 at ss 13.5 % alone), and in kind models
+       a missed median cannot be pending.
+     - A miss is mended in the characteriser for our cells and the kit's
+       alike, or the corner's Liberty is left out with a
+       ``kit_and3:liberty:CORNER/present`` row. The report prints each cell's
+       median at each corner and traces the largest error. The kit cells run
+       on the kit's own grid of each corner, which at ss reaches 5 ns and,
+       for and3_4, 1.14 pF.
+     - ``signoff run signoff/kit_and3.toml`` in CI, at tt: KIT_TT_FIGURES.
+       At ss the median was 13.3 % (and3_4 17.3 %), our tables faster than
+       the kit's almost everywhere, so the ss Liberty is left out and
+       listed. The largest error (and3_4 A rise, 5 ns, 0.5 fF, ss: 988 ps
+       against 1415 ps) moved by 0.5 % with an RC driver edge and fell to
+       773 ps on the kit's schematic, so neither setting explains it
+       (``make kit-reference``, ``reports/kit_reference.md``).
 
 Cross-check of the charge-sharing bench
 ---------------------------------------

@@ -46,7 +46,7 @@ both commands. They need nothing from the environment but PATH, so
 
 | command | what it does |
 |---|---|
-| `make` | builds every view from source (GDS, LEF and CDL), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, writes the study report (`make study`), and prints signoff's verdict last |
+| `make` | builds every view from source (GDS, LEF and CDL), extracts the cells with `signoff extract`, characterises them into Liberty, places and routes the block (`make block`), runs the charge-sharing benches on copies with each fault applied and the charge-division cross-check (`make crosscheck`), runs `signoff run signoff/kolm.toml` whole, characterises the kit's and3_1, and3_2 and and3_4 and runs `signoff run signoff/kit_and3.toml` whole (`make kit`), writes the study report (`make study`), and prints both verdicts last |
 | `make test` | builds the GDS and the Liberty if needed and runs our own tests (`tests/all.tcl`), which include a small design routed through `flow/kolm.mk` and one synthesised with a Liberty that a planted writer wrote from the build's characterisation results |
 
 CI must end within 60 minutes on a machine with 2 cores, and `make` prints
@@ -57,7 +57,9 @@ the stages took 2 s (views), 6 s (extraction), 327 s (characterisation),
 
 After a layout or schematic change, `make lef`, `make cdl` and `make lib`
 copy the rebuilt LEF, CDL, Liberty and Verilog models over the committed
-ones. `make reports` rebuilds the reports. `make review` runs the short decks
+ones. `make reports` rebuilds the reports, and `make kit-reference` writes
+`reports/kit_reference.md` from a run of the kit reference at both corners.
+`make review` runs the short decks
 in `benches/review/` that test cases of the design review, each in its own
 folder under `build/review/`, and prints their figures. They gate nothing.
 
@@ -66,8 +68,11 @@ folder under `build/review/`, and prints their figures. They gate nothing.
 Sign-off is the command `signoff`, which this project needs but does not
 contain. It judges the drawn layouts, the views and the benches against
 `signoff/kolm.toml` and the locked specification `signoff/kolm.limits.toml`.
-Its verdict is the last line that `make` prints, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+A second configuration, `signoff/kit_and3.toml` with its locked
+`signoff/kit_and3.limits.toml`, holds our characteriser to the kit's own
+tables (see "Held to the kit's tables" below). The last two lines that
+`make` prints are the two verdicts, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which also lists every part of the plan not built yet,
 and `make` still exits 0. The library is not signed off yet (see "Open
 items" below).
@@ -129,6 +134,20 @@ on the extracted netlists, the kit's and3_1 included
 | footless | 15.014 | 0.92 | 0.77 | 52.5 | - | 261.7 | 247.5 | - | 24.3 | 16.5 |
 | static | 10.010 | - | 1.39 | - | - | - | 219.2 | 280.2 | 19.8 | 10.3 |
 | kit and3_1 | 6.256 | - | 1.15 | - | - | - | 275.3 | 259.2 | 19.7 | 9.6 |
+
+### Held to the kit's tables
+
+Our characteriser is held to tables that nobody here wrote. It runs, unchanged,
+on the kit's own `sky130_fd_sc_hd__and3_1`, `and3_2` and `and3_4` as `signoff
+extract` writes them from the kit's layouts, on the grid of the kit's own
+tables, and `signoff run signoff/kit_and3.toml` compares the result with the
+kit's Liberty. The median error of delays and slews must stay within 10 %.
+
+README_KIT
+
+[Characterisation](doc/characterisation.md) gives the method, and
+`reports/kit_reference.md` the ten largest errors and the trace of the
+largest.
 
 ### Charge sharing
 
@@ -303,6 +322,7 @@ prints it at the end of every CI run. Today it holds these rows:
 | inner-node swing | waits for the CPL and GDI cells |
 | hold and noise margins over -40 C to 125 C, and the ff, -40 C and 125 C corners | belong to a later release, so only tt and ss are characterised |
 | charge sharing with mismatch samples | not yet run with 30 samples at tt and ss, and its time on 2 cores is not known yet |
+| the kit reference at ss (`kit_and3:liberty:ss/present`) | left out, because the kit's ss tables are slower than the ss models give, see "Held to the kit's tables" above |
 
 ## Folders
 

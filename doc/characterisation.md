@@ -30,7 +30,7 @@ the 16 decks over the cores.
 | output load | 0.5, 1.21, 2.92, 7.07, 17.1, 41.4, 100 fF |
 | thresholds | delay 50 %, transition 20 % to 80 % |
 | driver | straight ramp over transition / 0.6 |
-| time step | 5 ps at most, gear integration |
+| time step | 5 ps at most, gear integration, charge tolerance 1e-17 C |
 | energy | supply energy over the settled window, less the final state's leakage and, on a rising X, the load's C V^2 |
 | pin capacitance | charge from the driver over the same window and the swing, mean of rise and fall at 0.122 ns |
 | leakage | operating point of every state the cell allows |
@@ -49,6 +49,16 @@ The charge has settled once the supply current, less the leakage current,
 has stayed below 0.1 % of the charge drawn so far per nanosecond (or 2 nA,
 where that is more) for 0.5 ns. The window ends where the current last fell
 below that bound. The Liberty's header states the same definition.
+
+Every deck sets ngspice's charge tolerance (`chgtol`) to 1e-17 C. The
+default, 10 fC, is more than a small cell draws over a whole edge, so the
+step control never shortened a step for charge, and steps stayed at the
+5 ps limit through the edges. The static cell's A rise at its fastest grid
+point then read 1.26 % less energy than at a 1 ps step (make run at commit
+096ffa2). With 1e-17 C the same rerun comes within 0.22 %, with delays
+within 0.6 ps of the default's, and `make char` took no more CPU time
+(make char of 2026-12-21 at commit c8c1add, 7.0 CPU-min against 9.5 before
+the change, 6 jobs on an 8-core machine).
 
 `tests/char.test` holds it to a stand-in cell that charges 10 fF through
 200 kohm (32.4 fJ). The earlier term, which subtracted vdd times the current
@@ -122,14 +132,44 @@ hold, until CLK is half way up). After a late fall on a footless input, X
 must be down to 10 % within 10 % more time after CLK falls than with the
 input long low. One ngspice deck runs all six tables of a cell.
 
+Every try runs 10 ps past the moment it is judged at, and X is judged on
+the larger of its peak before that moment and its value there. A footless
+hold is judged when CLK is half way up (t0), a footed check 0.5 ns after the
+later edge. The decks used to end each try at that moment and take X's peak
+up to it alone, and ngspice's `meas max` can leave the run's last point out.
+In the footless cell's A hold at 1.5 ns on A and 0.122 ns on CLK (tt), X
+then looked right at -810 ps, wrong at -793 ps and right again at -792 ps.
+Run over 160 offsets from -820.4 to -780.7 ps in 0.25 ps steps with the
+present judge (`characterise.tcl judge`, 2026-12-21 at commit 82f5a86), X
+was wrong at every offset up to -790.922 ps and right from -790.672 ps on.
+With the old measure planted, the same scan passed eight offsets on the
+far side of that edge, the deepest at -809.172 ps (at commit c8c1add, with
+the same charge tolerance). `tests/char.test`
+judges -809.922 ps and -809.172 ps there, both of which must come out
+wrong, and runs the same case on a copy with `tests/cases/char/old_judge.patch`,
+where the second passes. At -809.922 ps, the offset that fooled the old
+measure with ngspice's default charge tolerance, it no longer does, because
+the time points have moved.
+
 The first point starts from a 1 ns bracket, and every later point starts
 16 ps either side of its neighbour's value. The bracket widens until X is
-right at its top and wrong at its bottom, then halves down to 1 ps. X
-against the offset is not always monotonic. In the footless cell's A hold at
-1.5 ns on A and 0.122 ns on CLK (tt, deck runs of 2026-12-21 before commit
-e8b37ad), X was right at -810 ps, wrong at -793 ps and right again at
--792 ps, so a bracket that starts elsewhere finds the other edge, 18 ps
-away. Both modes therefore start every point the same way.
+right at its top and wrong at its bottom, then halves down to 1 ps. With
+X judged at the moment of the check it moves monotonically with the offset
+at the point above, so no scan of the allowed side follows the bisection.
+
+Three entries of the tables rebuilt at tt and ss moved by more than 2 ps
+(make char of 2026-12-21 at commit c8c1add, against the tables of e6088c4). Each place is the A transition, then the CLK transition.
+
+| cell | check | corner | place | before (ps) | after (ps) |
+|---|---|---|---|---|---|
+| footless | A `hold_rising` | tt | 0.01 ns, 0.122 ns | -93.7 | -90.7 |
+| footless | A `hold_rising` | ss | 0.122 ns, 0.122 ns | -276.5 | -262.5 |
+| keeper | A `hold_falling` | tt | 1.5 ns, 0.01 ns | -272.4 | -270.4 |
+
+The footless entries moved with the judge alone (by +4.0 and +14.0 ps in a
+build with the judge and without the new charge tolerance), the keeper's by
+2.02 ps with the charge tolerance. Two more moved by exactly 2 ps (the inner
+precharge cell's A and B `hold_falling` at 1.5 ns and 0.01 ns, tt).
 
 The value is the side where X was right, moved one more picosecond to the
 safe side, because another deck's time points can shift the edge by most of
@@ -174,6 +214,46 @@ must be right at each value and wrong 5 ps past it. Both gaps are listed in
 `make crosscheck` also compares the keeper cell's CLK capacitance with the
 oxide and overlaps of its precharge PMOS and foot from their sizes
 (`scripts/char/clock_capacitance.tcl`).
+
+## The kit's own tables
+
+Every figure of the study comes from this characteriser, so it is held to
+tables that nobody here wrote. `make kit` runs it, unchanged, on the kit's
+`sky130_fd_sc_hd__and3_1`, `and3_2` and `and3_4` as `signoff extract
+signoff/kit_and3.toml` writes them from the kit's layouts (parasitics
+"c"), and writes `build/kit_and3/lib/kit_and3__tt_025C_1v80.lib` and its ss
+twin. These files are build outputs for the comparison only. No kit cell
+joins `lib/`, the models or the block. Each kit cell runs on the grid of its
+own tables in the kit's Liberty of the same corner, so that every entry is
+compared point for point. At tt that is our input transitions with loads up
+to 157, 309 and 533 fF. At ss the kit's grid runs to 5 ns and to 343, 661 and
+1138 fF, and the pins' capacitance is taken at 79 ps, the grid's transition
+nearest our 122.5 ps.
+
+`signoff run signoff/kit_and3.toml` then runs its logic, liberty, arcs and
+reference checks on the tt Liberty, and the reference check holds the median
+delay and slew error against the kit's tt tables within 10 %.
+`scripts/char/kit_reference.tcl` writes each cell's medians and the ten
+largest errors from that run.
+
+KIT_FIGURES
+
+The ss Liberty is left out of `signoff/kit_and3.toml`, so no check runs
+there, and `signoff/pending` says why. `make kit-reference` runs signoff on
+a copy of the configuration with it added and writes
+`reports/kit_reference.md`. At ss our tables are faster than the kit's
+almost everywhere. The largest error, and3_4's A rise at 5 ns and 0.5 fF,
+is traced there by `benches/kit_trace.sp`, which runs it again with an RC
+driver edge of the same 20 % to 80 % time and on the kit's schematic
+netlist.
+
+KIT_TRACE
+
+Neither setting comes near the kit's figure, and signoff's own arcs check
+held the same ss tables to its ngspice runs within 5 % or 2 ps. The kit's ss
+tables are slower than the ss models give for the kit's own layouts, and
+tuning the characteriser to meet them would move our cells' ss tables away
+from the same models.
 
 ## Cost of characterisation and its checks
 
@@ -222,7 +302,7 @@ therefore held to the reference mode's in three ways:
 |---|---|---|
 | `make char-reference` | every deck of every cell and corner in the reference mode, compared with `scripts/char/compare_liberty.tcl` into `reports/char_speed.md` | delay and transition 1 % or 1 ps, energy 2 % of the table's largest magnitude, constraints 2 ps, pin capacitance 1 %, leakage 2 % |
 | `make crosscheck`, `char_reference.txt` | the pins and one arc of every cell at tt and ss in the reference mode (the runs that `characterise.tcl guards` lists), put in place of the fast ones in a Liberty that must pass the same comparison | as above |
-| `make crosscheck`, `char_step.txt` | a CLK arc and a data arc of each kind of cell at tt, at the fastest and slowest grid points, in the reference mode's window at a 1 ps step | 1 % or 1 ps, energy 2 % |
+| `make crosscheck`, `char_step.txt` | a CLK arc and a data arc of each kind of cell at tt, at the fastest and slowest grid points, in the reference mode's window at a 1 ps step | 1 % or 1 ps, energy 1 % |
 
 `make reports` rebuilds `reports/char_speed.md`, which takes every
 characterisation deck again in the reference mode (`make char-reference`).
@@ -231,4 +311,8 @@ held at tt and at ss (`reports/char_speed.md`). The largest differences were
 0.02 ps in delay, 0.05 ps in transition, 0.033 fJ in energy and none in the
 constraints. In the make run at commit 096ffa2 the guard held at both
 corners and the six 1 ps reruns came within 0.71 ps in delay, 0.68 ps in
-transition and 1.26 % in energy.
+transition and 1.26 % in energy, which is why the energy limit of the 1 ps
+reruns stood at 2 % until the charge tolerance was cut. In `make crosscheck`
+of 2026-12-21 at commit c8c1add they came within 0.42 ps in delay, 0.60 ps
+in transition and 0.44 % in energy (the keeper cell's A rise), with the
+static A rise at 0.22 % and the footless CLK fall at 0.09 %.
