@@ -720,7 +720,10 @@ characteriser on the kit cells that ``signoff extract`` wrote.
        82 CPU-s a domino cell and corner, which takes the benchmark to 0.53
        to 0.62 of ecb0196 against the 0.4 bound.
      - Dropped with R7-1.
-     - ``make char-bench``: CHAR_BENCH_FIGURES.
+     - ``make char-bench``. In its run of 2026-12-21 at commit 82f5a86 (two
+       runs at a time on cores 2 and 3, while a CI run had cores 0 and 1)
+       ecb0196's scripts took 296 CPU-s and the fast method with the new
+       judge 105 CPU-s, 0.35 times as much.
    * - R7-3
      - medium
      - The kit reference passed only just in a trial (pooled medians 8.4 %
@@ -732,7 +735,9 @@ characteriser on the kit cells that ``signoff extract`` wrote.
        median at each corner and traces the largest error. The kit cells run
        on the kit's own grid of each corner, which at ss reaches 5 ns and,
        for and3_4, 1.14 pF.
-     - ``signoff run signoff/kit_and3.toml`` in CI, at tt: KIT_TT_FIGURES.
+     - ``signoff run signoff/kit_and3.toml`` in CI, at tt. In ``make
+       kit-reference`` of 2026-12-21 at commit 333c168 the median at tt was
+       5.00 % (and3_1 5.42 %, and3_2 5.03 %, and3_4 4.75 %).
        At ss the median was 13.3 % (and3_4 17.3 %), our tables faster than
        the kit's almost everywhere, so the ss Liberty is left out and
        listed. The largest error (and3_4 A rise, 5 ns, 0.5 fF, ss: 988 ps

@@ -236,7 +236,24 @@ delay and slew error against the kit's tt tables within 10 %.
 `scripts/char/kit_reference.tcl` writes each cell's medians and the ten
 largest errors from that run.
 
-KIT_FIGURES
+In `make kit-reference` of 2026-12-21 at commit 333c168 (`reports/kit_reference.md`),
+the medians of the absolute errors were:
+
+| corner | cell | delay (%) | slew (%) | both (%) |
+|---|---|---|---|---|
+| tt | and3_1 | 4.80 | 6.05 | 5.42 |
+| tt | and3_2 | 4.35 | 7.80 | 5.03 |
+| tt | and3_4 | 3.09 | 5.13 | 4.75 |
+| tt | pooled | | | 5.00 |
+| ss | and3_1 | 9.28 | 5.46 | 8.69 |
+| ss | and3_2 | 10.97 | 8.10 | 10.44 |
+| ss | and3_4 | 17.76 | 16.45 | 17.26 |
+| ss | pooled | | | 13.27 |
+
+At tt our tables are slower than the kit's, most of all in the rising
+transition (about +9 % over the grid) and least in the falling one. The ten
+largest tt errors, +13.4 to +14.2 %, all lie at the two smallest loads
+(transitions, and and3_4's B rise delay after a 1.5 ns edge).
 
 The ss Liberty is left out of `signoff/kit_and3.toml`, so no check runs
 there, and `signoff/pending` says why. `make kit-reference` runs signoff on
@@ -247,7 +264,13 @@ is traced there by `benches/kit_trace.sp`, which runs it again with an RC
 driver edge of the same 20 % to 80 % time and on the kit's schematic
 netlist.
 
-KIT_TRACE
+| run of and3_4, A rise, 5 ns, 0.5 fF, ss | delay (ps) | against the kit (%) |
+|---|---|---|
+| our table | 987.9 | -30.2 |
+| the kit's table | 1414.8 | |
+| extracted netlist, our straight ramp | 987.8 | -30.2 |
+| extracted netlist, RC edge | 983.0 | -30.5 |
+| kit's schematic, our straight ramp | 772.8 | -45.4 |
 
 Neither setting comes near the kit's figure, and signoff's own arcs check
 held the same ss tables to its ngspice runs within 5 % or 2 ps. The kit's ss
@@ -279,7 +302,14 @@ runs at a time on an otherwise idle 8-core machine):
 | loading the models | in each run | 41 |
 | total | 644 | 231 |
 
-The fast method takes 0.36 times the CPU time of ecb0196's scripts. Most of
+The fast method takes 0.36 times the CPU time of ecb0196's scripts. With
+the constraint judge at the moment of the check and the 1e-17 C charge
+tolerance, `make char-bench JOBS=2` of 2026-12-21 at commit 82f5a86 (on
+cores 2 and 3 while a CI run had cores 0 and 1) gave 105 CPU-s against
+296 CPU-s, 0.35 times (delay arcs 46 against 155, constraints 30 against
+111, pins 9 against 19, leakage 0 against 11, and 19 for loading the
+models). CPU time on this machine moves a good deal between runs, so only
+the ratio of two methods run side by side is compared. Most of
 the saving comes from loading the models once a deck instead of once a run,
 from dropping `reset` and the plots of earlier points, and from ending each
 point once its charge has settled. The grid, the 5 ps step, the 1 ps
