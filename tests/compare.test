@@ -397,10 +397,10 @@ test compare-command-header {the first line states the limits and that leakage i
 } -match glob -result {compare_liberty: OLD * against NEW *; limits delay and transition 1 % or 1 ps, energy 2 % of the entry or of the table's largest magnitude, constraint 2 ps, pin capacitance 1 %, leakage 2 % (gated); *}
 
 test compare-command-past {a delay past its limit in a copy of tt fails the command} -body {
-    set path [edited $typical {"0.1305150, 0.1366370" "0.1320150, 0.1366370"}]
+    set path [edited $typical {"0.1308380, 0.1370030" "0.1323380, 0.1370030"}]
     lassign [command_lines [compare_command $typical $path]] status lines
     list $status [lsearch -inline -all $lines *PAST] [lindex $lines end]
-} -result {1 {{kolm__and3_domino_keeper_1 X A combinational_rise cell_rise largest 1.5000 ps at [0,0], 1 of 49 entries past, worst at [0,0] 1.5000 ps where 1.3201 ps is allowed PAST}} {compare_liberty: 1 of 226 tables past tolerance}}
+} -result {1 {{kolm__and3_domino_keeper_1 X A combinational_rise cell_rise largest 1.5000 ps at [0,0], 1 of 49 entries past, worst at [0,0] 1.5000 ps where 1.3234 ps is allowed PAST}} {compare_liberty: 1 of 226 tables past tolerance}}
 
 test compare-command-missing-cell {a cell missing from a copy of tt fails the command} -body {
     set path [cut $typical "    cell (\"kolm__and3_static_1\")" "    cell (\"kolm__domino_pclk_1\")"]

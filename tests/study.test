@@ -316,7 +316,7 @@ test study-cross-check-sentence {each band the cross-check sentence states is th
 
 test study-capacitance-read {the Liberty's rise_capacitance of A, in fF} -body {
     format %.4f [study::liberty_capacitance [dict get $liberties tt] kolm__and3_domino_keeper_1 A]
-} -result 0.7505
+} -result 0.7508
 
 test study-capacitance-no-pin {a Liberty without the pin's rise_capacitance is an error} -body {
     study::liberty_capacitance "cell (\"kolm__x\") \{\n pin (\"A\") \{\n capacitance : 0.001;\n \}\n\}" kolm__x A

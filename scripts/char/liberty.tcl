@@ -102,7 +102,7 @@ proc char::cell_size {cell} {
     variable project_root
     if {[kit_cell $cell]} {
         set path [file join [run_deck::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
-        set lef [figures::read_input $path "kit LEF"]
+        set lef "\n[figures::read_input $path "kit LEF"]"
         set start [string first "\nMACRO $cell\n" $lef]
         set end [string first "\nEND $cell\n" $lef]
         if {$start < 0 || $end < 0} {
@@ -114,7 +114,7 @@ proc char::cell_size {cell} {
         set lef [figures::read_input [file join $project_root $path] LEF]
     }
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $lef -> width height]} {
-        error "$path has no SIZE for $cell"
+        error "$path has no SIZE[expr {[kit_cell $cell] ? " for $cell" : ""}]"
     }
     list $width $height
 }

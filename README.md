@@ -115,7 +115,7 @@ never pick one.
 
 These figures are from `reports/and3_study.md`, which holds more columns.
 The report was written from signoff's figures of the make run of 2026-12-21
-at commit 1ba1ae1. Every figure is at 50 ps input transition and 5 fF on X,
+at commit 142de0a. Every figure is at 50 ps input transition and 5 fF on X,
 on the extracted netlists, the kit's and3_1 included
 ([AND3 study](doc/study.md)). A dash marks a figure the cell does not have.
 

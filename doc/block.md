@@ -103,8 +103,9 @@ the inner precharge tree at tt), no slack was negative, and signoff's routed
 check passed on this block.
 
 The committed timing report was written again by the make run of 2026-12-21
-at commit 1ba1ae1 and names that run. It gives the same footless hold
-slacks and the same worst latch hold.
+at commit 142de0a, after the Liberty was rebuilt with the constraint judge
+at the moment of the check, and names that run. Its footless hold slacks are
++0.421 ns at tt and +0.755 ns at ss, and its worst latch hold is the same.
 
 ## The ORFS fragment
 

@@ -336,9 +336,9 @@ therefore held to the reference mode's in three ways:
 
 `make reports` rebuilds `reports/char_speed.md`, which takes every
 characterisation deck again in the reference mode (`make char-reference`).
-In the make run of 2026-12-21 at commit 1ba1ae1 every one of the 226 tables
+In the make run of 2026-12-21 at commit 142de0a every one of the 226 tables
 held at tt and at ss (`reports/char_speed.md`). The largest differences were
-0.02 ps in delay, 0.05 ps in transition, 0.033 fJ in energy and none in the
+0.02 ps in delay, 0.08 ps in transition, 0.017 fJ in energy and none in the
 constraints. In the make run at commit 096ffa2 the guard held at both
 corners and the six 1 ps reruns came within 0.71 ps in delay, 0.68 ps in
 transition and 1.26 % in energy, which is why the energy limit of the 1 ps

@@ -1,6 +1,6 @@
 # AND3 study
 
-Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 1ba1ae1.
+Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 142de0a.
 Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on
 the netlists that signoff extract writes, the kit's and3_1 included. A dash
 marks a figure the cell does not have: the static cells have no clock, and
@@ -46,6 +46,8 @@ Idle clock energy against C V^2 from the measured CLK capacitance (within
 1.5 times), each delay against the Liberty table at the same point (within
 10 %), and A's capacitance with A rising in 122.5 ps, the Liberty's pin
 transition, against the Liberty's rise_capacitance (within 10 %).
+The kit's and3_1 is held to the Liberty that our characteriser writes for it
+from the same extracted netlist, not to the kit's own tables.
 
 | cell | corner | figure | bench | against | ratio |
 |---|---|---|---|---|---|
@@ -56,32 +58,36 @@ transition, against the Liberty's rise_capacitance (within 10 %).
 | footless | tt | idle clock energy | 3.35 fJ | C V^2 3.03 fJ | 1.10 |
 | footless | ss | idle clock energy | 2.58 fJ | C V^2 2.35 fJ | 1.10 |
 | keeper | tt | data | 179.4 ps | table 178.4 ps | 1.005 |
-| keeper | tt | evaluate | 200.8 ps | table 204.7 ps | 0.981 |
+| keeper | tt | evaluate | 200.8 ps | table 204.6 ps | 0.981 |
 | keeper | tt | precharge | 210.1 ps | table 209.5 ps | 1.003 |
 | keeper | ss | data | 290.8 ps | table 287.8 ps | 1.011 |
-| keeper | ss | evaluate | 329.4 ps | table 338.5 ps | 0.973 |
+| keeper | ss | evaluate | 329.4 ps | table 338.4 ps | 0.973 |
 | keeper | ss | precharge | 317.5 ps | table 316.7 ps | 1.003 |
 | inner precharge | tt | data | 163.1 ps | table 161.6 ps | 1.009 |
-| inner precharge | tt | evaluate | 215.5 ps | table 215.7 ps | 0.999 |
+| inner precharge | tt | evaluate | 215.5 ps | table 215.6 ps | 1.000 |
 | inner precharge | tt | precharge | 162.6 ps | table 164.7 ps | 0.987 |
 | inner precharge | ss | data | 266.6 ps | table 262.8 ps | 1.014 |
 | inner precharge | ss | evaluate | 364.5 ps | table 365.0 ps | 0.999 |
 | inner precharge | ss | precharge | 254.8 ps | table 260.9 ps | 0.976 |
-| footless | tt | data | 156.5 ps | table 155.8 ps | 1.005 |
-| footless | tt | precharge | 170.9 ps | table 170.8 ps | 1.001 |
+| footless | tt | data | 156.5 ps | table 155.8 ps | 1.004 |
+| footless | tt | precharge | 170.9 ps | table 170.7 ps | 1.001 |
 | footless | ss | data | 247.5 ps | table 245.2 ps | 1.009 |
 | footless | ss | precharge | 261.7 ps | table 261.4 ps | 1.001 |
 | static | tt | data | 137.5 ps | table 137.0 ps | 1.004 |
 | static | tt | data_fall | 175.4 ps | table 174.5 ps | 1.005 |
 | static | ss | data | 219.2 ps | table 218.3 ps | 1.004 |
 | static | ss | data_fall | 280.2 ps | table 278.8 ps | 1.005 |
-| keeper | tt | A pin at 122.5 ps | 0.764 fF | rise_capacitance 0.750 fF | 1.018 |
+| kit and3_1 | tt | data | 165.0 ps | table 164.3 ps | 1.004 |
+| kit and3_1 | tt | data_fall | 163.3 ps | table 162.4 ps | 1.006 |
+| kit and3_1 | ss | data | 275.3 ps | table 274.2 ps | 1.004 |
+| kit and3_1 | ss | data_fall | 259.2 ps | table 258.3 ps | 1.003 |
+| keeper | tt | A pin at 122.5 ps | 0.764 fF | rise_capacitance 0.751 fF | 1.018 |
 | keeper | ss | A pin at 122.5 ps | 0.766 fF | rise_capacitance 0.745 fF | 1.028 |
 | inner precharge | tt | A pin at 122.5 ps | 0.744 fF | rise_capacitance 0.744 fF | 1.000 |
 | inner precharge | ss | A pin at 122.5 ps | 0.730 fF | rise_capacitance 0.730 fF | 1.000 |
-| footless | tt | A pin at 122.5 ps | 0.765 fF | rise_capacitance 0.751 fF | 1.018 |
-| footless | ss | A pin at 122.5 ps | 0.768 fF | rise_capacitance 0.747 fF | 1.028 |
-| static | tt | A pin at 122.5 ps | 1.409 fF | rise_capacitance 1.396 fF | 1.009 |
+| footless | tt | A pin at 122.5 ps | 0.765 fF | rise_capacitance 0.752 fF | 1.017 |
+| footless | ss | A pin at 122.5 ps | 0.768 fF | rise_capacitance 0.747 fF | 1.027 |
+| static | tt | A pin at 122.5 ps | 1.409 fF | rise_capacitance 1.397 fF | 1.009 |
 | static | ss | A pin at 122.5 ps | 1.393 fF | rise_capacitance 1.373 fF | 1.015 |
 
 ## The lesson's gates

@@ -1,7 +1,7 @@
 # wide_and: timing of the routed block
 
 Written by scripts/block/sta_report.tcl from the OpenSTA runs of
-scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 1ba1ae1. The routed netlist and
+scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 142de0a. The routed netlist and
 its tt parasitics are timed with the kit's Liberty and ours at a 5 ns
 clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
@@ -28,12 +28,12 @@ beside it.
 |---|---|---|---|---|---|---|---|---|
 | tt | static | 13 | 130.12 | clk fall | 1.44 | none | none | none |
 | tt | keeper | 13 | 195.19 | clk rise | 1.06 | +2.231 | none | none |
-| tt | inner precharge | 13 | 260.25 | clk rise | 1.05 | +2.247 | none | none |
-| tt | footless | 15 | 285.27 | clk rise | 0.98 | +2.261 | +0.415 | +0.423 |
+| tt | inner precharge | 13 | 260.25 | clk rise | 1.05 | +2.248 | none | none |
+| tt | footless | 15 | 285.27 | clk rise | 0.98 | +2.261 | +0.416 | +0.421 |
 | ss | static | 13 | 130.12 | clk fall | 2.55 | none | none | none |
 | ss | keeper | 13 | 195.19 | clk rise | 1.81 | +1.980 | none | none |
 | ss | inner precharge | 13 | 260.25 | clk rise | 1.84 | +2.008 | none | none |
-| ss | footless | 15 | 285.27 | clk rise | 1.63 | +1.972 | +0.672 | +0.764 |
+| ss | footless | 15 | 285.27 | clk rise | 1.63 | +1.972 | +0.673 | +0.755 |
 
 The cells and area are every kolm instance of the tree, each with its
 cell's Liberty area. The footless tree counts its two precharge clock
