@@ -318,7 +318,9 @@ resolution of the checks and X as their judge are unchanged.
 In the CI run of 2026-12-21 at commit 0da7f3f on 2 cores, characterisation
 took 327 s of 956 s in all. It is 16
 decks, 10 of arcs, pins and leakage and 6 of checks, each 25 to 56 s in that
-run (the keeper cell's checks at tt took 33 s). At 8836338, with a deck a
+run (the keeper cell's checks at tt took 33 s). In the CI run at commit
+b88888b it took 192 s of 666 s, and the kit's three cells at both corners
+with their signoff run another 106 s. At 8836338, with a deck a
 run, it had taken 1131 s of 29 minutes. The cross-checks stage of that run
 (181 s) includes the reference-mode guard of every cell and corner and the
 six 1 ps reruns.
