@@ -119,13 +119,15 @@ char-reference: build/char_reference/char_speed.md
 # the netlists that signoff extracts from the kit's layouts, into a
 # Liberty of their own for each corner, which signoff holds to the kit's
 # tables. They never join lib/, the models or the block.
-KIT_CELLS     := sky130_fd_sc_hd__and3_1 sky130_fd_sc_hd__and3_2 sky130_fd_sc_hd__and3_4
-KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_DECKS     := $(shell $(TCLSH) scripts/char/characterise.tcl list kit | tr ' ' /)
+KIT_CELLS     := $(sort $(foreach deck,$(KIT_DECKS),$(word 2,$(subst /, ,$(deck)))))
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 KIT_DONE      := $(KIT_DECKS:%=build/kit_and3/char/%/done)
 KIT_tt        := $(filter build/kit_and3/char/tt/%,$(KIT_DONE))
 KIT_ss        := $(filter build/kit_and3/char/ss/%,$(KIT_DONE))
-KIT_LIBS      := build/kit_and3/lib/kit_and3__tt_025C_1v80.lib build/kit_and3/lib/kit_and3__ss_100C_1v60.lib
+KIT_LIB_tt    := build/kit_and3/lib/kit_and3__tt_025C_1v80.lib
+KIT_LIB_ss    := build/kit_and3/lib/kit_and3__ss_100C_1v60.lib
+KIT_LIBS      := $(KIT_LIB_tt) $(KIT_LIB_ss)
 
 $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kit_and3.toml
 	signoff extract signoff/kit_and3.toml $*
@@ -136,8 +138,6 @@ build/kit_and3/char/%/done: $(CHAR_SCRIPTS) build/extracted/$$(word 2,$$(subst /
 build/kit_and3/lib/kit_and3__%.lib: $$(KIT_$$(firstword $$(subst _, ,$$*))) $(CHAR_SCRIPTS)
 	$(TCLSH) scripts/char/characterise.tcl liberty $(firstword $(subst _, ,$*)) build/kit_and3/char $@ kit
 
-KIT_LIB_tt    := build/kit_and3/lib/kit_and3__tt_025C_1v80.lib
-KIT_LIB_ss    := build/kit_and3/lib/kit_and3__ss_100C_1v60.lib
 KIT_TRACES    := build/kit_and3/trace/extracted/run.log build/kit_and3/trace/schematic/run.log
 
 # signoff/kit_and3.toml leaves the ss Liberty out (signoff/pending says

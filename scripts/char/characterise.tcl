@@ -1428,8 +1428,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set status [catch {
         switch -- [lindex $argv 0] {
             list {
+                set cells [char::cell_set [expr {[llength $argv] > 1 ? [lindex $argv 1] : "kolm"}]]
                 foreach corner [dict keys $run_deck::corners] {
-                    foreach cell [char::cell_set [lindex [concat [lrange $argv 1 end] kolm] 0]] {
+                    foreach cell $cells {
                         foreach name [dict keys [char::groups $cell]] {
                             puts "$corner $cell $name"
                         }
