@@ -52,21 +52,30 @@ proc parse_samples {log} {
     return $samples
 }
 
-proc sample {cell group step} {
-    global samples testbench
-    if {![info exists samples($cell)]} {
+proc run_testbench {cell bench} {
+    global logs
+    if {![info exists logs($cell,$bench)]} {
         set image [file join [make_scratch model] $cell.vvp]
-        compile_model $image [list [model_of $cell] $testbench] -DCELL=$cell
-        set samples($cell) [parse_samples [simulate $image]]
+        compile_model $image [list [model_of $cell] $bench] -DCELL=$cell
+        set logs($cell,$bench) [simulate $image]
     }
-    if {![dict exists $samples($cell) "$group $step"]} {
-        error "no sample for $group $step"
-    }
-    return [dict get $samples($cell) "$group $step"]
+    return $logs($cell,$bench)
 }
 
-proc samples_of {cell group steps} {
-    lmap step $steps {sample $cell $group $step}
+proc sample {cell group step {bench {}}} {
+    global testbench
+    if {$bench eq {}} {
+        set bench $testbench
+    }
+    set samples [parse_samples [run_testbench $cell $bench]]
+    if {![dict exists $samples "$group $step"]} {
+        error "no sample for $group $step"
+    }
+    return [dict get $samples "$group $step"]
+}
+
+proc samples_of {cell group steps {bench {}}} {
+    lmap step $steps {sample $cell $group $step $bench}
 }
 
 foreach cell $domino_cells {
@@ -126,13 +135,40 @@ test model-footless-rise-in-evaluate {an input rising during evaluate raises X} 
     samples_of $footless rise {before after}
 } -result {0 1}
 
-test model-footless-fall-in-evaluate {an input falling during evaluate makes X unknown} -body {
+test model-footless-fall-in-evaluate {an input falling during evaluate leaves X high} -body {
     samples_of $footless fall {before after restored}
-} -result {1 x x}
+} -result {1 1 1}
 
 test model-footless-inputs-in-precharge {inputs high through precharge make X unknown until one falls} -body {
     samples_of $footless quiet {set fell rose evaluate evaluate_low precharge}
 } -result {x 0 x 1 0 0}
+
+# legal footless cycles: the inputs fall again while CLK is high
+set legal_bench [file join $cases_dir model footless_tb.v]
+
+test model-footless-legal-evaluate {X is A&B&C once the inputs have risen} -body {
+    lmap vector $vectors {sample $footless legal_$vector evaluate $legal_bench}
+} -result {0 0 0 0 0 0 0 1}
+
+test model-footless-legal-held {X holds its evaluate value after the inputs fall, until CLK falls} -body {
+    lmap vector $vectors {sample $footless legal_$vector held $legal_bench}
+} -result {0 0 0 0 0 0 0 1}
+
+test model-footless-legal-precharge {X is low once CLK falls} -body {
+    lmap vector $vectors {sample $footless legal_$vector precharge $legal_bench}
+} -result {0 0 0 0 0 0 0 0}
+
+test model-footless-legal-staggered {X stays high while the inputs fall one at a time} -body {
+    samples_of $footless staggered {a_fell b_fell c_fell precharge} $legal_bench
+} -result {1 1 1 0}
+
+test model-footless-legal-late {X rises only once all three are high together} -body {
+    samples_of $footless late {c_rose a_rose held precharge} $legal_bench
+} -result {0 1 1 0}
+
+test model-footless-legal-quiet {a legal sequence prints no message} -body {
+    lsearch -all -inline -regexp [split [run_testbench $footless $legal_bench] \n] {^footless_tb\.dut: }
+} -result {}
 
 test model-footless-power-pins {the footless model compiles with USE_POWER_PINS} -body {
     set image [file join [make_scratch model] footless_power_pins.vvp]
