@@ -251,8 +251,10 @@ netlist, or on the schematic stated.
      - Held. A fell 0.3 ns after CLK rose, when X was already at 1.61 V. X
        stayed at 1.80 V to the end of evaluate, with ``dyn`` at -0.12 V,
        where the function says 0 (``input_falls_in_evaluate.sp``).
-     - Fixed in the Verilog model: an input that falls while CLK is high
-       drives X unknown until CLK falls, with tests in ``tests/model.test``.
+     - Fixed in the footed cells' Verilog models: an input that falls while
+       CLK is high drives X unknown until CLK falls, with tests in
+       ``tests/model.test``. The footless model holds X as the cell does,
+       because there such a fall is legal.
        Every footed data pin has a ``setup_rising`` check with a
        ``fall_constraint`` in the Liberty (keeper A -163.8 ps at tt, 122.5 ps
        on A and CLK, the make run of 2026-12-21 at commit c85735f), and ``reports/wide_and_sta.md`` gives each

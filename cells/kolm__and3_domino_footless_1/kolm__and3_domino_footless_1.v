@@ -1,8 +1,8 @@
 // kolm__and3_domino_footless_1: footless domino AND3 with a keeper.
-// X follows CLK & A & B & C while the inputs rise only during evaluate and are
-// all low before CLK falls. With A, B and C all high while CLK is low, the
-// precharge PMOS fights the stack and X is unknown. An input falling while
-// CLK is high leaves X unknown until CLK falls, as in the footed cells.
+// X rises once CLK, A, B and C have all been high and stays high until CLK
+// falls, because dyn stays discharged while the inputs fall in evaluate.
+// With A, B and C all high while CLK is low, the precharge PMOS fights the
+// stack and X is unknown.
 
 `timescale 1ns / 1ps
 `celldefine
@@ -32,24 +32,22 @@ module kolm__and3_domino_footless_1 (
     input  VNB;
 `endif
 
-    reg fell_in_evaluate;
-    initial fell_in_evaluate = 1'b0;
+    reg discharged;
+    initial discharged = 1'b0;
 
     always @(negedge CLK)
-        fell_in_evaluate = 1'b0;
+        discharged = 1'b0;
 
-    always @(negedge A or negedge B or negedge C)
-        if (CLK === 1'b1) begin
-            fell_in_evaluate = 1'b1;
-            $display("%m: input fell while CLK was high at %0t", $time);
-        end
+    always @(CLK or A or B or C)
+        if (CLK === 1'b1 && A === 1'b1 && B === 1'b1 && C === 1'b1)
+            discharged = 1'b1;
 
     wire fights = (CLK === 1'b0) && A && B && C;
 
     always @(posedge fights)
         $display("%m: A, B and C high while CLK was low at %0t", $time);
 
-    assign X = (fell_in_evaluate || fights) ? 1'bx : (CLK & A & B & C);
+    assign X = fights ? 1'bx : (CLK & (discharged | (A & B & C)));
 
     // Delays at tt from the Liberty tables at 53.1 ps input transition and
     // 7.07 fF load, written by scripts/char/characterise.tcl

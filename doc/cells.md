@@ -92,6 +92,11 @@ low. With A, B and C all high during precharge, the precharge PMOS fights the
 stack (see "Inputs high during precharge" below), and the Verilog model drives
 X unknown.
 
+In every legal cycle an input that rose in evaluate falls again before CLK
+falls. Once A, B and C have all been high, `dyn` stays discharged while they
+fall, so X stays high until CLK falls, and otherwise it stays low. The Verilog
+model holds X the same way and treats such a fall as normal.
+
 In a chain the footless cell's inputs are X outputs of earlier domino cells,
 and its CLK comes from a delayed precharge clock. The clock must fall only
 after the earlier X has fallen below 10 % of the supply, with 40 % of that
