@@ -237,7 +237,13 @@ kolm: PRE_CTS_TCL is set to /home/user/my_design/pre_cts.tcl, which does not sou
   stage before the footless level runs on the pclk cell's CLKD and the
   footless level on its PCLK. A second footless level runs on the PCLK of a
   second pclk cell clocked by the first one's PCLK, while the first footless
-  level stays on the first PCLK.
+  level stays on the first PCLK. The second PCLK falls 2.622 ns after clk
+  falls at ss (the block's latch check in [Block](doc/block.md)), and STA
+  does not check how long it then stays low. A second footless level has
+  been run only at the block's 5 ns clock, at tt and ss. It fails with a
+  4 ns clock at ss, and with the 5 ns clock at ss, 1.6 V, -40 C, because its
+  PCLK never falls and level 3's X stays high (ngspice runs of the footless
+  chain bench with the clock and corner changed, on 2026-12-22).
 - Every X net from the stage before a footless level must stay within the
   14 fF that the pclk cell is sized for. `scripts/block/check_loads.tcl`
   checks a routed design, and `scripts/block/chain_bench.tcl` writes the
@@ -328,7 +334,7 @@ prints it at the end of every CI run. Today it holds these rows:
 | `_2` drives and their pclk cell, AND4 and dual-rail variants | not swept, drawn or designed yet |
 | domino setup and hold checks, footless CLK fall arc | signoff's arcs check does not simulate them, so `make crosscheck` runs them in our own benches |
 | inner-node swing | waits for the CPL and GDI cells |
-| hold and noise margins over -40 C to 125 C, and the ff, -40 C and 125 C corners | belong to a later release, so only tt and ss are characterised |
+| hold and noise margins over -40 C to 125 C, and the ff, -40 C and 125 C corners | belong to a later release, so only tt and ss are characterised, and at ss, 1.6 V, -40 C the block's footless tree fails at the 5 ns clock |
 | charge sharing with mismatch samples | not yet run with 30 samples at tt and ss, and its time on 2 cores is not known yet |
 | the kit reference at ss (`kit_and3:liberty:ss/present`) | left out, because the kit's ss tables are slower than the ss models give, see "Held to the kit's tables" above |
 
