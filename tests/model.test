@@ -63,15 +63,17 @@ proc run_testbench {cell bench} {
 }
 
 proc sample {cell group step {bench {}}} {
-    global testbench
+    global testbench samples
     if {$bench eq {}} {
         set bench $testbench
     }
-    set samples [parse_samples [run_testbench $cell $bench]]
-    if {![dict exists $samples "$group $step"]} {
+    if {![info exists samples($cell,$bench)]} {
+        set samples($cell,$bench) [parse_samples [run_testbench $cell $bench]]
+    }
+    if {![dict exists $samples($cell,$bench) "$group $step"]} {
         error "no sample for $group $step"
     }
-    return [dict get $samples "$group $step"]
+    return [dict get $samples($cell,$bench) "$group $step"]
 }
 
 proc samples_of {cell group steps {bench {}}} {

@@ -238,12 +238,13 @@ kolm: PRE_CTS_TCL is set to /home/user/my_design/pre_cts.tcl, which does not sou
   footless level on its PCLK. A second footless level runs on the PCLK of a
   second pclk cell clocked by the first one's PCLK, while the first footless
   level stays on the first PCLK. The second PCLK falls 2.622 ns after clk
-  falls at ss (the block's latch check in [Block](doc/block.md)), and STA
-  does not check how long it then stays low. A second footless level has
-  been run only at the block's 5 ns clock, at tt and ss. It fails with a
-  4 ns clock at ss, and with the 5 ns clock at ss, 1.6 V, -40 C, because its
-  PCLK never falls and level 3's X stays high (ngspice runs of the footless
-  chain bench with the clock and corner changed, on 2026-12-22).
+  falls at ss (the block's latch check in [Block](doc/block.md), make run of
+  2026-12-21 at commit 84b0029), and STA does not check how long it then
+  stays low. CI runs a second footless level only at the block's 5 ns
+  clock, at tt and ss. It fails with a 4 ns clock at ss, and with the 5 ns
+  clock at ss, 1.6 V, -40 C, because its PCLK never falls and level 3's X
+  stays high (ngspice runs of the footless chain bench with the clock and
+  corner changed, on 2026-12-22).
 - Every X net from the stage before a footless level must stay within the
   14 fF that the pclk cell is sized for. `scripts/block/check_loads.tcl`
   checks a routed design, and `scripts/block/chain_bench.tcl` writes the
