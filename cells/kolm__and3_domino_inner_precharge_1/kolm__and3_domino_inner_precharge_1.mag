@@ -16,8 +16,8 @@ rect 583 47 613 177
 << pmoshvt >>
 rect 80 641 110 767
 rect 166 641 196 767
-rect 252 641 282 725
-rect 330 641 650 725
+rect 261 641 291 725
+rect 333 641 653 725
 rect 270 380 300 464
 rect 356 380 386 464
 rect 583 390 613 518
@@ -65,16 +65,16 @@ rect 110 687 166 721
 rect 110 653 121 687
 rect 155 653 166 687
 rect 110 641 166 653
-rect 196 725 230 767
-rect 196 700 252 725
+rect 196 725 246 767
+rect 196 700 261 725
 rect 196 666 207 700
-rect 241 666 252 700
-rect 196 641 252 666
-rect 282 641 330 725
-rect 650 700 703 725
-rect 650 666 661 700
-rect 695 666 703 700
-rect 650 641 703 666
+rect 241 666 261 700
+rect 196 641 261 666
+rect 291 641 333 725
+rect 653 700 706 725
+rect 653 666 664 700
+rect 698 666 706 700
+rect 653 641 706 666
 rect 493 471 583 518
 rect 217 439 270 464
 rect 217 405 225 439
@@ -109,7 +109,7 @@ rect 35 653 69 687
 rect 121 721 155 755
 rect 121 653 155 687
 rect 207 666 241 700
-rect 661 666 695 700
+rect 664 666 698 700
 rect 225 405 259 439
 rect 311 405 345 439
 rect 397 405 431 439
@@ -118,21 +118,21 @@ rect 627 437 661 471
 << poly >>
 rect 80 1004 110 1030
 rect 80 767 110 920
-rect 250 839 304 855
-rect 250 805 260 839
-rect 294 805 304 839
+rect 259 843 313 859
+rect 259 809 269 843
+rect 303 809 313 843
 rect 166 767 196 793
-rect 250 789 304 805
+rect 259 789 313 809
 rect 460 839 514 855
 rect 460 805 470 839
 rect 504 805 514 839
-rect 252 725 282 789
+rect 261 725 291 789
 rect 460 751 514 805
-rect 330 725 650 751
+rect 333 725 653 751
 rect 80 615 110 641
 rect 166 615 196 641
-rect 252 615 282 641
-rect 330 615 650 641
+rect 261 615 291 641
+rect 333 615 653 641
 rect 80 590 196 615
 rect 80 585 121 590
 rect 111 556 121 585
@@ -172,7 +172,7 @@ rect 307 21 337 47
 rect 491 21 521 47
 rect 583 21 613 47
 << polycont >>
-rect 260 805 294 839
+rect 269 809 303 843
 rect 470 805 504 839
 rect 121 556 155 590
 rect 581 301 615 335
@@ -192,23 +192,23 @@ rect 707 1071 736 1105
 rect 35 979 69 1071
 rect 35 929 69 945
 rect 121 979 155 995
-rect 121 839 155 945
+rect 121 843 155 945
 rect 470 839 504 1071
-rect 121 805 260 839
-rect 294 805 310 839
+rect 121 809 269 843
+rect 303 809 319 843
 rect 35 755 69 771
 rect 35 687 69 721
 rect 35 637 69 653
-rect 121 755 155 805
+rect 121 755 155 809
 rect 470 789 504 805
 rect 121 687 155 721
 rect 121 637 155 653
 rect 207 700 241 716
 rect 207 650 241 666
-rect 661 700 695 716
-rect 661 590 695 666
+rect 664 700 698 716
+rect 664 590 698 666
 rect 35 556 121 590
-rect 155 556 695 590
+rect 155 556 698 590
 rect 35 129 69 556
 rect 501 471 535 556
 rect 213 439 259 455

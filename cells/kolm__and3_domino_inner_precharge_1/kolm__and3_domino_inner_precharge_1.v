@@ -51,7 +51,7 @@ module kolm__and3_domino_inner_precharge_1 (
     specify
         (A => X) = 0.1785;
         (B => X) = 0.2058;
-        (C => X) = 0.2255;
+        (C => X) = 0.2256;
         (CLK => X) = (0.2323, 0.1810);
         // Checks at tt from the constraint tables at 122.5 ps on the input and on CLK
         $setup(negedge A, posedge CLK, -0.1912);
