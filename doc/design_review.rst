@@ -647,7 +647,7 @@ the keeper cell's CLK fall deck at other windows and steps.
        one without a change to the Makefile. In the make run of 2026-12-21
        at commit 096ffa2 all 226 tables held at tt and at ss. The full
        comparison of every deck (``make char-reference``, the make run at
-       commit 142de0a) is ``reports/char_speed.md``: at most 0.08 ps in delay and
+       commit 03a1a23) is ``reports/char_speed.md``: at most 0.08 ps in delay and
        transition, 0.017 fJ in energy and no difference in the constraints.
    * - R6-4
      - medium

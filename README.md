@@ -114,15 +114,15 @@ never pick one.
 ### Delay and energy
 
 These figures are from `reports/and3_study.md`, which holds more columns.
-The report was written from signoff's figures of the make run of 2026-12-21
-at commit 142de0a. Every figure is at 50 ps input transition and 5 fF on X,
+The report was written from signoff's figures of the make run of 2026-12-24
+at commit 03a1a23. Every figure is at 50 ps input transition and 5 fF on X,
 on the extracted netlists, the kit's and3_1 included
 ([AND3 study](doc/study.md)). A dash marks a figure the cell does not have.
 
 | cell, tt | area (um2) | CLK pin (fF) | A pin (fF) | clock, active (fJ/cycle) | evaluate (ps) | precharge (ps) | data rise (ps) | data fall (ps) | X rise (fJ) | X fall (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | keeper | 15.014 | 1.87 | 0.76 | 71.0 | 200.8 | 210.1 | 179.4 | - | 30.6 | 29.8 |
-| inner precharge | 20.019 | 2.98 | 0.74 | 86.0 | 215.5 | 162.6 | 163.1 | - | 29.0 | 41.0 |
+| inner precharge | 20.019 | 2.99 | 0.74 | 86.1 | 215.6 | 162.6 | 163.1 | - | 29.0 | 41.0 |
 | footless | 15.014 | 0.94 | 0.76 | 66.5 | - | 170.9 | 156.5 | - | 30.5 | 20.8 |
 | static | 10.010 | - | 1.41 | - | - | - | 137.5 | 175.4 | 24.7 | 12.9 |
 | kit and3_1 | 6.256 | - | 1.16 | - | - | - | 165.0 | 163.3 | 24.5 | 12.0 |
@@ -130,7 +130,7 @@ on the extracted netlists, the kit's and3_1 included
 | cell, ss | area (um2) | CLK pin (fF) | A pin (fF) | clock, active (fJ/cycle) | evaluate (ps) | precharge (ps) | data rise (ps) | data fall (ps) | X rise (fJ) | X fall (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | keeper | 15.014 | 1.82 | 0.76 | 56.4 | 329.4 | 317.5 | 290.8 | - | 24.4 | 23.3 |
-| inner precharge | 20.019 | 2.90 | 0.73 | 68.4 | 364.5 | 254.8 | 266.6 | - | 23.0 | 32.5 |
+| inner precharge | 20.019 | 2.90 | 0.73 | 68.5 | 364.6 | 254.9 | 266.7 | - | 23.0 | 32.5 |
 | footless | 15.014 | 0.92 | 0.77 | 52.5 | - | 261.7 | 247.5 | - | 24.3 | 16.5 |
 | static | 10.010 | - | 1.39 | - | - | - | 219.2 | 280.2 | 19.8 | 10.3 |
 | kit and3_1 | 6.256 | - | 1.15 | - | - | - | 275.3 | 259.2 | 19.7 | 9.6 |

@@ -102,10 +102,10 @@ tt, +0.764 ns at ss), where the two-replica clock failed it by 0.620 and
 the inner precharge tree at tt), no slack was negative, and signoff's routed
 check passed on this block.
 
-The committed timing report was written again by the make run of 2026-12-21
-at commit 142de0a, after the Liberty was rebuilt with the constraint judge
-at the moment of the check, and names that run. Its footless hold slacks are
-+0.421 ns at tt and +0.755 ns at ss, and its worst latch hold is the same.
+The committed timing report was written again by the make run of 2026-12-24
+at commit 03a1a23, after the inner precharge cell's layout changed and the
+block was routed again, and names that run. Its footless hold slacks are
++0.414 ns at tt and +0.737 ns at ss, and its worst latch hold is the same.
 
 ## The ORFS fragment
 

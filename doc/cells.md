@@ -23,6 +23,13 @@ Layouts are saved from Magic with its DRC turned off (`drc off` before
 rectangles in the file, and no kit layout carries them. The views script
 refuses a layout that holds them.
 
+Signoff's DRC runs the kit's KLayout deck `sky130A_mr.drc`, which has no
+rule on how far source and drain reach beyond a gate (poly.7, 0.25 um, in the
+FEOL rules of the kit's `sky130A.lydrc`). In a KLayout run of 2026-12-24 on
+the layouts of commit 03a1a23, the FEOL rules of `sky130A.lydrc` gave no
+marker in the five cells, the abutment rows or the routed block. Neither
+`make` nor CI runs that deck.
+
 GDS is built, not committed. `make views` writes `build/gds/CELL.gds`
 together with the LEF and the CDL, which are committed and held equal to the
 rebuilt ones by signoff's rebuilt check.

@@ -338,7 +338,7 @@ therefore held to the reference mode's in three ways:
 
 `make reports` rebuilds `reports/char_speed.md`, which takes every
 characterisation deck again in the reference mode (`make char-reference`).
-In the make run of 2026-12-21 at commit 142de0a every one of the 226 tables
+In the make run of 2026-12-24 at commit 03a1a23 every one of the 226 tables
 held at tt and at ss (`reports/char_speed.md`). The largest differences were
 0.02 ps in delay, 0.08 ps in transition, 0.017 fJ in energy and none in the
 constraints. In the make run at commit 096ffa2 the guard held at both

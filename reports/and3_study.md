@@ -1,6 +1,6 @@
 # AND3 study
 
-Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-21 at commit 142de0a.
+Written by scripts/study/report.tcl from signoff's figures of the make run of 2026-12-24 at commit 03a1a23.
 Every figure is at 50 ps input transition (20 % to 80 %) and 5 fF on X, on
 the netlists that signoff extract writes, the kit's and3_1 included. A dash
 marks a figure the cell does not have: the static cells have no clock, and
@@ -15,7 +15,7 @@ which of A, B and C it is.
 | cell | area (um2) | CLK pin (fF) | A pin (fF) | largest data pin (fF) | clock, idle (fJ/cycle) | clock, active (fJ/cycle) | evaluate (ps) | precharge (ps) | data rise (ps) | data fall (ps) | X rise (fJ) | X rise less CV2 (fJ) | X fall (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | keeper | 15.014 | 1.87 | 0.76 | 0.96 (B) | 6.5 | 71.0 | 200.8 | 210.1 | 179.4 | - | 30.6 | 14.4 | 29.8 |
-| inner precharge | 20.019 | 2.98 | 0.74 | 0.76 (B) | 10.3 | 86.0 | 215.5 | 162.6 | 163.1 | - | 29.0 | 12.8 | 41.0 |
+| inner precharge | 20.019 | 2.99 | 0.74 | 0.76 (B) | 10.3 | 86.1 | 215.6 | 162.6 | 163.1 | - | 29.0 | 12.8 | 41.0 |
 | footless | 15.014 | 0.94 | 0.76 | 1.15 (C) | 3.3 | 66.5 | - | 170.9 | 156.5 | - | 30.5 | 14.3 | 20.8 |
 | static | 10.010 | - | 1.41 | 1.79 (C) | - | - | - | - | 137.5 | 175.4 | 24.7 | 8.5 | 12.9 |
 | kit and3_1 | 6.256 | - | 1.16 | 1.43 (C) | - | - | - | - | 165.0 | 163.3 | 24.5 | 8.3 | 12.0 |
@@ -25,7 +25,7 @@ which of A, B and C it is.
 | cell | area (um2) | CLK pin (fF) | A pin (fF) | largest data pin (fF) | clock, idle (fJ/cycle) | clock, active (fJ/cycle) | evaluate (ps) | precharge (ps) | data rise (ps) | data fall (ps) | X rise (fJ) | X rise less CV2 (fJ) | X fall (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | keeper | 15.014 | 1.82 | 0.76 | 0.96 (B) | 5.0 | 56.4 | 329.4 | 317.5 | 290.8 | - | 24.4 | 11.6 | 23.3 |
-| inner precharge | 20.019 | 2.90 | 0.73 | 0.74 (B) | 8.0 | 68.4 | 364.5 | 254.8 | 266.6 | - | 23.0 | 10.2 | 32.5 |
+| inner precharge | 20.019 | 2.90 | 0.73 | 0.74 (B) | 8.0 | 68.5 | 364.6 | 254.9 | 266.7 | - | 23.0 | 10.2 | 32.5 |
 | footless | 15.014 | 0.92 | 0.77 | 1.12 (C) | 2.6 | 52.5 | - | 261.7 | 247.5 | - | 24.3 | 11.5 | 16.5 |
 | static | 10.010 | - | 1.39 | 1.74 (C) | - | - | - | - | 219.2 | 280.2 | 19.8 | 7.0 | 10.3 |
 | kit and3_1 | 6.256 | - | 1.15 | 1.39 (C) | - | - | - | - | 275.3 | 259.2 | 19.7 | 6.9 | 9.6 |
@@ -63,12 +63,12 @@ from the same extracted netlist, not to the kit's own tables.
 | keeper | ss | data | 290.8 ps | table 287.8 ps | 1.011 |
 | keeper | ss | evaluate | 329.4 ps | table 338.4 ps | 0.973 |
 | keeper | ss | precharge | 317.5 ps | table 316.7 ps | 1.003 |
-| inner precharge | tt | data | 163.1 ps | table 161.6 ps | 1.009 |
-| inner precharge | tt | evaluate | 215.5 ps | table 215.6 ps | 1.000 |
+| inner precharge | tt | data | 163.1 ps | table 161.7 ps | 1.009 |
+| inner precharge | tt | evaluate | 215.6 ps | table 215.6 ps | 1.000 |
 | inner precharge | tt | precharge | 162.6 ps | table 164.7 ps | 0.987 |
-| inner precharge | ss | data | 266.6 ps | table 262.8 ps | 1.014 |
-| inner precharge | ss | evaluate | 364.5 ps | table 365.0 ps | 0.999 |
-| inner precharge | ss | precharge | 254.8 ps | table 260.9 ps | 0.976 |
+| inner precharge | ss | data | 266.7 ps | table 262.9 ps | 1.014 |
+| inner precharge | ss | evaluate | 364.6 ps | table 365.0 ps | 0.999 |
+| inner precharge | ss | precharge | 254.9 ps | table 260.9 ps | 0.977 |
 | footless | tt | data | 156.5 ps | table 155.8 ps | 1.004 |
 | footless | tt | precharge | 170.9 ps | table 170.7 ps | 1.001 |
 | footless | ss | data | 247.5 ps | table 245.2 ps | 1.009 |

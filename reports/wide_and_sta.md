@@ -1,7 +1,7 @@
 # wide_and: timing of the routed block
 
 Written by scripts/block/sta_report.tcl from the OpenSTA runs of
-scripts/block/sta_corner.tcl in the make run of 2026-12-21 at commit 142de0a. The routed netlist and
+scripts/block/sta_corner.tcl in the make run of 2026-12-24 at commit 03a1a23. The routed netlist and
 its tt parasitics are timed with the kit's Liberty and ours at a 5 ns
 clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
@@ -9,14 +9,14 @@ clock, one corner to an OpenSTA process. Times and slacks are in ns.
 
 | corner | tree | latest arrival at the latch | setup slack | borrowed | earliest arrival | hold slack |
 |---|---|---|---|---|---|---|
-| tt | static | 3.94 | 1.50 | 0.00 | 3.79 | 0.87 |
-| tt | keeper | 1.06 | 0.00 | 0.62 | 3.16 | 0.25 |
-| tt | inner precharge | 1.05 | 0.00 | 0.61 | 3.09 | 0.17 |
-| tt | footless | 0.98 | 0.00 | 0.54 | 3.78 | 1.02 |
-| ss | static | 5.05 | 0.74 | 0.00 | 4.81 | 1.56 |
-| ss | keeper | 1.81 | 0.00 | 1.04 | 3.63 | 0.41 |
-| ss | inner precharge | 1.84 | 0.00 | 1.06 | 3.54 | 0.30 |
-| ss | footless | 1.63 | 0.00 | 0.84 | 4.81 | 1.92 |
+| tt | static | 3.93 | 1.51 | 0.00 | 3.79 | 0.87 |
+| tt | keeper | 1.02 | 0.00 | 0.58 | 3.13 | 0.22 |
+| tt | inner precharge | 1.07 | 0.00 | 0.63 | 3.09 | 0.17 |
+| tt | footless | 0.96 | 0.00 | 0.52 | 3.77 | 1.01 |
+| ss | static | 5.03 | 0.75 | 0.00 | 4.80 | 1.56 |
+| ss | keeper | 1.76 | 0.00 | 0.98 | 3.59 | 0.36 |
+| ss | inner precharge | 1.87 | 0.00 | 1.08 | 3.54 | 0.30 |
+| ss | footless | 1.60 | 0.00 | 0.81 | 4.78 | 1.89 |
 
 Arrivals are in ns after clk rises. A latch open while clk is high lends
 the late paths time, so their setup slack is zero with the time borrowed
@@ -26,14 +26,14 @@ beside it.
 
 | corner | tree | kolm cells | area (um2) | reference edge | edge to latch D | footed setup slack | footless setup slack | footless hold slack |
 |---|---|---|---|---|---|---|---|---|
-| tt | static | 13 | 130.12 | clk fall | 1.44 | none | none | none |
-| tt | keeper | 13 | 195.19 | clk rise | 1.06 | +2.231 | none | none |
-| tt | inner precharge | 13 | 260.25 | clk rise | 1.05 | +2.248 | none | none |
-| tt | footless | 15 | 285.27 | clk rise | 0.98 | +2.261 | +0.416 | +0.421 |
-| ss | static | 13 | 130.12 | clk fall | 2.55 | none | none | none |
-| ss | keeper | 13 | 195.19 | clk rise | 1.81 | +1.980 | none | none |
-| ss | inner precharge | 13 | 260.25 | clk rise | 1.84 | +2.008 | none | none |
-| ss | footless | 15 | 285.27 | clk rise | 1.63 | +1.972 | +0.673 | +0.755 |
+| tt | static | 13 | 130.12 | clk fall | 1.43 | none | none | none |
+| tt | keeper | 13 | 195.19 | clk rise | 1.02 | +2.225 | none | none |
+| tt | inner precharge | 13 | 260.25 | clk rise | 1.07 | +2.242 | none | none |
+| tt | footless | 15 | 285.27 | clk rise | 0.96 | +2.245 | +0.408 | +0.414 |
+| ss | static | 13 | 130.12 | clk fall | 2.53 | none | none | none |
+| ss | keeper | 13 | 195.19 | clk rise | 1.76 | +1.970 | none | none |
+| ss | inner precharge | 13 | 260.25 | clk rise | 1.87 | +1.998 | none | none |
+| ss | footless | 15 | 285.27 | clk rise | 1.60 | +1.948 | +0.661 | +0.737 |
 
 The cells and area are every kolm instance of the tree, each with its
 cell's Liberty area. The footless tree counts its two precharge clock
